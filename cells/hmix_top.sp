@@ -1,0 +1,54 @@
+* Harmonic mixer top level
+
+.include "wireloads.sp"
+.include "../rtl/hmix_seq_analog.inc"
+
+.subckt hmix_top VCC VDDL GND IREF LOP LON RFP RFN BBIP BBIN BBQP BBQN
++ CODEI2 CODEI1 CODEI0 CODEQ2 CODEQ1 CODEQ0 TEST STROBE LATCH SIDE TCODE2 TCODE1 TCODE0 ATEST
+
+* IREF reference and its mirror into the pmos rail
+* L = 2u on every bias device so the ten copies match to about 1%
+xnref IREF IREF GND GND sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xnpref pbias IREF GND GND sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xppref pbias pbias VCC VCC sg13_hv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+
+* One 20 uA source for each block
+xpib0 ib_lo pbias VCC VCC sg13_hv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xpib1 ib_lim1 pbias VCC VCC sg13_hv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xpib2 ib_lim2 pbias VCC VCC sg13_hv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xpib3 ib_lim3 pbias VCC VCC sg13_hv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xpib4 ib_lim4 pbias VCC VCC sg13_hv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xpib5 ib_corei pbias VCC VCC sg13_hv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xpib6 ib_coreq pbias VCC VCC sg13_hv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xpib7 ib_daci pbias VCC VCC sg13_hv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xpib8 ib_dacq pbias VCC VCC sg13_hv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xpib9 ib_test pbias VCC VCC sg13_hv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+
+* LO phases
+xlo VCC GND ib_lo LOP LON p1p p1n p2p p2n p3p p3n p4p p4n lophase
+xlim1 VCC GND ib_lim1 p1p p1n l1p l1n limiter
+xlim2 VCC GND ib_lim2 p2p p2n l2p l2n limiter
+xlim3 VCC GND ib_lim3 p3p p3n l3p l3n limiter
+xlim4 VCC GND ib_lim4 p4p p4n l4p l4n limiter
+
+* Mixer cores
+* The Q core's outputs are crossed so that Q lags I for RF above twice the LO.
+xcorei VCC GND ib_corei RFP RFN l1p l3p l1n l3n tai tbi BBIP BBIN mixcore
+xcoreq VCC GND ib_coreq RFP RFN l2p l4p l2n l4n taq tbq BBQN BBQP mixcore
+
+* IM2 trim
+xdaci VCC GND VDDL ib_daci di2 di1 di0 tai tbi trimdac
+xdacq VCC GND VDDL ib_dacq dq2 dq1 dq0 taq tbq trimdac
+
+* Test buffer and mux
+xside sideb SIDE VDDL GND sg13g2_buf_1
+xtest VCC GND VDDL ib_test BBIP BBIN BBQP BBQN tben selq sideb ATEST testbuf
+
+* Sequencer and code mux
+xlogic VDDL GND TEST STROBE LATCH CODEI2 CODEI1 CODEI0 CODEQ2 CODEQ1 CODEQ0
++ di2 di1 di0 dq2 dq1 dq0 TCODE2 TCODE1 TCODE0 tben selq hmix_logic
+
+* Estimated wire loads
+xwires GND RFP RFN p1p p1n p2p p2n p3p p3n p4p p4n l1p l1n l2p l2n l3p l3n l4p l4n
++ BBIP BBIN BBQP BBQN tai tbi taq tbq wireloads
+.ends hmix_top

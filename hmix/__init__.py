@@ -1,0 +1,1 @@
+"""Benches and measurement code of the harmonic mixer."""

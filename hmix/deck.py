@@ -1,0 +1,97 @@
+"""Decks that drive the whole IP at its pins, for the command benches."""
+
+import math
+import os
+import pathlib
+import re
+
+from hmix import spice
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+TOP = ROOT / "cells" / "hmix_top.sp"
+SOURCE_OHMS = 100.0
+
+
+def emf(dbm):
+    """Peak emf of a 100 ohm differential source for an available power in dBm."""
+    return math.sqrt(8 * SOURCE_OHMS * 1e-3 * 10 ** (dbm / 10))
+
+
+def code_bits(code):
+    if not 0 <= code <= 7:
+        raise ValueError(f"code {code} is outside 0 to 7")
+    return [(code >> bit) & 1 for bit in (2, 1, 0)]
+
+
+def header(conditions=None, corner="tt", seed=None):
+    """The header of this corner and sample, with temperature and supplies replaced if asked.
+
+    Under sign-off it is the header that sign-off wrote; outside it, the project's own for corner and seed.
+    """
+    if os.environ.get("SIGNOFF_HEADER"):
+        text = pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    else:
+        text = spice.header(spice.corners()[corner], seed)
+    if not conditions:
+        return text
+    kept = [line for line in text.split("\n")
+            if not re.match(r"(?i)\s*\.temp\b", line) and not re.match(r"(?i)\s*\.param\s+(vdd|vddl)\s*=", line)]
+    kept.append(f".temp {conditions['temp']}")
+    kept.append(f".param vdd={conditions['vdd']} vddl={conditions['vddl']}")
+    return "\n".join(kept) + "\n"
+
+
+def netlist():
+    """The cells as sign-off hands them over (or the project's own files), then the levels above."""
+    if os.environ.get("SIGNOFF_NETLIST"):
+        cells = f'.include "{os.environ["SIGNOFF_NETLIST"]}"\n'
+    else:
+        cells = spice.cell_includes()
+    return cells + f'.include "{TOP}"\n'
+
+
+def envelope(schedule, ramp=2e-9):
+    """A pwl() of the emf amplitude per side that steps through (time, dBm or None) with short ramps."""
+    points, level = ["0", "0"], 0.0
+    for start, dbm in schedule:
+        new = emf(dbm) / 2 if dbm is not None else 0.0
+        if start > 0:
+            points += [f"{start:.6g}", f"{level:.9g}"]
+        points += [f"{start + ramp:.6g}", f"{new:.9g}"]
+        level = new
+    return "pwl(time, " + ", ".join(points) + ")"
+
+
+def tone_source(name, node_p, node_n, tones):
+    """A differential 100 ohm source of one or more tones, each given as (frequency, schedule)."""
+    terms = " + ".join(f"{envelope(schedule)} * sin(2*pi*{frequency:.9g}*time)" for frequency, schedule in tones)
+    return (f"b{name}p {name}_sp 0 v = {terms}\n"
+            f"b{name}n {name}_sn 0 v = -({terms})\n"
+            f"r{name}p {name}_sp {node_p} {SOURCE_OHMS / 2:g}\n"
+            f"r{name}n {name}_sn {node_n} {SOURCE_OHMS / 2:g}\n")
+
+
+def pins(codes=(4, 4), lo_dbm=-6.0, lo_hz=1.22e9, rf_text=None, test="0", strobe="0", latch="0", side="0"):
+    """Supplies, LO, RF, code and test pins, loads and the IP instance."""
+    lo = emf(lo_dbm) / 2
+    lines = [
+        "vcc vcc 0 {vdd}", "vddl vddl 0 {vddl}", "iref vcc iref 20u",
+        f"vlop lo_sp 0 dc 0 sin(0 {lo:.9g} {lo_hz:.9g})", f"vlon lo_sn 0 dc 0 sin(0 {-lo:.9g} {lo_hz:.9g})",
+        "rlop lo_sp lop 50", "rlon lo_sn lon 50",
+    ]
+    for channel, code in zip(("ci", "cq"), codes):
+        for bit, value in zip((2, 1, 0), code_bits(code)):
+            lines.append(f"v{channel}{bit} {channel}{bit}_s 0 {{{value}*vddl}}")
+            lines.append(f"r{channel}{bit} {channel}{bit}_s {channel}{bit} 1k")
+    for pin, level in (("test", test), ("strobe", strobe), ("latch", latch), ("side", side)):
+        lines.append(f"v{pin} {pin}_s 0 {level}")
+        lines.append(f"r{pin} {pin}_s {pin} 1k")
+    lines += [
+        "xdut vcc vddl 0 iref lop lon rfp rfn bbip bbin bbqp bbqn ci2 ci1 ci0 cq2 cq1 cq0",
+        "+ test strobe latch side tc2 tc1 tc0 atest hmix_top",
+        "rloadi bbip bbin 10k", "cloadi bbip bbin 2p", "rloadq bbqp bbqn 10k", "cloadq bbqp bbqn 2p",
+        "ctc2 tc2 0 200f", "ctc1 tc1 0 200f", "ctc0 tc0 0 200f", "ratest atest 0 1meg", "catest atest 0 10p",
+    ]
+    if rf_text is None:
+        rf_text = "rrfp rfp 0 50\nrrfn rfn 0 50\n"
+    return "\n".join(lines) + "\n" + rf_text

@@ -1,0 +1,73 @@
+"""Figures from the waveforms that a bench deck wrote into its run folder."""
+
+import math
+import os
+import pathlib
+import sys
+
+from hmix import measure
+
+WINDOW = (0.1e-6, 1.1e-6)
+IF_TONES = [1e6, 2e6, 3e6, 4e6, 5e6, 6e6]
+
+
+def folder():
+    place = os.environ.get("SIGNOFF_DIR") or (sys.argv[2] if len(sys.argv) > 2 else ".")
+    return pathlib.Path(place)
+
+
+def top(place, rf_dbm=-30.0, rf_tones=(2.441e9, 2.442e9)):
+    """Gain at 1 MHz, IIP3 from the 3 MHz product, I/Q phase, for the two-tone run."""
+    time, columns = measure.read_wrdata(place / "top.dat")
+    start, stop = WINDOW
+
+    # Fit the RF at the pins
+    grid, rf = measure.resample(time, columns["rf_in"], 5e-12, start, stop)
+    _, rf_amplitudes, _ = measure.tone_fit(grid, rf, list(rf_tones))
+    rf_pins = rf_amplitudes[0]
+    print(f"rf_pins_mv = {rf_pins * 1e3:.6g}")
+
+    # Fit both channels at the known baseband tones
+    phases = {}
+    for channel in ("i", "q"):
+        grid, out = measure.resample(time, columns[f"out_{channel}"], 0.2e-9, start, stop)
+        _, amplitudes, angles = measure.tone_fit(grid, out, IF_TONES)
+        gain = measure.gain_db(amplitudes[0], rf_pins)
+        iip3 = measure.iip3_dbm(rf_dbm, amplitudes[1], amplitudes[2])
+        phases[channel] = angles[0]
+        print(f"gain_{channel}_db = {gain:.4f}")
+        print(f"iip3_{channel}_dbm = {iip3:.3f}")
+        print(f"gain_db = {gain:.4f}")
+        print(f"iip3_dbm = {iip3:.3f}")
+    print(f"iq_phase_deg = {measure.phase_difference_deg(phases['i'], phases['q']):.3f}")
+
+
+def phase(place, runs=("2400", "2440", "2480")):
+    """I/Q phase error and gain mismatch at 10 MHz IF across the band."""
+    errors, mismatches = [], []
+    for run in runs:
+        time, columns = measure.read_wrdata(place / f"phase_{run}.dat")
+        fits = {}
+        for channel in ("i", "q"):
+            grid, out = measure.resample(time, columns[f"out_{channel}"], 0.1e-9, 60e-9, 260e-9)
+            _, amplitudes, angles = measure.tone_fit(grid, out, [10e6, 20e6, 30e6])
+            fits[channel] = (amplitudes[0], angles[0])
+        difference = measure.phase_difference_deg(fits["i"][1], fits["q"][1])
+        balance = 20 * math.log10(fits["i"][0] / fits["q"][0])
+        print(f"iq_phase_{run}_deg = {difference:.3f}")
+        print(f"iq_balance_{run}_db = {balance:.4f}")
+        errors.append(abs(difference - 90.0))
+        mismatches.append(abs(balance))
+    print(f"phase_error_deg = {measure.worst(errors, 'max'):.3f}")
+    print(f"gain_mismatch_db = {measure.worst(mismatches, 'max'):.4f}")
+
+
+def main():
+    benches = {"top": top, "phase": phase}
+    if len(sys.argv) < 2 or sys.argv[1] not in benches:
+        sys.exit(f"usage: python3 -m hmix.post {{{'|'.join(benches)}}} [FOLDER]")
+    benches[sys.argv[1]](folder())
+
+
+if __name__ == "__main__":
+    main()

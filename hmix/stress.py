@@ -1,0 +1,93 @@
+"""Worst collector-emitter voltage of every HBT over a supply ramp and a transient of every mode change."""
+
+import os
+import pathlib
+import re
+import sys
+
+from hmix import deck, measure, netlist, spice
+
+TOP_LINE = "xdut vcc vddl 0 iref lop lon rfp rfn bbip bbin bbqp bbqn ci2 ci1 ci0 cq2 cq1 cq0 test strobe latch side tc2 tc1 tc0 atest hmix_top"
+STOP = 420e-9
+
+
+def circuit_text():
+    parts = []
+    if os.environ.get("SIGNOFF_NETLIST"):
+        parts.append(pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text())
+    else:
+        parts += [(spice.ROOT / "cells" / f"{name}.sp").read_text() for name in spice.CELLS]
+    for name in ("hmix_top.sp", "wireloads.sp"):
+        parts.append((spice.ROOT / "cells" / name).read_text())
+    parts.append((spice.ROOT / "rtl" / "hmix_seq_analog.inc").read_text())
+    return "\n".join(parts)
+
+
+def stimulus():
+    """Code steps, TEST toggling with strobes, and VDDL at 0 V, on top of a -3 dBm LO and two -20 dBm tones."""
+    tones = deck.tone_source("rf", "rfp", "rfn", [(2.441e9, [(0.0, -20.0)]), (2.442e9, [(0.0, -20.0)])])
+    text = deck.pins((4, 4), lo_dbm=-3.0, rf_text=tones)
+
+    # Step the codes, toggle TEST with strobes, then drop VDDL
+    steps = {
+        "vci2": "pwl(0 {vddl} 100n {vddl} 101n 0 150n 0 151n {vddl})",
+        "vci1": "pwl(0 0 100n 0 101n 0 150n 0 151n {vddl})",
+        "vci0": "pwl(0 0 100n 0 101n 0 150n 0 151n {vddl})",
+        "vcq2": "pwl(0 {vddl} 100n {vddl} 101n 0 150n 0 151n {vddl})",
+        "vtest": "pwl(0 0 200n 0 201n {vddl} 280n {vddl} 281n 0)",
+        "vstrobe": "pulse(0 {vddl} 215n 200p 200p 4.8n 20n 3)",
+        "vlatch": "pwl(0 0 250n 0 251n {vddl} 270n {vddl} 271n 0)",
+        "vddl": "pwl(0 {vddl} 320n {vddl} 325n 0 380n 0 385n {vddl})",
+    }
+    lines = []
+    for line in text.split("\n"):
+        name = line.split(" ")[0]
+        if name in steps:
+            words = line.split()
+            line = f"{words[0]} {words[1]} {words[2]} {steps[name]}"
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def bench(folder, corner="tt", seed=None):
+    text = circuit_text()
+    hbts = netlist.devices(text, TOP_LINE)
+    if not hbts:
+        raise ValueError("no npn13G2 was found below hmix_top")
+    nodes = sorted({node for _, collector, emitter in hbts for node in (collector, emitter) if node != "0"})
+    print(f"stress: {len(hbts)} HBTs on {len(nodes)} nodes", flush=True)
+    saves = " ".join(f"v({node})" for node in nodes)
+    names = " ".join(f"v({node})" for node in nodes)
+    body = (f"* Collector-emitter stress\n" + deck.header(None, corner, seed) + deck.netlist() + stimulus()
+            + f".control\nsave {saves} i(vcc) i(vddl) v(atest)\n"
+            + "dc vcc 0 $&vdd 0.02\nset wr_singlescale\nset wr_vecnames\noption numdgt=7\n"
+            + f"wrdata ramp.dat {names}\n"
+            + f"tran 10p {STOP:.6g} 0 10p\n"
+            + f"wrdata transient.dat {names} i(vcc) i(vddl) v(atest)\n.endc\n")
+    place = pathlib.Path(folder)
+    spice.execute(body, place, name="stress")
+    worst = (-1.0, "", "")
+    for label in ("ramp", "transient"):
+        axis, columns = measure.read_wrdata(place / f"{label}.dat")
+        for path, collector, emitter in hbts:
+            high = columns[f"v({collector})"]
+            low = columns[f"v({emitter})"] if emitter != "0" else 0.0 * high
+            peak = float((high - low).max())
+            if peak > worst[0]:
+                worst = (peak, path, label)
+    print(f"worst_vce_device: {worst[1]} in the {worst[2]}")
+    print(f"vce_max_v = {worst[0]:.4f}")
+
+
+def main():
+    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR") or spice.ROOT / "build" / "stress")
+    corner = os.environ.get("SIGNOFF_CORNER", sys.argv[1] if len(sys.argv) > 1 else "tt")
+    seed = int(os.environ["SIGNOFF_SEED"]) if os.environ.get("SIGNOFF_SEED") else None
+    try:
+        bench(folder, corner, seed)
+    except (RuntimeError, ValueError, KeyError) as error:
+        sys.exit(f"stress: {error}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,79 @@
+"""Known answers for the bench helpers: source levels, codes, flattening and the IIP2 checks."""
+
+import math
+import pathlib
+
+import pytest
+
+from hmix import deck, iip2, netlist
+
+CASES = pathlib.Path(__file__).parent / "cases"
+
+
+def test_emf_of_minus_30_dbm_in_100_ohm():
+    # P = V^2 / (8 R): 1 uW into 100 ohm needs 28.28 mV of emf amplitude
+    assert deck.emf(-30) == pytest.approx(math.sqrt(8e-4), rel=1e-12)
+    assert deck.emf(-24) / deck.emf(-30) == pytest.approx(10 ** (6 / 20), rel=1e-12)
+
+
+def test_code_bits_are_msb_first():
+    assert deck.code_bits(4) == [1, 0, 0]
+    assert deck.code_bits(3) == [0, 1, 1]
+    with pytest.raises(ValueError):
+        deck.code_bits(8)
+
+
+def test_envelope_steps_at_the_given_times():
+    text = deck.envelope([(100e-9, -30.0), (200e-9, None)])
+    numbers = [float(word) for word in text[len("pwl(time, "):-1].split(",")]
+    times, levels = numbers[0::2], numbers[1::2]
+    assert times == sorted(times)
+    assert levels[-1] == 0.0
+    assert max(levels) == pytest.approx(deck.emf(-30) / 2)
+
+
+def test_flattening_names_every_hbt_node():
+    text = (CASES / "netlist" / "two_level.sp").read_text()
+    found = netlist.devices(text, "xdut vcc 0 a b y z top")
+    assert sorted(found) == sorted([
+        ("xdut.xa.xq1", "xdut.mid1", "xdut.xa.tail"),
+        ("xdut.xa.xq2", "xdut.mid2", "xdut.xa.tail"),
+        ("xdut.xb.xq1", "y", "xdut.xb.tail"),
+        ("xdut.xb.xq2", "z", "xdut.xb.tail"),
+        ("xdut.xf", "vcc", "z"),
+    ])
+
+
+def test_flattening_refuses_a_wrong_port_count():
+    text = (CASES / "netlist" / "two_level.sp").read_text()
+    with pytest.raises(ValueError):
+        netlist.devices(text, "xdut vcc 0 a b y top")
+
+
+def test_segments_average_whole_beats_after_settling():
+    schedule, windows, stop = iip2.segments([-30.0, -27.0])
+    assert [level for _, level in schedule] == [-30.0, -27.0]
+    for _, start, end in windows:
+        assert (end - start) / iip2.BEAT == pytest.approx(2)
+    assert windows[0][0] is None
+    assert schedule[0][0] == pytest.approx(windows[0][2])
+    assert stop == pytest.approx(windows[-1][2])
+
+
+def test_resolution_checks_pass_a_clean_square_law():
+    amplitude = 0.085
+    shift = 24e-6
+    shifts = {-60.0: (shift * 1e-3, amplitude * 0.0316), -30.0: (shift, amplitude),
+              -27.0: (shift * 10 ** (6 / 20), amplitude * 10 ** (3 / 20))}
+    assert iip2.check_resolution("i", shifts) == []
+
+
+@pytest.mark.parametrize("change, words", [
+    ({-60.0: (5e-6, 0.0027)}, "-60 dBm"),
+    ({-27.0: (24e-6 * 10 ** (3 / 20), 0.12)}, "grows by"),
+])
+def test_resolution_checks_fail_on_a_floor_or_a_wrong_slope(change, words):
+    shifts = {-60.0: (1e-9, 0.0027), -30.0: (24e-6, 0.085), -27.0: (24e-6 * 10 ** (6 / 20), 0.12)}
+    shifts.update(change)
+    problems = iip2.check_resolution("q", shifts)
+    assert len(problems) == 1 and words in problems[0]
