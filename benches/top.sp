@@ -63,7 +63,7 @@ ctc0 tc0 0 200f
 ratest atest 0 1meg
 catest atest 0 10p
 
-.tran 10p 1.1u 0 10p
+.tran 20p 1.1u 0 20p
 .control
 save v(bbip) v(bbin) v(bbqp) v(bbqn) v(rfp) v(rfn) i(vcc) i(vddl)
 run

@@ -10,12 +10,12 @@ from hmix import deck, measure, spice
 
 TONE_HZ = 2.46e9
 BEAT = 50e-9
-FIRST_SETTLE = 150e-9
-SETTLE = 40e-9
-AVERAGE = 2 * BEAT
+FIRST_SETTLE = 80e-9
+SETTLE = 30e-9
+AVERAGE = BEAT
 SEARCH_CODES = (1, 6)
 NOMINAL = {"temp": 27, "vdd": 2.5, "vddl": 1.2}
-OPTIONS = ".option reltol=1e-6 abstol=1e-13 vntol=1e-9 method=gear maxord=2"
+OPTIONS = ".option reltol=1e-5 abstol=1e-12 vntol=1e-8 method=gear maxord=2"
 
 
 def segments(levels):

@@ -62,8 +62,25 @@ def phase(place, runs=("2400", "2440", "2480")):
     print(f"gain_mismatch_db = {measure.worst(mismatches, 'max'):.4f}")
 
 
+def noise(place):
+    """DSB noise figure from the frozen-LO input noise at 2.44 GHz, as an estimate.
+
+    Ideal switching converts each RF sideband of the source with a power factor of 4 / pi^2 and folds
+    white noise ahead of the switches with a factor of 1, so F_dsb = F_frozen * pi^2 / 8.
+    """
+    frequency, columns = measure.read_wrdata(place / "noise.dat")
+    kelvin = float(os.environ.get("SIGNOFF_TEMP", "27")) + 273.15
+    source = 4 * 1.380649e-23 * kelvin * 100.0
+    frozen = float(columns["inoise_spectrum"][0]) ** 2 / source
+    if not math.isfinite(frozen) or frozen < 1:
+        raise SystemExit(f"noise: the frozen noise factor {frozen} is not a noise factor")
+    print(f"nf_frozen_db = {10 * math.log10(frozen):.3f}")
+    print(f"nf_dsb_db = {10 * math.log10(frozen * math.pi ** 2 / 8):.3f}")
+    print("nf_dsb_db is an estimate from .noise with the LO frozen, not a periodic noise analysis")
+
+
 def main():
-    benches = {"top": top, "phase": phase}
+    benches = {"top": top, "phase": phase, "noise": noise}
     if len(sys.argv) < 2 or sys.argv[1] not in benches:
         sys.exit(f"usage: python3 -m hmix.post {{{'|'.join(benches)}}} [FOLDER]")
     benches[sys.argv[1]](folder())

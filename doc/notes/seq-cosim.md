@@ -14,17 +14,15 @@ This runs `iverilog -g2012 -Wall -s hmix_seq_cosim -o build/rtl/hmix_seq.vvp rtl
 
 ## Using it in a deck
 
-The deck must define the model itself, because the runner and the sign-off tool replace `$ROOT` in the deck text but not in included files:
+The model card of `d_cosim` sits inside `hmix_logic`, with its image given as `$ROOT/build/rtl/hmix_seq.vvp`. Both the project's runner (`hmix.spice`) and the sign-off tool read the project's included files into the deck and fill in `$ROOT`, and both link the image into the run folder, because ngspice lowers the case of that path.
 
 ```
 .include $ROOT/rtl/hmix_seq_analog.inc
-.model hmix_seq_vvp d_cosim simulation="ivlng" delay=100p
-+ sim_args=["$ROOT/build/rtl/hmix_seq.vvp"]
 xlogic vddl 0 test strobe latch ci2 ci1 ci0 cq2 cq1 cq0
 + oci2 oci1 oci0 ocq2 ocq1 ocq0 tc2 tc1 tc0 tben selq hmix_logic
 ```
 
-The kit's `sg13g2_stdcell.spice` must be included once ahead of it. The project runner `hmix.spice` already does so, and a second include only gives 84 redefinition warnings.
+The kit's `sg13g2_stdcell.spice` must be included once ahead of it. The project runner already does so, and a second include only gives 84 redefinition warnings.
 
 | Subcircuit port | Direction | Meaning |
 |---|---|---|
@@ -38,7 +36,7 @@ The kit's `sg13g2_stdcell.spice` must be included once ahead of it. The project 
 
 The pins are sampled at half of the `vddl` parameter with equal low and high thresholds. A threshold band would turn every slow edge into an unknown state, and Icarus treats 0 to x and x to 1 as two rising edges of STROBE. The bridge delays are set to 50 ps and the `d_cosim` output delay to 100 ps. With the defaults of 1 ns each, STROBE to TCODE took 2.1 ns instead of 0.29 ns.
 
-A `d_cosim` model card placed inside the subcircuit also works (tried with an absolute path in `sim_args`), but it is kept at top level for the `$ROOT` reason above. Only one `hmix_logic` instance per deck has been tried.
+Only one `hmix_logic` instance per deck has been tried.
 
 ## Port order of the wrapper
 

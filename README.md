@@ -1,0 +1,93 @@
+# I/Q active balanced harmonic mixer on IHP SG13G2
+
+This is hard IP for the 2.4 GHz receiver of a radio microcontroller. It converts RF from 2.40 to 2.48 GHz to
+baseband I and Q with an LO at half the RF frequency (1.20 to 1.24 GHz). Each mixer core switches at twice
+the LO, so LO leakage into the RF port mixes to the LO frequency and its odd harmonics and never to DC.
+Quadrature comes from four 45 degree phases of the LO, taken from all-pass RC bridges whose I/Q difference is
+flat to first order against RC spread and frequency. Second-order distortion from residual asymmetry is
+cancelled by a 3-bit trim that unbalances the two tail currents of each core. The circuit follows T. Yamaji,
+H. Tanimoto and H. Kokatsu, "An I/Q Active Balanced Harmonic Mixer with IM2 Cancelers and a 45° Phase
+Shifter", paper SP 23.3.
+
+```
+          LOP/LON (100 ohm on-chip termination, AC-coupled)
+             |
+        [lophase]  EF buffer, four all-pass bridges, wRC = tan 11.25, 33.75, 56.25, 78.75 deg
+             |  P1 (-22.5)   P2 (-67.5)   P3 (-112.5)   P4 (-157.5), each differential
+        [limiter] x4   input emitter followers, soft-limiting degenerated pair
+             |  I pair = P1, P3          Q pair = P2, P4
+  RFP/RFN ---+--------------+----------------------+
+             |              |                      |
+        [mixcore I]    [mixcore Q]    degenerated Gm, split tails, two cross-coupled quartets
+             |   ^          |   ^
+             |  [trimdac I] |  [trimdac Q]   3-bit offset binary tail trim, level shifters from VDDL
+             |   ^          |   ^
+   BBIP/BBIN |   +--- CODEI[2:0], CODEQ[2:0] from [hmix_seq] (pins, or the sequencer in test mode)
+             |              |  BBQP/BBQN
+        [testbuf]  RC low-pass and source follower on each output, 4:1 mux to ATEST
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Getting started
+
+Build the sequencer image and run the whole mixer at typical:
+
+    make typ
+
+Run the tests and the whole sign-off, as CI does:
+
+    make test
+
+`make corners` runs every bench over process, supply and temperature with the fixed-seed mismatch samples.
+`make trim SEED=7` steps both trim codes through all eight values on one mismatch sample at 27 C and 2.5 V and
+prints the IM2 shift and IIP2 at each code with the chosen code. `make core`, `make model` and `make testmode`
+stop with a message, because the drawn core, the behavioural model and the sequencer's own testbench are not
+built yet.
+
+## Tools
+
+| Tool | Used for |
+|---|---|
+| ngspice 45 with the XSPICE code models and `ivlng` | every bench, with the sequencer in Icarus through `d_cosim` |
+| Icarus Verilog 13 | the sequencer image for `d_cosim` |
+| IHP SG13G2 PDK under `$PDK_ROOT` | device models and the `sg13g2_stdcell` netlists |
+| Python 3.11 with numpy, scipy and pytest | measurement code, command benches and tests (`.ci/run` installs scipy, matplotlib and pytest) |
+| `signoff` | the project's sign-off, installed on the machine |
+
+`signoff run signoff/hmix.toml` runs every bench at the corners of the specification and judges each figure
+against its limit. Its last line is the verdict. Only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means
+that everything that failed is listed in `signoff/pending`, which CI prints, and `SIGNOFF FAIL` fails CI.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| VCC | supply | 2.5 V analog supply, 2.3 to 2.7 V |
+| VDDL | supply | 1.2 V logic rail (1.08 to 1.32 V) for the code pins, level shifters and sequencer |
+| GND | ground | substrate and both rails' return |
+| IREF | input | 20 uA reference current sunk into the IP |
+| LOP, LON | input | LO, 1.20 to 1.24 GHz, 100 ohm differential source, -6 dBm nominal (-9 to -3 dBm) |
+| RFP, RFN | input | RF, 2.40 to 2.48 GHz, 100 ohm differential source, AC-coupled on chip |
+| BBIP, BBIN, BBQP, BBQN | output | baseband, each pair loaded by 10 kohm in parallel with 2 pF |
+| CODEI[2:0], CODEQ[2:0] | input (VDDL) | IM2 trim codes outside test mode, offset binary |
+| TEST | input (VDDL) | test mode, active high; low resets the sequencer |
+| STROBE | input (VDDL) | tester strobe, rising edge |
+| LATCH | input (VDDL) | sampled at STROBE; high holds the present code and moves to the next channel |
+| SIDE | input (VDDL) | in test mode, selects the positive (low) or negative (high) output on ATEST |
+| TCODE[2:0] | output (VDDL) | the code under test |
+| ATEST | analog output | test pad, high impedance outside test mode |
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `cells/` | one hand-written SPICE subcircuit a block, the top level `hmix_top` and its estimated wire loads |
+| `rtl/` | the sequencer in SystemVerilog, its `d_cosim` wrapper and the netlist fragment that runs it in ngspice |
+| `benches/` | the sign-off benches (`top`, `phase`, `noise` decks) and block benches in `benches/blocks/` |
+| `hmix/` | measurement code and the command benches (`iip2`, `stress`) |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `tests/` | unit tests of the measurement code, their cases, and the planted faults |
+| `doc/` | the design review table and the design notes |
