@@ -59,6 +59,9 @@ def envelope(schedule, ramp=2e-9):
             points += [f"{start:.6g}", f"{level:.9g}"]
         points += [f"{start + ramp:.6g}", f"{new:.9g}"]
         level = new
+
+    # Hold the last level, because pwl() in a B source extrapolates past its last point
+    points += ["1", f"{level:.9g}"]
     return "pwl(time, " + ", ".join(points) + ")"
 
 

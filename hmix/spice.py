@@ -11,6 +11,7 @@ import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "hmix.limits.toml"
+CONFIG = ROOT / "signoff" / "hmix.toml"
 CELLS = ["lophase", "limiter", "mixcore", "trimdac", "testbuf"]
 
 
@@ -29,11 +30,16 @@ def models(corner, mismatch=False):
     return [f".lib {folder}/corner{name}.lib {section}" for name, section in sections.items()]
 
 
-def header(corner, seed=None, options="", overrides=None):
+def options():
+    """The simulator options that sign-off applies, from the project's configuration."""
+    return tomllib.loads(CONFIG.read_text()).get("spice", {}).get("options", "")
+
+
+def header(corner, seed=None, overrides=None):
     """Models, temperature, supplies and mismatch seed; overrides replaces vdd, vddl or temp."""
     values = {"vdd": corner["vdd"], "temp": corner["temp"], **corner.get("params", {}), **(overrides or {})}
     lines = models(corner, seed is not None)
-    lines.append(f".option seed={seed or 1} {options}".rstrip())
+    lines.append(f".option seed={seed or 1} {options()}".rstrip())
     lines.append(f".temp {values.pop('temp')}")
     lines += [f".param {name}={value}" for name, value in values.items()]
     return "\n".join(lines) + "\n"

@@ -50,6 +50,7 @@ def stimulus():
 
 
 def bench(folder, corner="tt", seed=None):
+    vdd = float(os.environ.get("SIGNOFF_VDD") or spice.corners()[corner]["vdd"])
     text = circuit_text()
     hbts = netlist.devices(text, TOP_LINE)
     if not hbts:
@@ -60,7 +61,8 @@ def bench(folder, corner="tt", seed=None):
     names = " ".join(f"v({node})" for node in nodes)
     body = (f"* Collector-emitter stress\n" + deck.header(None, corner, seed) + deck.netlist() + stimulus()
             + f".control\nsave {saves} i(vcc) i(vddl) v(atest)\n"
-            + "dc vcc 0 $&vdd 0.02\nset wr_singlescale\nset wr_vecnames\noption numdgt=7\n"
+            + f"dc vcc 0 {vdd:g} 0.02\n"
+            + "set wr_singlescale\nset wr_vecnames\noption numdgt=7\n"
             + f"wrdata ramp.dat {names}\n"
             + f"tran 10p {STOP:.6g} 0 10p\n"
             + f"wrdata transient.dat {names} i(vcc) i(vddl) v(atest)\n.endc\n")

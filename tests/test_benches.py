@@ -28,8 +28,15 @@ def test_envelope_steps_at_the_given_times():
     numbers = [float(word) for word in text[len("pwl(time, "):-1].split(",")]
     times, levels = numbers[0::2], numbers[1::2]
     assert times == sorted(times)
-    assert levels[-1] == 0.0
+    assert levels[-1] == 0.0 and levels[-2] == 0.0
+    assert times[-1] >= 1.0
     assert max(levels) == pytest.approx(deck.emf(-30) / 2)
+
+
+def test_envelope_holds_its_last_level():
+    text = deck.envelope([(0.0, -20.0)])
+    numbers = [float(word) for word in text[len("pwl(time, "):-1].split(",")]
+    assert numbers[-2] >= 1.0 and numbers[-1] == pytest.approx(deck.emf(-20) / 2)
 
 
 def test_flattening_names_every_hbt_node():

@@ -33,6 +33,7 @@ xdown vccdown 0 0 ibdown bbip bbin bbqp bbqn 0 0 0 atestdown testbuf
 vatestdown atestdown atestloaddown 0
 rloaddown atestloaddown 0 1meg
 cloaddown atestloaddown 0 10p
+
 * Clamp the start states in the operating point
 * Without uic the .ic values hold only while the operating point is solved, so the transient starts from them.
 .ic v(xup.gatei)=0 v(xup.gateq)=0 v(xup.gatep)=0 v(xup.gaten)=0 v(atestloadup)=1

@@ -20,6 +20,7 @@ i_ibdown vcc ibdown 20u
 vtadown tadown 0 0.8
 vtbdown tbdown 0 0.8
 xdown vcc 0 0 ibdown 0 0 0 tadown tbdown trimdac
+
 * Clamp the start states in the operating point
 * Without uic the .ic values hold only while the operating point is solved, so the transient starts from them.
 .ic v(xup.gatea2)={vdd} v(xup.gateb2)=0 v(xup.gatea1)=0 v(xup.gateb1)={vdd} v(xup.gatea0)=0 v(xup.gateb0)={vdd}

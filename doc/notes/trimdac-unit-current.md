@@ -11,3 +11,5 @@ The first cut used L = 2u for the PMOS unit devices and the NMOS mirror of IB. T
 | ff, 2.3 V, 85 C | 2.020 | 1.009 / 1.010 | 4.00 / 4.00 | 0.99 |
 
 The step is the change in the TA current from one code to the next, with TA and TB held at 0.8 V.
+
+With TA and TB both at 0.5 V or both at VCC - 0.8 V the unit moves by under 0.3% at ss_cold and ff_hot, and the steps stay within 1.000 to 1.019 units.
