@@ -1,5 +1,6 @@
 # Harmonic mixer: benches, records and sign-off
 
+SHELL := /bin/bash
 PYTHON ?= python3
 SEED ?= 7
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -14,6 +15,7 @@ rtl:
 	$(MAKE) -C rtl
 
 # Measurement code and whole sign-off, as CI runs them
+# The sign-off run is timed, because its CPU time (user plus sys) is a figure of the design review.
 test: rtl unit signoff
 
 unit:
@@ -22,13 +24,13 @@ unit:
 signoff: rtl
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
-	  signoff run $$config || exit 1; \
+	  time -p signoff run $$config || exit 1; \
 	done
 
-# Whole mixer at typical: gain, IIP3, I/Q phase, then IIP2 without mismatch
+# Whole mixer at typical: gain, IIP3, I/Q phase and gain error, then IIP2 on the first mismatch sample
 typ: rtl
 	signoff sim signoff/hmix.toml top phase --corner tt --samples 0 --out build/typ
-	$(PYTHON) -m hmix.iip2 --corner tt --dir build/typ/iip2
+	$(PYTHON) -m hmix.iip2 --corner tt --seed 1 --dir build/typ/iip2
 
 # Every bench over process, supply and temperature with the fixed-seed mismatch samples
 corners: rtl

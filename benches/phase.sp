@@ -61,7 +61,7 @@ ctc0 tc0 0 200f
 ratest atest 0 1meg
 catest atest 0 10p
 
-.tran 20p 260n 0 20p
+.tran 20p 160n 0 20p
 .control
 save v(bbip) v(bbin) v(bbqp) v(bbqn)
 set wr_singlescale

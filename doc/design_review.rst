@@ -36,8 +36,8 @@ until that run exists.
      - high
      - Each Gm device is built from 8 separate instances and each quartet position from 4 instances of Nx 2,
        never ``m=``.
-     - ``benches/blocks/core_gm_offset.py``, a DC mismatch run of ``mixcore`` over 30 seeds; the ``iip2`` bench
-       prints the chosen code.
+     - ``benches/blocks/core_gm_offset.py``, a DC mismatch run of ``mixcore`` over 30 seeds, summarised in
+       ``doc/notes/gm-offset.md``; the ``iip2`` bench prints the chosen code.
    * - R4
      - The IIP2 bench cannot resolve a 24 uV shift on 2 V outputs with the default tolerances, and separate
        tone-on and tone-off runs take different time steps.
@@ -90,4 +90,12 @@ until that run exists.
      - high
      - Each quartet position from 4 instances of Nx 2, a large LO swing at the quartet bases, and an IM2 budget
        for each mechanism with what one code step moves.
-     - ``benches/blocks/core_quartet_im2.py`` on 10 seeds and ``make trim`` on the same seeds.
+     - The IM2 budget of ``hmix/budget.py``, with mismatch switched on for one group of devices at a time on
+       three seeds, in ``doc/notes/im2-budget.md``, and ``make trim`` on the same seeds.
+
+The first cut added one element that the plan did not have. Each limiter sets its load common mode with a
+VBE multiplier that takes its current only from the lower halves of the load resistors, so it is a
+self-biased reference. It has no stable state without current, because the loads pull the node up from
+VCC whenever the multiplier is off. The ``stress`` bench sweeps VCC from 0 V to the corner's supply in DC
+steps and then runs its transient from the operating point at every corner; a transient start-up from all
+nodes at 0 V has not been run yet, and stays listed in ``signoff/pending``.

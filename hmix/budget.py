@@ -2,18 +2,21 @@
 
 import argparse
 import concurrent.futures
+import hashlib
 import json
 import math
 import os
 import pathlib
 import re
 import sys
+import time
 
 from hmix import deck, iip2, spice
 
 ROOT = spice.ROOT
 FOLDER = ROOT / "build" / "work" / "budget"
 LEVEL = -30.0
+FLOOR_LEVELS = (-60.0, -30.0, -27.0)
 
 # Gaussian draws that each kit device takes from the seed's stream, counted on ngspice 45 with the
 # kit's mismatch sections. A device with mm_ok=0 takes none.
@@ -111,8 +114,11 @@ def restrict(text, group):
     return draw_cells() + "\n".join(lines)
 
 
+PROJECT_NETLIST = deck.netlist
+
+
 def whole_netlist():
-    return spice.inline(deck.netlist())
+    return spice.inline(PROJECT_NETLIST())
 
 
 # Draw check
@@ -189,8 +195,8 @@ def check(seed=1):
 
 # Runs
 
-def run_name(seed, group, code):
-    return f"s{seed}_{group}_c{code}"
+def run_name(seed, group, code, floor=False):
+    return f"s{seed}_{group}_c{code}" + ("_floor" if floor else "")
 
 
 def alive(pid):
@@ -205,8 +211,8 @@ def alive(pid):
 
 def run_one(job):
     """One whole-IP run in its own process; the result is kept beside the waveforms."""
-    seed, group, code = job
-    place = FOLDER / "runs" / run_name(seed, group, code)
+    seed, group, code, floor = job
+    place = FOLDER / "runs" / run_name(seed, group, code, floor)
     result = place / "result.json"
     if result.exists():
         return job, json.loads(result.read_text())
@@ -217,20 +223,39 @@ def run_one(job):
     if claim.exists() and alive(claim.read_text().strip()):
         return job, None
     claim.write_text(f"{os.getpid()}\n")
+
+    # Point the iip2 bench at the restricted netlist, inside this worker process only
     text = restrict(whole_netlist(), group)
     deck.netlist = lambda: text
-    found = iip2.simulate(FOLDER / "runs", run_name(seed, group, code), (code, code), [LEVEL], iip2.NOMINAL,
-                          "tt", seed)
-    values = {channel: list(found[channel][LEVEL]) for channel in ("i", "q")}
+    levels = list(FLOOR_LEVELS) if floor else [LEVEL]
+
+    # Retry once a minute later, because the DAC and test buffer cells may be mid-edit
+    for attempt in (1, 2):
+        try:
+            found = iip2.simulate(FOLDER / "runs", run_name(seed, group, code, floor), (code, code), levels,
+                                  iip2.NOMINAL, "tt", seed)
+            break
+        except RuntimeError as error:
+            print(f"budget: {run_name(seed, group, code, floor)} failed (attempt {attempt}): {error}", flush=True)
+            if attempt == 2:
+                claim.unlink(missing_ok=True)
+                raise
+            time.sleep(60)
+            text = restrict(whole_netlist(), group)
+    if floor:
+        values = {channel: {str(level): list(found[channel][level]) for level in levels} for channel in ("i", "q")}
+    else:
+        values = {channel: list(found[channel][LEVEL]) for channel in ("i", "q")}
     result.write_text(json.dumps(values) + "\n")
     return job, values
 
 
-def jobs(seeds, groups, step_groups):
-    """Code 4 for every group, codes 0 and 7 for all devices, code 0 for the groups whose step is asked."""
-    listed = [(seed, "all", code) for seed in seeds for code in (4, 0, 7)]
-    listed += [(seed, group, 4) for seed in seeds for group in groups if group != "all"]
-    listed += [(seed, group, 0) for seed in seeds for group in step_groups if group != "all"]
+def jobs(seeds, groups, step_groups, floor_seeds=()):
+    """The bench's floor check, codes 4, 0 and 7 with all devices, then code 4 and code 0 group by group."""
+    listed = [(seed, "all", 4, True) for seed in floor_seeds]
+    listed += [(seed, "all", code, False) for seed in seeds for code in (4, 0, 7)]
+    listed += [(seed, group, 4, False) for group in groups if group != "all" for seed in seeds]
+    listed += [(seed, group, 0, False) for group in step_groups if group != "all" for seed in seeds]
     return listed
 
 
@@ -239,10 +264,13 @@ def run_all(listed, workers=2):
     with concurrent.futures.ProcessPoolExecutor(max_workers=workers) as pool:
         futures = [pool.submit(run_one, job) for job in listed]
         for number, future in enumerate(concurrent.futures.as_completed(futures), 1):
-            (seed, group, code), values = future.result()
+            (seed, group, code, floor), values = future.result()
             if values is None:
                 print(f"budget: {number}/{len(listed)} seed {seed} {group} code {code} claimed by another runner",
                       flush=True)
+                continue
+            if floor:
+                print(f"budget: {number}/{len(listed)} seed {seed} floor check at code {code}", flush=True)
                 continue
             results[(seed, group, code)] = values
             shifts = "  ".join(f"{channel}: {values[channel][0] * 1e6:+9.2f} uV" for channel in ("i", "q"))
@@ -250,10 +278,24 @@ def run_all(listed, workers=2):
     return results
 
 
+def cells_digest(deck_text):
+    """A digest of the project's cells in a run deck, the same for every group of one netlist."""
+    kept, inside = [], False
+    for line in logical_lines(deck_text):
+        words = line.split()
+        if words[:1] == [".subckt"]:
+            inside = not words[1].startswith("budget_draw")
+        if inside and not re.fullmatch(r"\S+_draw budget_draw\d+", line.strip()):
+            kept.append(re.sub(r"cosim\d+\.vvp", "cosim.vvp", re.sub(r" mm_ok=0$", "", line)))
+        if words[:1] == [".ends"]:
+            inside = False
+    return hashlib.sha1("\n".join(kept).encode()).hexdigest()[:10]
+
+
 def stored(seeds):
     results = {}
     for seed in seeds:
-        for path in sorted((FOLDER / "runs").glob(f"s{seed}_*_c*/result.json")):
+        for path in sorted((FOLDER / "runs").glob(f"s{seed}_*_c?/result.json")):
             _, group, code = path.parent.name.split("_")
             results[(seed, group, int(code[1:]))] = json.loads(path.read_text())
     return results
@@ -306,11 +348,44 @@ def table(results, seeds):
               f"sigma {sigma * 1e6:.2f} uV; largest |reach| {max(abs(value) for value in reach) * 1e6:.2f} uV")
 
 
+def floors(seeds):
+    """The bench's own floor and slope checks, for the seeds that have a floor run."""
+    problems = []
+    for seed in seeds:
+        path = FOLDER / "runs" / run_name(seed, "all", 4, True) / "result.json"
+        if not path.exists():
+            continue
+        values = json.loads(path.read_text())
+        print(f"\nfloor run {path.parent.name}:")
+        for channel in ("i", "q"):
+            shifts = {float(level): tuple(pair) for level, pair in values[channel].items()}
+            print("  " + "  ".join(f"{level:+.0f} dBm {pair[0] * 1e6:+.3f} uV" for level, pair in shifts.items()))
+            problems += iip2.check_resolution(channel, shifts)
+    for problem in problems:
+        print(f"budget: {problem}")
+    return problems
+
+
+def netlists(results):
+    """Runs grouped by the digest of the cells they simulated."""
+    found = {}
+    for seed, group, code in sorted(results):
+        deck_path = FOLDER / "runs" / run_name(seed, group, code) / "run.sp"
+        found.setdefault(cells_digest(deck_path.read_text()), []).append(run_name(seed, group, code))
+    print()
+    for digest, names in found.items():
+        print(f"cells {digest}: {' '.join(names)}")
+    if len(found) > 1:
+        print("budget: the runs did not all simulate the same cells, so their samples differ")
+    return found
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--seeds", type=int, nargs="+", default=[1, 2, 3])
     parser.add_argument("--groups", nargs="+", default=list(GROUPS), choices=GROUPS)
     parser.add_argument("--steps", nargs="*", default=[], choices=GROUPS, help="groups also run at code 0")
+    parser.add_argument("--floor", type=int, nargs="*", default=[], help="seeds that get the bench's floor run")
     parser.add_argument("--check", action="store_true", help="only compare the draws of every group")
     parser.add_argument("--table", action="store_true", help="only print the stored results")
     parser.add_argument("--workers", type=int, default=2)
@@ -320,10 +395,13 @@ def main():
             check(arguments.seeds[0])
             return
         if not arguments.table:
-            listed = jobs(arguments.seeds, arguments.groups, arguments.steps)
+            listed = jobs(arguments.seeds, arguments.groups, arguments.steps, arguments.floor)
             print(f"budget: {len(listed)} runs, {min(arguments.workers, 2)} at once", flush=True)
             run_all(listed, min(arguments.workers, 2))
-        table(stored(arguments.seeds), arguments.seeds)
+        results = stored(arguments.seeds)
+        table(results, arguments.seeds)
+        floors(arguments.seeds)
+        netlists(results)
     except (RuntimeError, ValueError) as error:
         sys.exit(f"budget: {error}")
 

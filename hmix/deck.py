@@ -74,17 +74,34 @@ def tone_source(name, node_p, node_n, tones):
             f"r{name}n {name}_sn {node_n} {SOURCE_OHMS / 2:g}\n")
 
 
+def code_level(steps, channel, bit, edge=0.2e-9):
+    """A pin level that follows (time, (code I, code Q)) steps, as a constant or a pwl() with real edges."""
+    values = [code_bits(codes[channel])[2 - bit] for _, codes in steps]
+    if len(set(values)) == 1:
+        return f"{{{values[0]}*vddl}}"
+    points, level = [f"0 {{{values[0]}*vddl}}"], values[0]
+    for (start, _), value in zip(steps[1:], values[1:]):
+        if value != level:
+            points += [f"{start:.6g} {{{level}*vddl}}", f"{start + edge:.6g} {{{value}*vddl}}"]
+            level = value
+    return "pwl(" + " ".join(points) + ")"
+
+
 def pins(codes=(4, 4), lo_dbm=-6.0, lo_hz=1.22e9, rf_text=None, test="0", strobe="0", latch="0", side="0"):
-    """Supplies, LO, RF, code and test pins, loads and the IP instance."""
+    """Supplies, LO, RF, code and test pins, loads and the IP instance.
+
+    codes is one pair (code I, code Q), or a list of (time, pair) steps that the code pins follow.
+    """
+    steps = codes if isinstance(codes, list) else [(0.0, tuple(codes))]
     lo = emf(lo_dbm) / 2
     lines = [
         "vcc vcc 0 {vdd}", "vddl vddl 0 {vddl}", "iref vcc iref 20u",
         f"vlop lo_sp 0 dc 0 sin(0 {lo:.9g} {lo_hz:.9g})", f"vlon lo_sn 0 dc 0 sin(0 {-lo:.9g} {lo_hz:.9g})",
         "rlop lo_sp lop 50", "rlon lo_sn lon 50",
     ]
-    for channel, code in zip(("ci", "cq"), codes):
-        for bit, value in zip((2, 1, 0), code_bits(code)):
-            lines.append(f"v{channel}{bit} {channel}{bit}_s 0 {{{value}*vddl}}")
+    for index, channel in enumerate(("ci", "cq")):
+        for bit in (2, 1, 0):
+            lines.append(f"v{channel}{bit} {channel}{bit}_s 0 {code_level(steps, index, bit)}")
             lines.append(f"r{channel}{bit} {channel}{bit}_s {channel}{bit} 1k")
     for pin, level in (("test", test), ("strobe", strobe), ("latch", latch), ("side", side)):
         lines.append(f"v{pin} {pin}_s 0 {level}")

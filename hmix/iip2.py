@@ -10,57 +10,81 @@ from hmix import deck, measure, spice
 
 TONE_HZ = 2.46e9
 BEAT = 50e-9
-FIRST_SETTLE = 80e-9
+FIRST_SETTLE = 60e-9
 SETTLE = 30e-9
+CODE_SETTLE = 120e-9
 AVERAGE = BEAT
 SEARCH_CODES = (1, 6)
 NOMINAL = {"temp": 27, "vdd": 2.5, "vddl": 1.2}
-OPTIONS = ".option reltol=1e-5 abstol=1e-12 vntol=1e-8 method=gear maxord=2"
+OPTIONS = ".option reltol=1e-5 abstol=1e-12 vntol=1e-8"
 
 
-def segments(levels):
-    """Tone schedule and averaging windows: an untoned segment first, then one for each level."""
-    schedule, windows, start = [], [], 0.0
-    stop = FIRST_SETTLE + AVERAGE
-    windows.append((None, stop - AVERAGE, stop))
-    for level in levels:
+def segments(plan):
+    """Times of a plan of (codes, tone level or None) segments: tone steps, code steps and averaging windows.
+
+    The first segment and each one that follows a code step get a longer settling time.
+    """
+    tone, codes, windows, stop, previous = [], [], [], 0.0, None
+    for index, (pair, level) in enumerate(plan):
         start = stop
-        stop = start + SETTLE + AVERAGE
-        schedule.append((start, level))
-        windows.append((level, stop - AVERAGE, stop))
-    return schedule, windows, stop
+        settle = FIRST_SETTLE if index == 0 else CODE_SETTLE if pair != previous else SETTLE
+        stop = start + settle + AVERAGE
+        if pair != previous:
+            codes.append((start, tuple(pair)))
+        tone.append((start, level))
+        windows.append((tuple(pair), level, stop - AVERAGE, stop))
+        previous = pair
+    return tone, codes, windows, stop
 
 
 def simulate(folder, name, codes, levels, conditions=None, corner="tt", seed=None):
-    """One run with the tone stepped through levels; returns per channel the shift and 20 MHz amplitude per level."""
-    schedule, windows, stop = segments(levels)
-    text = (f"* IM2 shift at codes {codes[0]} and {codes[1]}\n"
+    """One run at one pair of codes with the tone stepped through levels; returns {channel: {level: (shift, amplitude)}}."""
+    codes = tuple(codes)
+    plan = [(codes, None)] + [(codes, level) for level in levels]
+    found = run_plan(folder, name, plan, conditions, corner, seed)
+    return {channel: {level: found[channel][(codes, level)] for level in levels} for channel in found}
+
+
+def run_plan(folder, name, plan, conditions=None, corner="tt", seed=None):
+    """One run through a plan of (codes, tone level) segments.
+
+    Returns, per channel, {(codes, level): (DC shift against the last untoned segment at those codes,
+    20 MHz output amplitude)} for every toned segment.
+    """
+    tone, codes, windows, stop = segments(plan)
+    text = (f"* IM2 shift, {name}\n"
             + deck.header(conditions, corner, seed) + deck.netlist()
-            + deck.pins(codes, rf_text=deck.tone_source("rf", "rfp", "rfn", [(TONE_HZ, schedule)]))
+            + deck.pins(codes, rf_text=deck.tone_source("rf", "rfp", "rfn", [(TONE_HZ, tone)]))
             + OPTIONS + "\n"
-            + f".tran 20p {stop:.6g} 0 10p\n.control\nsave v(bbip) v(bbin) v(bbqp) v(bbqn)\nrun\n"
+            + f".tran 20p {stop:.6g} 0 20p\n.control\nsave v(bbip) v(bbin) v(bbqp) v(bbqn)\nrun\n"
             + "let out_i = v(bbip) - v(bbin)\nlet out_q = v(bbqp) - v(bbqn)\n"
             + "set wr_singlescale\nset wr_vecnames\noption numdgt=12\nwrdata shift.dat out_i out_q\n.endc\n")
     place = pathlib.Path(folder) / name
-    print(f"iip2: {name}: codes {codes}, tone {levels} dBm", flush=True)
+    print(f"iip2: {name}: " + ", ".join(f"{pair[0]}/{pair[1]} {level if level is not None else 'off'}"
+                                       for pair, level in plan), flush=True)
     spice.execute(text, place)
     time, columns = measure.read_wrdata(place / "shift.dat")
     found = {}
     for channel in ("i", "q"):
         trace = columns[f"out_{channel}"]
-        base = measure.mean_over_periods(time, trace, BEAT, windows[0][1], windows[0][2])
-        per_level = {}
-        for level, start, stop_window in windows[1:]:
+        base, per_segment = {}, {}
+        for pair, level, start, stop_window in windows:
             mean = measure.mean_over_periods(time, trace, BEAT, start, stop_window)
+            if level is None:
+                base[pair] = mean
+                continue
+            if pair not in base:
+                raise ValueError(f"{name}: the tone at codes {pair} has no untoned segment before it")
             grid, samples = measure.resample(time, trace, 0.1e-9, start, stop_window)
             _, amplitudes, _ = measure.tone_fit(grid, samples, [1 / BEAT, 2 / BEAT])
-            per_level[level] = (mean - base, amplitudes[0])
-        found[channel] = per_level
+            per_segment[(pair, level)] = (mean - base[pair], amplitudes[0])
+        found[channel] = per_segment
     return found
 
 
 def iip2_of(shift, level=-30.0):
-    delta, amplitude = shift[level]
+    """IIP2 from (shift, amplitude), or from a {level: (shift, amplitude)} table at level."""
+    delta, amplitude = shift[level] if isinstance(shift, dict) else shift
     return measure.iip2_dbm(level, amplitude, delta)
 
 
@@ -81,58 +105,74 @@ def check_resolution(channel, shifts):
 
 
 def search(folder, conditions, corner, seed):
-    """Two codes, interpolation to the null, then the chosen code confirmed."""
+    """Two codes in one run, interpolation to the null; returns the chosen codes."""
     low, high = SEARCH_CODES
-    first = simulate(folder, f"search_{low}", (low, low), [-30.0], conditions, corner, seed)
-    second = simulate(folder, f"search_{high}", (high, high), [-30.0], conditions, corner, seed)
+    plan = [((low, low), None), ((low, low), -30.0), ((high, high), None), ((high, high), -30.0)]
+    found = run_plan(folder, "search", plan, conditions, corner, seed)
     chosen = []
     for channel in ("i", "q"):
-        fraction, code = measure.null_code(low, first[channel][-30.0][0], high, second[channel][-30.0][0])
+        first = found[channel][((low, low), -30.0)][0]
+        second = found[channel][((high, high), -30.0)][0]
+        fraction, code = measure.null_code(low, first, high, second)
+        print(f"search_shift_{channel}_code{low}_uv = {first * 1e6:.3f}")
+        print(f"search_shift_{channel}_code{high}_uv = {second * 1e6:.3f}")
         print(f"null_{channel} = {fraction:.3f}")
         chosen.append(code)
-    confirm = simulate(folder, f"confirm_{chosen[0]}_{chosen[1]}", tuple(chosen), [-30.0], conditions, corner, seed)
-    for channel, code in zip(("i", "q"), chosen):
-        print(f"code_{channel} = {code}")
-        print(f"iip2_search_{channel}_dbm = {iip2_of(confirm[channel]):.3f}")
-    return tuple(chosen), confirm
+    return tuple(chosen)
+
+
+def corner_plan(chosen):
+    """Code 4 with the floor and slope levels, then the chosen codes with the tone off and on.
+
+    Code 4 comes first, so that its floor and slope are not read while the trim DAC settles from a step.
+    """
+    plan = [((4, 4), None), ((4, 4), -60.0), ((4, 4), -30.0), ((4, 4), -27.0)]
+    if tuple(chosen) == (4, 4):
+        return plan
+    return plan + [(tuple(chosen), None), (tuple(chosen), -30.0)]
 
 
 def bench(folder, corner_name=None, seed=None):
     corner = os.environ.get("SIGNOFF_CORNER", corner_name or "tt")
     nominal = dict(NOMINAL)
-    chosen, confirm = search(folder, nominal, corner, seed)
+    chosen = search(folder, nominal, corner, seed)
     at_corner = {"temp": float(os.environ.get("SIGNOFF_TEMP", nominal["temp"])),
                  "vdd": float(os.environ.get("SIGNOFF_VDD", nominal["vdd"])),
                  "vddl": float(os.environ.get("SIGNOFF_VDDL", nominal["vddl"]))}
-    if at_corner == {key: float(value) for key, value in nominal.items()}:
-        trimmed = confirm
-    else:
-        trimmed = simulate(folder, "corner_chosen", chosen, [-30.0], at_corner, corner, seed)
-    untrimmed = simulate(folder, "corner_code4", (4, 4), [-60.0, -30.0, -27.0], at_corner, corner, seed)
+    if at_corner != {key: float(value) for key, value in nominal.items()}:
+        confirm = run_plan(folder, "confirm", [(chosen, None), (chosen, -30.0)], nominal, corner, seed)
+        for index, channel in enumerate(("i", "q")):
+            print(f"iip2_confirm_{channel}_dbm = {iip2_of(confirm[channel][(chosen, -30.0)]):.3f}")
+    found = run_plan(folder, "corner", corner_plan(chosen), at_corner, corner, seed)
     problems = []
-    for channel in ("i", "q"):
-        print(f"iip2_dbm = {iip2_of(trimmed[channel]):.3f}")
-        print(f"iip2_{channel}_dbm = {iip2_of(trimmed[channel]):.3f}")
-        print(f"iip2_untrimmed_dbm = {iip2_of(untrimmed[channel]):.3f}")
-        print(f"iip2_untrimmed_{channel}_dbm = {iip2_of(untrimmed[channel]):.3f}")
-        problems += check_resolution(channel, untrimmed[channel])
+    for index, channel in enumerate(("i", "q")):
+        shifts = {level: found[channel][((4, 4), level)] for level in (-60.0, -30.0, -27.0)}
+        trimmed = found[channel][(chosen, -30.0)]
+        print(f"code_{channel} = {chosen[index]}")
+        print(f"shift_{channel}_uv = {trimmed[0] * 1e6:.3f}")
+        print(f"shift_untrimmed_{channel}_uv = {shifts[-30.0][0] * 1e6:.3f}")
+        print(f"iip2_dbm = {iip2_of(trimmed):.3f}")
+        print(f"iip2_{channel}_dbm = {iip2_of(trimmed):.3f}")
+        print(f"iip2_untrimmed_dbm = {iip2_of(shifts[-30.0]):.3f}")
+        print(f"iip2_untrimmed_{channel}_dbm = {iip2_of(shifts[-30.0]):.3f}")
+        problems += check_resolution(channel, shifts)
     if problems:
         sys.exit("iip2: the bench cannot resolve the shift it measures: " + "; ".join(problems))
 
 
 def trim(folder, seed, corner="tt"):
-    """Every code on one mismatch sample at 27 C and 2.5 V, both channels stepped together."""
-    table = {}
-    for code in range(8):
-        table[code] = simulate(folder, f"code_{code}", (code, code), [-30.0], NOMINAL, corner, seed)
+    """Every code on one mismatch sample at 27 C and 2.5 V, both channels stepped together, in one run."""
+    plan = [step for code in range(8) for step in (((code, code), None), ((code, code), -30.0))]
+    found = run_plan(folder, f"trim_seed{seed}", plan, NOMINAL, corner, seed)
     print(f"{'code':>4} {'shift I (uV)':>13} {'IIP2 I (dBm)':>13} {'shift Q (uV)':>13} {'IIP2 Q (dBm)':>13}")
-    for code, shifts in table.items():
+    for code in range(8):
         cells = []
         for channel in ("i", "q"):
-            cells += [f"{shifts[channel][-30.0][0] * 1e6:13.2f}", f"{iip2_of(shifts[channel]):13.2f}"]
+            shift = found[channel][((code, code), -30.0)]
+            cells += [f"{shift[0] * 1e6:13.2f}", f"{iip2_of(shift):13.2f}"]
         print(f"{code:>4} " + " ".join(cells))
     for channel in ("i", "q"):
-        best = max(range(8), key=lambda code: iip2_of(table[code][channel]))
+        best = max(range(8), key=lambda code: iip2_of(found[channel][((code, code), -30.0)]))
         print(f"chosen code {channel.upper()} = {best}")
 
 

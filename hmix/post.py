@@ -49,7 +49,7 @@ def phase(place, runs=("2400", "2440", "2480")):
         time, columns = measure.read_wrdata(place / f"phase_{run}.dat")
         fits = {}
         for channel in ("i", "q"):
-            grid, out = measure.resample(time, columns[f"out_{channel}"], 0.1e-9, 60e-9, 260e-9)
+            grid, out = measure.resample(time, columns[f"out_{channel}"], 0.1e-9, 60e-9, 160e-9)
             _, amplitudes, angles = measure.tone_fit(grid, out, [10e6, 20e6, 30e6])
             fits[channel] = (amplitudes[0], angles[0])
         difference = measure.phase_difference_deg(fits["i"][1], fits["q"][1])

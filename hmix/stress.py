@@ -59,7 +59,9 @@ def bench(folder, corner="tt", seed=None):
     print(f"stress: {len(hbts)} HBTs on {len(nodes)} nodes", flush=True)
     saves = " ".join(f"v({node})" for node in nodes)
     names = " ".join(f"v({node})" for node in nodes)
+    # Integrate with gear across the supply ramp and VDDL steps, where the kit MOS models tend to stop on tiny steps
     body = (f"* Collector-emitter stress\n" + deck.header(None, corner, seed) + deck.netlist() + stimulus()
+            + ".option method=gear\n"
             + f".control\nsave {saves} i(vcc) i(vddl) v(atest)\n"
             + f"dc vcc 0 {vdd:g} 0.02\n"
             + "set wr_singlescale\nset wr_vecnames\noption numdgt=7\n"

@@ -57,15 +57,31 @@ def test_flattening_refuses_a_wrong_port_count():
         netlist.devices(text, "xdut vcc 0 a b y top")
 
 
-def test_segments_average_whole_beats_after_settling():
-    schedule, windows, stop = iip2.segments([-30.0, -27.0])
-    assert [level for _, level in schedule] == [-30.0, -27.0]
-    for _, start, end in windows:
-        assert (end - start) / iip2.BEAT == pytest.approx(round((end - start) / iip2.BEAT))
-        assert end - start >= iip2.BEAT
-    assert windows[0][0] is None
-    assert schedule[0][0] == pytest.approx(windows[0][2])
-    assert stop == pytest.approx(windows[-1][2])
+def test_segments_settle_longer_after_a_code_step():
+    plan = [((1, 1), None), ((1, 1), -30.0), ((6, 6), None), ((6, 6), -30.0)]
+    tone, codes, windows, stop = iip2.segments(plan)
+    assert codes == [(0.0, (1, 1)), (windows[1][3], (6, 6))]
+    assert [level for _, level in tone] == [None, -30.0, None, -30.0]
+    for _, _, start, end in windows:
+        assert end - start == pytest.approx(iip2.BEAT)
+    starts = [0.0] + [window[3] for window in windows[:-1]]
+    settles = [window[2] - begin for window, begin in zip(windows, starts)]
+    assert settles == pytest.approx([iip2.FIRST_SETTLE, iip2.SETTLE, iip2.CODE_SETTLE, iip2.SETTLE])
+    assert stop == pytest.approx(windows[-1][3])
+
+
+def test_code_pins_step_with_real_edges():
+    steps = [(0.0, (4, 6)), (200e-9, (5, 2))]
+    assert deck.code_level(steps, 0, 0) == "pwl(0 {0*vddl} 2e-07 {0*vddl} 2.002e-07 {1*vddl})"
+    assert deck.code_level(steps, 1, 2) == "pwl(0 {1*vddl} 2e-07 {1*vddl} 2.002e-07 {0*vddl})"
+    assert deck.code_level(steps, 0, 2) == "{1*vddl}"
+    assert deck.code_level(steps, 1, 1) == "{1*vddl}"
+
+
+def test_iip2_reads_a_table_or_a_pair():
+    pair = (24e-6, 0.085)
+    assert iip2.iip2_of(pair) == pytest.approx(iip2.iip2_of({-30.0: pair}))
+    assert iip2.iip2_of(pair) == pytest.approx(-30 + 20 * math.log10(0.085 / 48e-6))
 
 
 def test_resolution_checks_pass_a_clean_square_law():

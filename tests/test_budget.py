@@ -142,3 +142,24 @@ def test_core_deck_steps_the_codes():
     assert deck.startswith("* ")
     assert deck.count("\ndc vvcc 0 2.5 0.025\n") == 3
     assert "alter vd2 dc = 1.2" in deck and "vlo lo 0 1.790000" in deck
+
+
+def test_cells_digest_ignores_the_group():
+    digests = {budget.cells_digest(budget.restrict(CELLS, group)) for group in budget.GROUPS}
+    assert len(digests) == 1
+    assert budget.cells_digest(CELLS.replace("Nx=3", "Nx=2")) not in digests
+
+
+def test_whole_netlist_survives_a_run_patch(monkeypatch):
+    before = budget.whole_netlist()
+    monkeypatch.setattr(budget.deck, "netlist", lambda: "* patched\n")
+    assert budget.whole_netlist() == before
+
+
+def test_jobs_put_the_floor_run_and_the_reach_first():
+    listed = budget.jobs([1, 2], ["all", "quartets", "gm"], ["gm"], [1])
+    assert listed[0] == (1, "all", 4, True)
+    assert listed[1:7] == [(seed, "all", code, False) for seed in (1, 2) for code in (4, 0, 7)]
+    assert listed[7:] == [(1, "quartets", 4, False), (2, "quartets", 4, False), (1, "gm", 4, False),
+                          (2, "gm", 4, False), (1, "gm", 0, False), (2, "gm", 0, False)]
+    assert budget.run_name(1, "all", 4, True) == "s1_all_c4_floor"
