@@ -42,26 +42,6 @@ def top(place, rf_dbm=-30.0, rf_tones=(2.441e9, 2.442e9)):
     print(f"iq_phase_deg = {measure.phase_difference_deg(phases['i'], phases['q']):.3f}")
 
 
-def phase(place, runs=("2400", "2440", "2480")):
-    """I/Q phase error and gain mismatch at 10 MHz IF across the band."""
-    errors, mismatches = [], []
-    for run in runs:
-        time, columns = measure.read_wrdata(place / f"phase_{run}.dat")
-        fits = {}
-        for channel in ("i", "q"):
-            grid, out = measure.resample(time, columns[f"out_{channel}"], 0.1e-9, 60e-9, 160e-9)
-            _, amplitudes, angles = measure.tone_fit(grid, out, [10e6, 20e6, 30e6])
-            fits[channel] = (amplitudes[0], angles[0])
-        difference = measure.phase_difference_deg(fits["i"][1], fits["q"][1])
-        balance = 20 * math.log10(fits["i"][0] / fits["q"][0])
-        print(f"iq_phase_{run}_deg = {difference:.3f}")
-        print(f"iq_balance_{run}_db = {balance:.4f}")
-        errors.append(abs(difference - 90.0))
-        mismatches.append(abs(balance))
-    print(f"phase_error_deg = {measure.worst(errors, 'max'):.3f}")
-    print(f"gain_mismatch_db = {measure.worst(mismatches, 'max'):.4f}")
-
-
 def noise(place):
     """DSB noise figure from the frozen-LO input noise at 2.44 GHz, as an estimate.
 
@@ -80,7 +60,7 @@ def noise(place):
 
 
 def main():
-    benches = {"top": top, "phase": phase, "noise": noise}
+    benches = {"top": top, "noise": noise}
     if len(sys.argv) < 2 or sys.argv[1] not in benches:
         sys.exit(f"usage: python3 -m hmix.post {{{'|'.join(benches)}}} [FOLDER]")
     benches[sys.argv[1]](folder())

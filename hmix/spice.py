@@ -117,7 +117,8 @@ def execute(text, folder, timeout=3600, name="run"):
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
     errors = [line for line in log.split("\n") if re.search(
-        r"^\s*(Error|ERROR|Fatal)\b|error:|Timestep too small|simulation\(s\) aborted|Unable to open", line)]
+        r"^\s*(Error|ERROR|Fatal)\b|error:|Timestep too small|simulation\(s\) aborted|Unable to open|"
+        r"mismatched XSPICE/co-simulator", line)]
     if done.returncode != 0 or errors:
         raise RuntimeError(f"ngspice failed in {folder}: {(errors or [log[-400:]])[0]}")
     return log

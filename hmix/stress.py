@@ -59,17 +59,18 @@ def bench(folder, corner="tt", seed=None):
     print(f"stress: {len(hbts)} HBTs on {len(nodes)} nodes", flush=True)
     saves = " ".join(f"v({node})" for node in nodes)
     names = " ".join(f"v({node})" for node in nodes)
+    # Run the ramp and the transient as two processes, because the sequencer's co-simulation does not
+    # start again after a first analysis in the same ngspice session.
     # Integrate with gear across the supply ramp and VDDL steps, where the kit MOS models tend to stop on tiny steps
-    body = (f"* Collector-emitter stress\n" + deck.header(None, corner, seed) + deck.netlist() + stimulus()
-            + ".option method=gear\n"
-            + f".control\nsave {saves} i(vcc) i(vddl) v(atest)\n"
-            + f"dc vcc 0 {vdd:g} 0.02\n"
-            + "set wr_singlescale\nset wr_vecnames\noption numdgt=7\n"
-            + f"wrdata ramp.dat {names}\n"
-            + f"tran 10p {STOP:.6g} 0 10p\n"
-            + f"wrdata transient.dat {names} i(vcc) i(vddl) v(atest)\n.endc\n")
+    common = deck.header(None, corner, seed) + deck.netlist() + stimulus() + ".option method=gear\n"
+    writing = "set wr_singlescale\nset wr_vecnames\noption numdgt=7\n"
     place = pathlib.Path(folder)
-    spice.execute(body, place, name="stress")
+    spice.execute("* Collector-emitter stress, supply ramp\n" + common
+                  + f".control\nsave {saves}\ndc vcc 0 {vdd:g} 0.02\n{writing}wrdata ramp.dat {names}\n.endc\n",
+                  place, name="ramp")
+    spice.execute("* Collector-emitter stress, mode changes\n" + common
+                  + f".control\nsave {saves} i(vcc) i(vddl) v(atest)\ntran 10p {STOP:.6g} 0 10p\n{writing}"
+                  + f"wrdata transient.dat {names} i(vcc) i(vddl) v(atest)\n.endc\n", place, name="transient")
     worst = (-1.0, "", "")
     for label in ("ramp", "transient"):
         axis, columns = measure.read_wrdata(place / f"{label}.dat")

@@ -1,95 +1,0 @@
-* I/Q phase and gain balance across the band
-
-.include "$ROOT/cells/hmix_top.sp"
-
-* Stimulus levels, 10 MHz IF
-.param lo_dbm=-6 rf_dbm=-30 frf=2.44g flo={(frf-10meg)/2}
-.param lo_emf={sqrt(8*100*1m*pow(10, lo_dbm/10))}
-.param rf_emf={sqrt(8*100*1m*pow(10, rf_dbm/10))}
-
-* Supplies and reference
-vcc vcc 0 {vdd}
-vddl vddl 0 {vddl}
-iref vcc iref 20u
-
-* LO from a 100 ohm differential source
-vlop lo_sp 0 dc 0 sin(0 {lo_emf/2} {flo})
-vlon lo_sn 0 dc 0 sin(0 {-lo_emf/2} {flo})
-rlop lo_sp lop 50
-rlon lo_sn lon 50
-
-* One RF tone from a 100 ohm differential source
-vrfp rf_sp 0 dc 0 sin(0 {rf_emf/2} {frf})
-vrfn rf_sn 0 dc 0 sin(0 {-rf_emf/2} {frf})
-rrfp rf_sp rfp 50
-rrfn rf_sn rfn 50
-
-* Code pins at code 4 in normal mode
-vci2 ci2_s 0 {vddl}
-vci1 ci1_s 0 0
-vci0 ci0_s 0 0
-vcq2 cq2_s 0 {vddl}
-vcq1 cq1_s 0 0
-vcq0 cq0_s 0 0
-vtest test_s 0 0
-vstrobe strobe_s 0 0
-vlatch latch_s 0 0
-vside side_s 0 0
-rci2 ci2_s ci2 1k
-rci1 ci1_s ci1 1k
-rci0 ci0_s ci0 1k
-rcq2 cq2_s cq2 1k
-rcq1 cq1_s cq1 1k
-rcq0 cq0_s cq0 1k
-rtest test_s test 1k
-rstrobe strobe_s strobe 1k
-rlatch latch_s latch 1k
-rside side_s side 1k
-
-* The IP
-xdut vcc vddl 0 iref lop lon rfp rfn bbip bbin bbqp bbqn ci2 ci1 ci0 cq2 cq1 cq0
-+ test strobe latch side tc2 tc1 tc0 atest hmix_top
-
-* Baseband loads, tester loads
-rloadi bbip bbin 10k
-cloadi bbip bbin 2p
-rloadq bbqp bbqn 10k
-cloadq bbqp bbqn 2p
-ctc2 tc2 0 200f
-ctc1 tc1 0 200f
-ctc0 tc0 0 200f
-ratest atest 0 1meg
-catest atest 0 10p
-
-.tran 20p 160n 0 20p
-.control
-save v(bbip) v(bbin) v(bbqp) v(bbqn)
-set wr_singlescale
-set wr_vecnames
-option numdgt=10
-
-* Step the RF across the band with the LO following
-alterparam frf=2.40g
-alterparam flo=1.195g
-reset
-run
-let out_i = v(bbip) - v(bbin)
-let out_q = v(bbqp) - v(bbqn)
-wrdata phase_2400.dat out_i out_q
-
-alterparam frf=2.44g
-alterparam flo=1.215g
-reset
-run
-let out_i = v(bbip) - v(bbin)
-let out_q = v(bbqp) - v(bbqn)
-wrdata phase_2440.dat out_i out_q
-
-alterparam frf=2.48g
-alterparam flo=1.235g
-reset
-run
-let out_i = v(bbip) - v(bbin)
-let out_q = v(bbqp) - v(bbqn)
-wrdata phase_2480.dat out_i out_q
-.endc

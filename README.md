@@ -29,7 +29,32 @@ Shifter", paper SP 23.3.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the transistor schematics with estimated wire loads, simulated in ngspice
+45 by `signoff sim` on 2026-12-21 with the command given in the last column (CI runs the same benches in
+`signoff run signoff/hmix.toml`). None of them comes from an extracted layout yet. The corners are tt
+(2.5 V, 27 C), ss_cold (ss, 2.3 V, -40 C, passives and HBTs at their worst) and ff_hot (ff, 2.7 V, 85 C,
+passives and HBTs at their best).
+
+| Figure | Specification | tt | ss_cold | ff_hot | Run |
+|---|---|---|---|---|---|
+| Conversion gain, 2.441 GHz to 1 MHz, I / Q | at least 6 dB | 9.52 / 9.50 dB | 10.62 / 10.61 dB | 8.28 / 8.23 dB | `signoff sim signoff/hmix.toml top` |
+| IIP3, I / Q | at least -10 dBm | -3.4 / -3.6 dBm | -2.7 / -2.6 dBm | -3.2 / -3.8 dBm | `signoff sim signoff/hmix.toml top` |
+| I minus Q phase at 1 MHz | 86 to 94 deg | 90.26 deg | 89.92 deg | 90.87 deg | `signoff sim signoff/hmix.toml top` |
+| Supply current, both rails | at most 20 mA at tt | 13.1 mA | 11.9 mA | 14.4 mA | `signoff sim signoff/hmix.toml top` |
+| I/Q phase error, 2.40 to 2.48 GHz, with mismatch | at most 4 deg | PHASE_TT | PHASE_SS | PHASE_FF | `signoff sim signoff/hmix.toml phase` (3 samples) |
+| I/Q gain mismatch | at most 0.3 dB | BAL_TT | BAL_SS | BAL_FF | `signoff sim signoff/hmix.toml phase` |
+| Highest HBT collector-emitter voltage | at most 1.5 V | 1.256 V | 1.354 V | 1.152 V | `signoff sim signoff/hmix.toml stress` |
+| IIP2 after trim, samples 1 and 2 | at least +35 dBm | IIP2_TT | not run yet | not run yet | `signoff sim signoff/hmix.toml iip2 --corner tt --samples 2` |
+| DSB noise figure, estimate from .noise | at most 15 dB (stretch) | 8.2 dB | NF_SS | NF_FF | `signoff sim signoff/hmix.toml noise` |
+
+IIP2 after trim does not meet the specification yet. The tail trim moves the baseband IM2 shift by 2 to 22
+uV over its whole range, while the quartets' emitter-resistance mismatch alone makes untrimmed shifts of
+6 to 22 uV (`doc/notes/im2-budget.md`). The design needs a second lever, which is listed in
+`signoff/pending` with the best figures. The `iip2` bench also fails its own slope check at its present
+tolerance, so it resolves about 2 uV and not the 1 uV that the check asks for.
+
+One time point of the whole circuit costs 6.7 ms of CPU at typical (trapezoidal integration, reltol 1e-3,
+20 ps steps, 539 points in 10 ns, `build/work/lead/ts_method_trap_reltol_1e-3`). CPU_TIME_SENTENCE
 
 ## Getting started
 
@@ -86,8 +111,8 @@ that everything that failed is listed in `signoff/pending`, which CI prints, and
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit a block, the top level `hmix_top` and its estimated wire loads |
 | `rtl/` | the sequencer in SystemVerilog, its `d_cosim` wrapper and the netlist fragment that runs it in ngspice |
-| `benches/` | the sign-off benches (`top`, `phase`, `noise` decks) and block benches in `benches/blocks/` |
-| `hmix/` | measurement code and the command benches (`iip2`, `stress`) |
+| `benches/` | the sign-off decks (`top`, `noise`) and the block benches in `benches/blocks/` |
+| `hmix/` | measurement code, the command benches (`phase`, `iip2`, `stress`) and the IM2 budget (`budget`) |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | unit tests of the measurement code, their cases, and the planted faults |
 | `doc/` | the design review table and the design notes |
