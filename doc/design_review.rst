@@ -29,7 +29,9 @@ until that run exists.
      - high
      - The first cut measures how the untrimmed IM2 divides among Gm, quartets, limiters and loads on mismatch
        samples, and how far codes 0 and 7 move it. A lever follows if the reach is short.
-     - ``make trim SEED=N`` and the IM2 budget in ``doc/notes/im2-budget.md``.
+     - ``make trim SEED=N`` and the IM2 budget in ``doc/notes/im2-budget.md``. On three seeds the whole code
+       range moves the shift by 2 to 22 uV against untrimmed shifts spread over 42 uV, so the reach is short
+       and the lever is still to come.
    * - R3
      - The kit's 10% area draw per npn13G2 gives a single Gm pair 7.7 mV of offset, which needs 15% of tail
        imbalance against the DAC's 7%.
@@ -37,20 +39,24 @@ until that run exists.
      - Each Gm device is built from 8 separate instances and each quartet position from 4 instances of Nx 2,
        never ``m=``.
      - ``benches/blocks/core_gm_offset.py``, a DC mismatch run of ``mixcore`` over 30 seeds, summarised in
-       ``doc/notes/gm-offset.md``; the ``iip2`` bench prints the chosen code.
+       ``doc/notes/gm-offset.md`` (all 30 nulls inside the range, sigma 2.5%); the ``iip2`` bench prints the
+       chosen code.
    * - R4
      - The IIP2 bench cannot resolve a 24 uV shift on 2 V outputs with the default tolerances, and separate
        tone-on and tone-off runs take different time steps.
      - high
      - Tight tolerances, tone off and on as segments of one run, means over whole beat periods.
      - Every ``iip2`` run checks its floor (a -60 dBm tone) and its slope (-27 against -30 dBm) and fails
-       otherwise.
+       otherwise. At reltol 1e-5 the floor passes everywhere, but the slope check misses in 8 of the 9 corner and
+       sample points of the CI run (3.9 to 7.2 dB), so the row stays open.
    * - R5
      - The CI time budget does not hold with an eight-code search and separate runs per tone.
      - high
      - Two-code search with interpolation and one confirmation, tone segments in one run, a 10 MHz IF for
        ``phase``, short fit windows.
-     - The CPU time of one whole ``signoff run``, recorded in the README with the run that made it.
+     - The CPU time of one whole ``signoff run``, recorded in the README with the run that made it. The CI
+       run took 471 CPU-minutes, mostly the ``iip2`` bench at reltol 1e-5, so it exceeds the 180 CPU-minute
+       ceiling (``doc/notes/bench-cpu-budget.md``); no corner or sample was dropped.
    * - R6
      - A single-ended ATEST reading trims to the wrong code, because the tail sinks move the output common
        mode by about as much as the differential IM2.

@@ -4,6 +4,7 @@ import math
 import os
 import pathlib
 import re
+import sys
 
 from hmix import spice
 
@@ -115,3 +116,14 @@ def pins(codes=(4, 4), lo_dbm=-6.0, lo_hz=1.22e9, rf_text=None, test="0", strobe
     if rf_text is None:
         rf_text = "rrfp rfp 0 50\nrrfn rfn 0 50\n"
     return "\n".join(lines) + "\n" + rf_text
+
+
+def run_command(name, bench):
+    """Run a command bench at the corner and sample that sign-off sets, or at the corner given on the command line."""
+    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR") or spice.ROOT / "build" / name)
+    corner = os.environ.get("SIGNOFF_CORNER", sys.argv[1] if len(sys.argv) > 1 else "tt")
+    seed = int(os.environ["SIGNOFF_SEED"]) if os.environ.get("SIGNOFF_SEED") else None
+    try:
+        bench(folder, corner, seed)
+    except (RuntimeError, ValueError, KeyError) as error:
+        sys.exit(f"{name}: {error}")

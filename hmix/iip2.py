@@ -1,6 +1,7 @@
 """IIP2 after the IM2 trim: code search at 27 C and 2.5 V, then the chosen code and code 4 at the corner."""
 
 import argparse
+import concurrent.futures
 import math
 import os
 import pathlib
@@ -160,19 +161,25 @@ def bench(folder, corner_name=None, seed=None):
         sys.exit("iip2: the bench cannot resolve the shift it measures: " + "; ".join(problems))
 
 
-def trim(folder, seed, corner="tt"):
-    """Every code on one mismatch sample at 27 C and 2.5 V, both channels stepped together, in one run."""
-    plan = [step for code in range(8) for step in (((code, code), None), ((code, code), -30.0))]
-    found = run_plan(folder, f"trim_seed{seed}", plan, NOMINAL, corner, seed)
+def trim(folder, seed, corner="tt", workers=None):
+    """Every code on one mismatch sample at 27 C and 2.5 V, both channels stepped together.
+
+    Each code is a run of its own, in parallel; the same seed draws the same sample in every run.
+    """
+    workers = workers or min(8, os.cpu_count() or 1)
+    with concurrent.futures.ProcessPoolExecutor(max_workers=workers) as pool:
+        futures = {code: pool.submit(simulate, folder, f"code_{code}", (code, code), [-30.0], NOMINAL, corner, seed)
+                   for code in range(8)}
+        found = {code: future.result() for code, future in futures.items()}
     print(f"{'code':>4} {'shift I (uV)':>13} {'IIP2 I (dBm)':>13} {'shift Q (uV)':>13} {'IIP2 Q (dBm)':>13}")
     for code in range(8):
         cells = []
         for channel in ("i", "q"):
-            shift = found[channel][((code, code), -30.0)]
+            shift = found[code][channel][-30.0]
             cells += [f"{shift[0] * 1e6:13.2f}", f"{iip2_of(shift):13.2f}"]
         print(f"{code:>4} " + " ".join(cells))
     for channel in ("i", "q"):
-        best = max(range(8), key=lambda code: iip2_of(found[channel][((code, code), -30.0)]))
+        best = max(range(8), key=lambda code: iip2_of(found[code][channel][-30.0]))
         print(f"chosen code {channel.upper()} = {best}")
 
 

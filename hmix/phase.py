@@ -1,9 +1,7 @@
 """I/Q phase error and gain mismatch across the band, one ngspice run a frequency."""
 
 import math
-import os
 import pathlib
-import sys
 
 from hmix import deck, measure, spice
 
@@ -51,13 +49,7 @@ def bench(folder, corner="tt", seed=None):
 
 
 def main():
-    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR") or spice.ROOT / "build" / "phase")
-    corner = os.environ.get("SIGNOFF_CORNER", sys.argv[1] if len(sys.argv) > 1 else "tt")
-    seed = int(os.environ["SIGNOFF_SEED"]) if os.environ.get("SIGNOFF_SEED") else None
-    try:
-        bench(folder, corner, seed)
-    except (RuntimeError, ValueError) as error:
-        sys.exit(f"phase: {error}")
+    deck.run_command("phase", bench)
 
 
 if __name__ == "__main__":

@@ -2,8 +2,6 @@
 
 import os
 import pathlib
-import re
-import sys
 
 from hmix import deck, measure, netlist, spice
 
@@ -85,13 +83,7 @@ def bench(folder, corner="tt", seed=None):
 
 
 def main():
-    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR") or spice.ROOT / "build" / "stress")
-    corner = os.environ.get("SIGNOFF_CORNER", sys.argv[1] if len(sys.argv) > 1 else "tt")
-    seed = int(os.environ["SIGNOFF_SEED"]) if os.environ.get("SIGNOFF_SEED") else None
-    try:
-        bench(folder, corner, seed)
-    except (RuntimeError, ValueError, KeyError) as error:
-        sys.exit(f"stress: {error}")
+    deck.run_command("stress", bench)
 
 
 if __name__ == "__main__":

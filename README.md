@@ -29,32 +29,47 @@ Shifter", paper SP 23.3.
 
 ## Results
 
-Every figure below comes from the transistor schematics with estimated wire loads, simulated in ngspice
-45 by `signoff sim` on 2026-12-21 with the command given in the last column (CI runs the same benches in
-`signoff run signoff/hmix.toml`). None of them comes from an extracted layout yet. The corners are tt
-(2.5 V, 27 C), ss_cold (ss, 2.3 V, -40 C, passives and HBTs at their worst) and ff_hot (ff, 2.7 V, 85 C,
-passives and HBTs at their best).
+Every figure below comes from the transistor schematics with estimated wire loads, none from an extracted
+layout yet. They were made by the CI script `.ci/run` on a clean clone of commit e4c4873 on 2026-12-21,
+whose `signoff run signoff/hmix.toml` ended SIGNOFF OPEN (report in `build/signoff/hmix/report.json`,
+table in `build/signoff/hmix/spec/table.md`). The corners are tt (2.5 V, 27 C), ss_cold (ss, 2.3 V,
+-40 C, passives and HBTs at their worst) and ff_hot (ff, 2.7 V, 85 C, passives and HBTs at their best),
+and the mismatch rows use the fixed samples 1 to 3 at each corner.
 
-| Figure | Specification | tt | ss_cold | ff_hot | Run |
+| Figure | Specification | Worst | Where | Best | Status |
 |---|---|---|---|---|---|
-| Conversion gain, 2.441 GHz to 1 MHz, I / Q | at least 6 dB | 9.52 / 9.50 dB | 10.62 / 10.61 dB | 8.28 / 8.23 dB | `signoff sim signoff/hmix.toml top` |
-| IIP3, I / Q | at least -10 dBm | -3.4 / -3.6 dBm | -2.7 / -2.6 dBm | -3.2 / -3.8 dBm | `signoff sim signoff/hmix.toml top` |
-| I minus Q phase at 1 MHz | 86 to 94 deg | 90.26 deg | 89.92 deg | 90.87 deg | `signoff sim signoff/hmix.toml top` |
-| Supply current, both rails | at most 20 mA at tt | 13.1 mA | 11.9 mA | 14.4 mA | `signoff sim signoff/hmix.toml top` |
-| I/Q phase error, 2.40 to 2.48 GHz, with mismatch | at most 4 deg | PHASE_TT | PHASE_SS | PHASE_FF | `signoff sim signoff/hmix.toml phase` (3 samples) |
-| I/Q gain mismatch | at most 0.3 dB | BAL_TT | BAL_SS | BAL_FF | `signoff sim signoff/hmix.toml phase` |
-| Highest HBT collector-emitter voltage | at most 1.5 V | 1.256 V | 1.354 V | 1.152 V | `signoff sim signoff/hmix.toml stress` |
-| IIP2 after trim, samples 1 and 2 | at least +35 dBm | IIP2_TT | not run yet | not run yet | `signoff sim signoff/hmix.toml iip2 --corner tt --samples 2` |
-| DSB noise figure, estimate from .noise | at most 15 dB (stretch) | 8.2 dB | NF_SS | NF_FF | `signoff sim signoff/hmix.toml noise` |
+| I minus Q phase at 1 MHz, whole IP at its pins | 86 to 94 deg | 90.87 deg | ff_hot | 89.92 deg | met |
+| Conversion gain, 2.441 GHz to 1 MHz, I and Q | at least 6 dB | 8.23 dB | ff_hot | 10.62 dB | met |
+| IIP3, I and Q | at least -10 dBm | -3.80 dBm | ff_hot | -2.58 dBm | met |
+| IIP2 after trim, every sample | at least +35 dBm | 37.0 dBm (printed) | ff_hot sample 2 | 84.4 dBm | not judged, see below |
+| IIP2 before trim (stretch) | none | 33.5 dBm (printed) | ff_hot sample 2 | 47.7 dBm | not judged |
+| I/Q phase error, 2.40 to 2.48 GHz, with mismatch | at most 4 deg | 1.84 deg | ff_hot sample 3 | 0.19 deg | met |
+| I/Q gain mismatch | at most 0.3 dB | 0.048 dB | ff_hot | 0.011 dB | met |
+| Supply current, both rails, tt | at most 20 mA | 13.1 mA | tt | | met |
+| Highest HBT collector-emitter voltage | at most 1.5 V | 1.354 V | ss_cold | 1.152 V | met |
+| DSB noise figure, estimate from .noise (stretch) | at most 15 dB | 8.59 dB | ss_cold | 7.95 dB | met |
+| Model against transistors, conversion gain | within 0.5 dB | | | | model not built |
+| Sequencer bench, unknown outputs, setup and hold slack, routing | see the specification | | | | not built |
 
-IIP2 after trim does not meet the specification yet. The tail trim moves the baseband IM2 shift by 2 to 22
-uV over its whole range, while the quartets' emitter-resistance mismatch alone makes untrimmed shifts of
-6 to 22 uV (`doc/notes/im2-budget.md`). The design needs a second lever, which is listed in
-`signoff/pending` with the best figures. The `iip2` bench also fails its own slope check at its present
-tolerance, so it resolves about 2 uV and not the 1 uV that the check asks for.
+The `iip2` bench printed an IIP2 after trim of 37.0 to 84.4 dBm on all nine corner and sample points, but
+it stops on its own slope check in eight of them: the shift grows by 3.9 to 7.2 dB from -30 to -27 dBm
+where 6 +- 0.5 dB is required, so the bench resolves about 2 uV at its tolerance (reltol 1e-5) and not the
+1 uV that the check asks for. Only ff_hot sample 1 passed both checks (40.9 dBm after trim). The row stays
+in `signoff/pending` until the bench resolves its shift. The IM2 budget (`doc/notes/im2-budget.md`) shows
+that the quartets make the untrimmed IM2 and that the tail code's reach differs from core to core, which is
+why the design still needs the second lever that the architecture names.
 
-One time point of the whole circuit costs 6.7 ms of CPU at typical (trapezoidal integration, reltol 1e-3,
-20 ps steps, 539 points in 10 ns, `build/work/lead/ts_method_trap_reltol_1e-3`). CPU_TIME_SENTENCE
+`make trim SEED=7` (run on 2026-12-21, `build/trim/seed7`) printed the shift at all eight codes: on Q it
+falls from 14.6 uV at code 0 to -3.1 uV at code 7 and the chosen code 6 gives 66.8 dBm, on I it stays
+between -4.1 and +0.7 uV (50 to 65 dBm).
+
+One time point of the whole circuit costs 6.7 ms of CPU at typical with trapezoidal integration, reltol
+1e-3 and 20 ps steps (539 points in a 10 ns run of the whole IP at its pins). The whole
+`signoff run` of that CI run, with its two planted faults, took 78.5 minutes on eight cores and 471
+CPU-minutes (user 28138 s, sys 107 s), against the 180 CPU-minute ceiling that the architecture sets and
+the 240 it never allows. No corner or sample was dropped. The `iip2` bench makes most of it: it needs
+reltol 1e-5 to approach its 1 uV resolution, which costs about 30 CPU-minutes for each of its nine corner
+and sample points. This is recorded in `doc/notes/bench-cpu-budget.md` and listed in `signoff/pending`.
 
 ## Getting started
 
