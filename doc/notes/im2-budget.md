@@ -98,3 +98,30 @@ At code 4 the six cores give IIP2 of 33.4 to 43.3 dBm, one of them (seed 2, Q) u
 ## What the design needs
 
 The tail code moves the baseband IM2 only through the quartets' duty error, which here comes from random mismatch (the design review, R2 and R11). Both the size and the sign of the code's reach therefore change from core to core, while the quartets' own IM2 sets most of the untrimmed shift. The design needs a lever that gives the code a reach larger than the untrimmed spread on every core, for example the architecture's designed switching offset in both quartets. With a known offset the Gm's second-order current, which the tail code controls, reaches baseband with a known gain, so the code's reach no longer depends on the sample. This note does not build the lever. Its size should be set from the spread above, 42.5 uV of range or 18 uV at one sigma, with the resolution of the bench improved first, since its slope check fails on seed 1.
+
+## What one code step moves in each group
+
+A second set of runs on seed 1 repeated every group at code 4 and added code 0, all with the bench as it
+stands now (trapezoidal integration, reltol 1e-5, 20 ps largest step), so that the two codes of a group
+share one setting (`build/work/budget_steps/runs/s1_GROUP_cCODE`, made by `hmix.budget` with its folder
+pointed there). The step is (shift at code 0 - shift at code 4) / 4. Differences under about 3 uV are not
+resolved, so most single-group steps are at the edge of what these runs show.
+
+| Group alone | Shift at code 4, I / Q (uV) | Shift at code 0, I / Q (uV) | Step per code, I / Q (uV) |
+|---|---|---|---|
+| all devices | +7.57 / +13.73 | +10.67 / +8.92 | +0.78 / -1.20 |
+| quartets | +14.39 / +12.64 | +6.20 / +7.94 | -2.05 / -1.18 |
+| Gm pairs | +0.64 / -1.48 | -3.18 / +3.19 | -0.96 / +1.17 |
+| core loads | -0.79 / -0.04 | -7.80 / +2.31 | -1.75 / +0.59 |
+| tails | +0.88 / -0.14 | -1.10 / +3.46 | -0.50 / +0.90 |
+| LO path | -0.27 / -2.59 | -0.23 / +1.39 | +0.01 / +1.00 |
+| rest | -0.20 / -1.13 | -4.90 / +2.57 | -1.18 / +0.93 |
+
+The code moves the shift by about 1 to 2 uV per step whichever group carries the mismatch, and the sign of
+the move changes from group to group and from I to Q. With all devices on, codes 0 and 4 differ by 3.1 uV on
+I and 4.8 uV on Q on this seed, against untrimmed shifts of 7.6 and 13.7 uV. This agrees with the reach
+above: the code has a reach of the same order as the spread only on some cores.
+
+The `iip2` bench of the CI run (commit e4c4873) printed an IIP2 after trim of 37.0 to 84.4 dBm on all nine
+corner and sample points, from an untrimmed 33.5 to 47.7 dBm, but it stopped on its own slope check in eight
+of them, so those figures are not judged.
