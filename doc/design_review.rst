@@ -78,8 +78,9 @@ until that run exists.
        can come up on and the DAC codes are undefined.
      - medium
      - Each level shifter has a defined default without VDDL: test buffer off, mux open, DAC at code 4.
-     - ``benches/blocks/trimdac_dc.sp`` and ``benches/blocks/testbuf_dc.sp`` from both latch starts, and the
-       VDDL segment of the ``stress`` bench.
+     - ``benches/blocks/trimdac_dc.sp`` and ``benches/blocks/testbuf_dc.sp`` from both starting states
+       (ATEST leakage under 1 nA after 60 us), and the VDDL segment of the ``stress`` bench, where the supply
+       current with VDDL at 0 V equals the normal one (13.118 against 13.119 mA at tt).
    * - R9
      - A lost or extra strobe latches a code 2% away from the intended one without any check.
      - medium

@@ -304,7 +304,7 @@ def stored(seeds):
 # Tables
 
 def iip2_of(values):
-    return iip2.iip2_of({LEVEL: tuple(values)}, LEVEL)
+    return iip2.iip2_of(tuple(values), LEVEL)
 
 
 def step(results, seed, group, channel):

@@ -84,8 +84,8 @@ def run_plan(folder, name, plan, conditions=None, corner="tt", seed=None):
 
 
 def iip2_of(shift, level=-30.0):
-    """IIP2 from (shift, amplitude), or from a {level: (shift, amplitude)} table at level."""
-    delta, amplitude = shift[level] if isinstance(shift, dict) else shift
+    """IIP2 from the (shift, amplitude) of one tone at level."""
+    delta, amplitude = shift
     return measure.iip2_dbm(level, amplitude, delta)
 
 
@@ -142,7 +142,7 @@ def bench(folder, corner_name=None, seed=None):
                  "vddl": float(os.environ.get("SIGNOFF_VDDL", nominal["vddl"]))}
     if at_corner != {key: float(value) for key, value in nominal.items()}:
         confirm = run_plan(folder, "confirm", [(chosen, None), (chosen, -30.0)], nominal, corner, seed)
-        for index, channel in enumerate(("i", "q")):
+        for channel in ("i", "q"):
             print(f"iip2_confirm_{channel}_dbm = {iip2_of(confirm[channel][(chosen, -30.0)]):.3f}")
     found = run_plan(folder, "corner", corner_plan(chosen), at_corner, corner, seed)
     problems = []

@@ -3,6 +3,8 @@
 import os
 import pathlib
 
+import numpy as np
+
 from hmix import deck, measure, netlist, spice
 
 TOP_LINE = "xdut vcc vddl 0 iref lop lon rfp rfn bbip bbin bbqp bbqn ci2 ci1 ci0 cq2 cq1 cq0 test strobe latch side tc2 tc1 tc0 atest hmix_top"
@@ -80,6 +82,21 @@ def bench(folder, corner="tt", seed=None):
                 worst = (peak, path, label)
     print(f"worst_vce_device: {worst[1]} in the {worst[2]}")
     print(f"vce_max_v = {worst[0]:.4f}")
+
+    # Read ATEST leakage and supply current with VDDL at 0 V against normal mode
+    axis, columns = measure.read_wrdata(place / "transient.dat")
+    normal = measure.mean_over_periods(axis, -columns["i(vcc)"], 1 / 1.22e9, 160e-9, 195e-9)
+    absent = measure.mean_over_periods(axis, -columns["i(vcc)"], 1 / 1.22e9, 335e-9, 375e-9)
+
+    # The tester load (1 Mohm, 10 pF) still discharges from test mode, so take the IP's own current
+    # into ATEST as V/R + C dV/dt over the window. The window starts 55 ns after TEST falls, so it shows
+    # how far the test buffer has turned off by then, not its steady leakage.
+    start, stop = np.interp([335e-9, 375e-9], axis, columns["v(atest)"])
+    mean = measure.mean_over_periods(axis, columns["v(atest)"], 40e-9, 335e-9, 375e-9)
+    leakage = abs(mean / 1e6 + 10e-12 * (stop - start) / 40e-9)
+    print(f"icc_normal_ma = {normal * 1e3:.4f}")
+    print(f"icc_vddl_absent_ma = {absent * 1e3:.4f}")
+    print(f"atest_current_after_test_ua = {leakage * 1e6:.4f}")
 
 
 def main():

@@ -78,10 +78,10 @@ def test_code_pins_step_with_real_edges():
     assert deck.code_level(steps, 1, 1) == "{1*vddl}"
 
 
-def test_iip2_reads_a_table_or_a_pair():
+def test_iip2_of_one_tone():
     pair = (24e-6, 0.085)
-    assert iip2.iip2_of(pair) == pytest.approx(iip2.iip2_of({-30.0: pair}))
     assert iip2.iip2_of(pair) == pytest.approx(-30 + 20 * math.log10(0.085 / 48e-6))
+    assert iip2.iip2_of((-24e-6, 0.085), -27.0) == pytest.approx(-27 + 20 * math.log10(0.085 / 48e-6))
 
 
 def test_resolution_checks_pass_a_clean_square_law():
