@@ -27,10 +27,9 @@ signoff: rtl
 	  time -p signoff run $$config || exit 1; \
 	done
 
-# Whole mixer at typical: gain, IIP3, I/Q phase and gain error, then IIP2 on the first mismatch sample
+# Whole mixer at typical: gain, IIP3, I/Q phase and gain error, and IIP2 on the first mismatch sample
 typ: rtl
-	signoff sim signoff/hmix.toml top phase --corner tt --samples 0 --out build/typ
-	$(PYTHON) -m hmix.iip2 --corner tt --seed 1 --dir build/typ/iip2
+	$(PYTHON) -m hmix.typ
 
 # Every bench over process, supply and temperature with the fixed-seed mismatch samples
 corners: rtl
@@ -40,7 +39,15 @@ corners: rtl
 trim: rtl
 	$(PYTHON) -m hmix.iip2 --trim --seed $(SEED) --dir build/trim/seed$(SEED)
 
-core model testmode:
+# Drawn mixer slice: layout script, then its own sign-off (DRC, LVS, extraction and the trim reach row)
+core:
+	@echo "make core: drawing the slice into build/layout/mixslice.gds"
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/mixslice.py
+	@echo "make core: signoff run signoff/core.toml"
+	signoff run signoff/core.toml
+	@echo "make core: done, report in build/signoff/core/report.json"
+
+model testmode:
 	@echo "make $@: not built yet; it comes with the next step of the design (see signoff/pending)"
 	@exit 2
 

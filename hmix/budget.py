@@ -232,8 +232,7 @@ def run_one(job):
     # Retry once a minute later, because the DAC and test buffer cells may be mid-edit
     for attempt in (1, 2):
         try:
-            found = iip2.simulate(FOLDER / "runs", run_name(seed, group, code, floor), (code, code), levels,
-                                  iip2.NOMINAL, "tt", seed)
+            found = simulate(FOLDER / "runs", run_name(seed, group, code, floor), code, levels, seed)
             break
         except RuntimeError as error:
             print(f"budget: {run_name(seed, group, code, floor)} failed (attempt {attempt}): {error}", flush=True)
@@ -303,8 +302,16 @@ def stored(seeds):
 
 # Tables
 
+def simulate(folder, name, code, levels, seed):
+    """Toned and untoned runs paired on the bench's grid at one code; {channel: {level: (shift, amplitude)}}."""
+    plan = [((code, code), level) for level in levels]
+    found = iip2.run_pair(folder, name, plan, iip2.NOMINAL, "tt", seed, iip2.GRIDS["tt"])
+    return {channel: {level: (shift, amplitude) for _, level, shift, amplitude in rows}
+            for channel, rows in found.items()}
+
+
 def iip2_of(values):
-    return iip2.iip2_of(tuple(values), LEVEL)
+    return iip2.iip2_of(values[0], values[1], LEVEL)
 
 
 def step(results, seed, group, channel):
@@ -360,7 +367,7 @@ def floors(seeds):
         for channel in ("i", "q"):
             shifts = {float(level): tuple(pair) for level, pair in values[channel].items()}
             print("  " + "  ".join(f"{level:+.0f} dBm {pair[0] * 1e6:+.3f} uV" for level, pair in shifts.items()))
-            problems += iip2.check_resolution(channel, shifts)
+            problems += iip2.check_resolution(channel, shifts[-60.0][0], shifts[-30.0], shifts[-27.0])
     for problem in problems:
         print(f"budget: {problem}")
     return problems

@@ -1,4 +1,4 @@
-"""IIP2 after the IM2 trim: code search at 27 C and 2.5 V, then the chosen code and code 4 at the corner."""
+"""IIP2 after the IM2 trim, from toned and untoned runs paired on one fixed time grid."""
 
 import argparse
 import concurrent.futures
@@ -7,185 +7,252 @@ import os
 import pathlib
 import sys
 
+import numpy as np
+
 from hmix import deck, measure, spice
 
 TONE_HZ = 2.46e9
 BEAT = 50e-9
-FIRST_SETTLE = 60e-9
-SETTLE = 30e-9
-CODE_SETTLE = 120e-9
-AVERAGE = BEAT
-SEARCH_CODES = (1, 6)
+FIRST = 50e-9
+TONE_SETTLE = 20e-9
+CODE_SETTLE = 40e-9
+LEVEL = -30.0
 NOMINAL = {"temp": 27, "vdd": 2.5, "vddl": 1.2}
-OPTIONS = ".option reltol=1e-5 abstol=1e-12 vntol=1e-8"
+
+# Fixed time grid of each corner, from the halving record in doc/notes/iip2-grid.md
+GRIDS = {"tt": 10e-12, "ss_cold": 10e-12, "ff_hot": 10e-12}
+
+# Designed shift per code step at 27 C and 2.5 V, from the one-core record in doc/notes/trim-lever.md.
+# The Q core's outputs are crossed, so its shift moves the other way.
+STEP_UV = {"i": 11.9, "q": -11.8}
+
+# A confirmation misses when the shift at the placed code exceeds this share of a step
+MISS = 0.6
+
+# trtol keeps truncation-error control from cutting the step, so both runs of a pair take the grid's points
+OPTIONS = ".option method=trap reltol=1e-3 trtol=1e6"
 
 
-def segments(plan):
-    """Times of a plan of (codes, tone level or None) segments: tone steps, code steps and averaging windows.
+def timeline(plan):
+    """Code steps, tone schedule and averaging windows of a plan of (codes, dBm) segments.
 
-    The first segment and each one that follows a code step get a longer settling time.
+    Each segment's codes and tone level start where the window before it ends; a code step settles longer
+    than a tone step.
     """
-    tone, codes, windows, stop, previous = [], [], [], 0.0, None
-    for index, (pair, level) in enumerate(plan):
-        start = stop
-        settle = FIRST_SETTLE if index == 0 else CODE_SETTLE if pair != previous else SETTLE
-        stop = start + settle + AVERAGE
-        if pair != previous:
-            codes.append((start, tuple(pair)))
-        tone.append((start, level))
-        windows.append((tuple(pair), level, stop - AVERAGE, stop))
-        previous = pair
-    return tone, codes, windows, stop
+    if not plan:
+        raise ValueError("the plan holds no segment")
+    steps, tone, windows, end, previous = [], [], [], 0.0, None
+    for index, (codes, level) in enumerate(plan):
+        codes = tuple(codes)
+        if index == 0:
+            start = FIRST
+        else:
+            start = end + (CODE_SETTLE if codes != previous else TONE_SETTLE)
+        if codes != previous:
+            steps.append((end, codes))
+        tone.append((end, level))
+        windows.append((start, start + BEAT))
+        end, previous = start + BEAT, codes
+    return steps, tone, windows, end
 
 
-def simulate(folder, name, codes, levels, conditions=None, corner="tt", seed=None):
-    """One run at one pair of codes with the tone stepped through levels; returns {channel: {level: (shift, amplitude)}}."""
-    codes = tuple(codes)
-    plan = [(codes, None)] + [(codes, level) for level in levels]
-    found = run_plan(folder, name, plan, conditions, corner, seed)
-    return {channel: {level: found[channel][(codes, level)] for level in levels} for channel in found}
-
-
-def run_plan(folder, name, plan, conditions=None, corner="tt", seed=None):
-    """One run through a plan of (codes, tone level) segments.
-
-    Returns, per channel, {(codes, level): (DC shift against the last untoned segment at those codes,
-    20 MHz output amplitude)} for every toned segment.
-    """
-    tone, codes, windows, stop = segments(plan)
-    text = (f"* IM2 shift, {name}\n"
-            + deck.header(conditions, corner, seed) + deck.netlist()
-            + deck.pins(codes, rf_text=deck.tone_source("rf", "rfp", "rfn", [(TONE_HZ, tone)]))
-            + OPTIONS + "\n"
-            + f".tran 20p {stop:.6g} 0 20p\n.control\nsave v(bbip) v(bbin) v(bbqp) v(bbqn)\nrun\n"
+def deck_text(title, steps, tone, stop, conditions, corner, seed, grid):
+    rf = deck.tone_source("rf", "rfp", "rfn", [(TONE_HZ, tone)])
+    return (f"* {title}\n" + deck.header(conditions, corner, seed) + deck.netlist()
+            + deck.pins(steps, rf_text=rf) + OPTIONS + "\n"
+            + f".tran {grid:.6g} {stop:.6g} 0 {grid:.6g}\n.control\nsave v(bbip) v(bbin) v(bbqp) v(bbqn)\nrun\n"
             + "let out_i = v(bbip) - v(bbin)\nlet out_q = v(bbqp) - v(bbqn)\n"
-            + "set wr_singlescale\nset wr_vecnames\noption numdgt=12\nwrdata shift.dat out_i out_q\n.endc\n")
+            + "set wr_singlescale\nset wr_vecnames\noption numdgt=15\nwrdata shift.dat out_i out_q\n.endc\n")
+
+
+def run_pair(folder, name, plan, conditions, corner, seed, grid):
+    """A toned and an untoned run of one plan; returns {channel: [(codes, dBm, shift, beat amplitude)]}."""
+    steps, tone, windows, stop = timeline(plan)
+    stop += 5 * grid
+    quiet = [(start, None) for start, _ in tone]
     place = pathlib.Path(folder) / name
-    print(f"iip2: {name}: " + ", ".join(f"{pair[0]}/{pair[1]} {level if level is not None else 'off'}"
-                                       for pair, level in plan), flush=True)
-    spice.execute(text, place)
-    time, columns = measure.read_wrdata(place / "shift.dat")
+    described = ", ".join(f"{codes[0]}/{codes[1]} at {level:g} dBm" for codes, level in plan)
+    print(f"iip2: {name}: {described}, {stop * 1e9:.0f} ns on a {grid * 1e12:.0f} ps grid", flush=True)
+    texts = {"on": deck_text(f"IM2 shift, {name}, toned", steps, tone, stop, conditions, corner, seed, grid),
+             "off": deck_text(f"IM2 shift, {name}, untoned", steps, quiet, stop, conditions, corner, seed, grid)}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        list(pool.map(lambda key: spice.execute(texts[key], place / key), texts))
+    time_on, on = measure.read_wrdata(place / "on" / "shift.dat")
+    time_off, off = measure.read_wrdata(place / "off" / "shift.dat")
     found = {}
     for channel in ("i", "q"):
-        trace = columns[f"out_{channel}"]
-        base, per_segment = {}, {}
-        for pair, level, start, stop_window in windows:
-            mean = measure.mean_over_periods(time, trace, BEAT, start, stop_window)
-            if level is None:
-                base[pair] = mean
-                continue
-            if pair not in base:
-                raise ValueError(f"{name}: the tone at codes {pair} has no untoned segment before it")
-            grid, samples = measure.resample(time, trace, 0.1e-9, start, stop_window)
-            _, amplitudes, _ = measure.tone_fit(grid, samples, [1 / BEAT, 2 / BEAT])
-            per_segment[(pair, level)] = (mean - base[pair], amplitudes[0])
-        found[channel] = per_segment
+        rows = []
+        for (codes, level), (start, stop_window) in zip(plan, windows):
+            shift = measure.paired_shift(time_on, on[f"out_{channel}"], time_off, off[f"out_{channel}"],
+                                         BEAT, start, stop_window)
+            grid_points, samples = measure.resample(time_on, on[f"out_{channel}"], 0.1e-9, start, stop_window)
+            _, amplitudes, _ = measure.tone_fit(grid_points, samples, [1 / BEAT, 2 / BEAT])
+            rows.append((tuple(codes), level, shift, float(amplitudes[0])))
+        found[channel] = rows
+    print(f"iip2: {name}: {time_on.size} time points in each run", flush=True)
     return found
 
 
-def iip2_of(shift, level=-30.0):
-    """IIP2 from the (shift, amplitude) of one tone at level."""
-    delta, amplitude = shift
-    return measure.iip2_dbm(level, amplitude, delta)
+def iip2_of(shift, amplitude, level=LEVEL):
+    return measure.iip2_dbm(level, amplitude, shift)
 
 
-def check_resolution(channel, shifts):
-    """The bench's own floor and slope, from the run at code 4."""
-    delta_30, amplitude_30 = shifts[-30.0]
-    limit = amplitude_30 / (2 * 10 ** ((35 - (-30)) / 20))
-    floor = abs(shifts[-60.0][0]) / limit
-    slope = 20 * math.log10(abs(shifts[-27.0][0]) / abs(delta_30))
+def place_code(shift, step):
+    """The code that the designed step moves the shift at code 4 closest to zero."""
+    if not (math.isfinite(shift) and math.isfinite(step) and step != 0):
+        raise ValueError(f"cannot place a code from shift {shift} and step {step}")
+    return min(7, max(0, int(math.floor(4 - shift / step + 0.5))))
+
+
+def neighbour(code, shift, step):
+    """The next code toward which the shift points, or None at the end of the range."""
+    other = code - (1 if shift / step > 0 else -1)
+    return other if 0 <= other <= 7 else None
+
+
+def far_end(code):
+    return 0 if code >= 4 else 7
+
+
+def check_resolution(channel, floor_shift, low, high):
+    """The bench's own floor and slope: a -60 dBm tone and the 3 dB step at the far end of the code range.
+
+    low and high are the (shift, amplitude) at -30 and -27 dBm.
+    """
+    limit = low[1] / (2 * 10 ** ((35 - LEVEL) / 20))
+    floor = abs(floor_shift) / limit
+    slope = 20 * math.log10(abs(high[0]) / abs(low[0])) if low[0] and high[0] else float("nan")
     print(f"floor_ratio_{channel} = {floor:.4f}")
     print(f"slope_{channel}_db = {slope:.3f}")
     problems = []
-    if floor >= 0.1:
+    if not floor < 0.1:
         problems.append(f"{channel}: a -60 dBm tone shifts the output by {floor:.2f} of the +35 dBm shift (limit 0.1)")
     if not 5.5 <= slope <= 6.5:
         problems.append(f"{channel}: the shift grows by {slope:.2f} dB from -30 to -27 dBm (6 +- 0.5 dB expected)")
     return problems
 
 
-def search(folder, conditions, corner, seed):
-    """Two codes in one run, interpolation to the null; returns the chosen codes."""
-    low, high = SEARCH_CODES
-    plan = [((low, low), None), ((low, low), -30.0), ((high, high), None), ((high, high), -30.0)]
-    found = run_plan(folder, "search", plan, conditions, corner, seed)
-    chosen = []
+def conditions_of_corner(corner):
+    """Temperature and supplies that sign-off sets, or those of the corner outside sign-off."""
+    entry = spice.corners()[corner]
+    return {"temp": float(os.environ.get("SIGNOFF_TEMP", entry["temp"])),
+            "vdd": float(os.environ.get("SIGNOFF_VDD", entry["vdd"])),
+            "vddl": float(os.environ.get("SIGNOFF_VDDL", entry["params"]["vddl"]))}
+
+
+def confirm(folder, chosen, shifts, conditions, corner, seed, grid):
+    """Try the neighbour of each channel whose shift at the placed code misses; returns the better codes."""
+    trial = dict(chosen)
     for channel in ("i", "q"):
-        first = found[channel][((low, low), -30.0)][0]
-        second = found[channel][((high, high), -30.0)][0]
-        fraction, code = measure.null_code(low, first, high, second)
-        print(f"search_shift_{channel}_code{low}_uv = {first * 1e6:.3f}")
-        print(f"search_shift_{channel}_code{high}_uv = {second * 1e6:.3f}")
-        print(f"null_{channel} = {fraction:.3f}")
-        chosen.append(code)
-    return tuple(chosen)
+        if abs(shifts[channel][0]) > MISS * abs(STEP_UV[channel]) * 1e-6:
+            other = neighbour(chosen[channel], shifts[channel][0], STEP_UV[channel])
+            if other is not None:
+                trial[channel] = other
+    if trial == chosen:
+        return chosen, shifts
+    print(f"iip2: the placed codes {chosen['i']}/{chosen['q']} miss, trying {trial['i']}/{trial['q']}", flush=True)
+    found = run_pair(folder, "neighbour", [((trial["i"], trial["q"]), LEVEL)], conditions, corner, seed, grid)
+    better, kept = dict(chosen), dict(shifts)
+    for channel in ("i", "q"):
+        _, _, shift, amplitude = found[channel][0]
+        if trial[channel] != chosen[channel] and abs(shift) < abs(shifts[channel][0]):
+            better[channel], kept[channel] = trial[channel], (shift, amplitude)
+    return better, kept
 
 
-def corner_plan(chosen):
-    """Code 4 with the floor and slope levels, then the chosen codes with the tone off and on.
+def bench(folder, corner="tt", seed=None):
+    grid = GRIDS.get(corner)
+    if grid is None:
+        raise ValueError(f"no time grid is recorded for corner {corner}")
+    at_corner = conditions_of_corner(corner)
+    same = at_corner == {key: float(value) for key, value in NOMINAL.items()}
 
-    Code 4 comes first, so that its floor and slope are not read while the trim DAC settles from a step.
-    """
-    plan = [((4, 4), None), ((4, 4), -60.0), ((4, 4), -30.0), ((4, 4), -27.0)]
-    if tuple(chosen) == (4, 4):
-        return plan
-    return plan + [(tuple(chosen), None), (tuple(chosen), -30.0)]
+    # Place the code from the untrimmed shift at 27 C and 2.5 V
+    placed = run_pair(folder, "place", [((4, 4), LEVEL)], NOMINAL, corner, seed, grid)
+    chosen = {}
+    for channel in ("i", "q"):
+        shift = placed[channel][0][2]
+        chosen[channel] = place_code(shift * 1e6, STEP_UV[channel])
+        print(f"shift_nominal_code4_{channel}_uv = {shift * 1e6:.3f}")
+        print(f"placed_code_{channel} = {chosen[channel]}")
 
-
-def bench(folder, corner_name=None, seed=None):
-    corner = os.environ.get("SIGNOFF_CORNER", corner_name or "tt")
-    nominal = dict(NOMINAL)
-    chosen = search(folder, nominal, corner, seed)
-    at_corner = {"temp": float(os.environ.get("SIGNOFF_TEMP", nominal["temp"])),
-                 "vdd": float(os.environ.get("SIGNOFF_VDD", nominal["vdd"])),
-                 "vddl": float(os.environ.get("SIGNOFF_VDDL", nominal["vddl"]))}
-    if at_corner != {key: float(value) for key, value in nominal.items()}:
-        confirm = run_plan(folder, "confirm", [(chosen, None), (chosen, -30.0)], nominal, corner, seed)
+    # Run the held code, the floor, code 4 and the far end at the corner
+    # At 27 C and 2.5 V the placing run already holds code 4, and the held code's run is the confirmation.
+    # At the other corners the placed code is held without a confirming run of its own, to save its CPU time.
+    held = (chosen["i"], chosen["q"])
+    end = (far_end(chosen["i"]), far_end(chosen["q"]))
+    plan = [(held, LEVEL), (held, -60.0)] + ([] if same else [((4, 4), LEVEL)]) + [(end, LEVEL), (end, LEVEL + 3)]
+    found = run_pair(folder, "corner", plan, at_corner, corner, seed, grid)
+    rows = {channel: [row[2:] for row in found[channel]] for channel in ("i", "q")}
+    if same:
         for channel in ("i", "q"):
-            print(f"iip2_confirm_{channel}_dbm = {iip2_of(confirm[channel][(chosen, -30.0)]):.3f}")
-    found = run_plan(folder, "corner", corner_plan(chosen), at_corner, corner, seed)
+            rows[channel].insert(2, placed[channel][0][2:])
+    trimmed = {channel: rows[channel][0] for channel in ("i", "q")}
+    if same:
+        chosen, trimmed = confirm(folder, chosen, trimmed, at_corner, corner, seed, grid)
+
+    # Report each channel
     problems = []
-    for index, channel in enumerate(("i", "q")):
-        shifts = {level: found[channel][((4, 4), level)] for level in (-60.0, -30.0, -27.0)}
-        trimmed = found[channel][(chosen, -30.0)]
-        print(f"code_{channel} = {chosen[index]}")
-        print(f"shift_{channel}_uv = {trimmed[0] * 1e6:.3f}")
-        print(f"shift_untrimmed_{channel}_uv = {shifts[-30.0][0] * 1e6:.3f}")
-        print(f"iip2_dbm = {iip2_of(trimmed):.3f}")
-        print(f"iip2_{channel}_dbm = {iip2_of(trimmed):.3f}")
-        print(f"iip2_untrimmed_dbm = {iip2_of(shifts[-30.0]):.3f}")
-        print(f"iip2_untrimmed_{channel}_dbm = {iip2_of(shifts[-30.0]):.3f}")
-        problems += check_resolution(channel, shifts)
+    for channel in ("i", "q"):
+        shift, amplitude = trimmed[channel]
+        untrimmed = rows[channel][2]
+        step = (rows[channel][3][0] - untrimmed[0]) / (end[("i", "q").index(channel)] - 4)
+        print(f"code_{channel} = {chosen[channel]}")
+        print(f"shift_{channel}_uv = {shift * 1e6:.3f}")
+        print(f"shift_untrimmed_{channel}_uv = {untrimmed[0] * 1e6:.3f}")
+        print(f"step_{channel}_uv = {step * 1e6:.3f}")
+        print(f"beat_{channel}_mv = {amplitude * 1e3:.3f}")
+        print(f"iip2_dbm = {iip2_of(shift, amplitude):.3f}")
+        print(f"iip2_{channel}_dbm = {iip2_of(shift, amplitude):.3f}")
+        print(f"iip2_untrimmed_dbm = {iip2_of(*untrimmed):.3f}")
+        print(f"iip2_untrimmed_{channel}_dbm = {iip2_of(*untrimmed):.3f}")
+        problems += check_resolution(channel, rows[channel][1][0], rows[channel][3], rows[channel][4])
     if problems:
         sys.exit("iip2: the bench cannot resolve the shift it measures: " + "; ".join(problems))
 
 
 def trim(folder, seed, corner="tt", workers=None):
-    """Every code on one mismatch sample at 27 C and 2.5 V, both channels stepped together.
-
-    Each code is a run of its own, in parallel; the same seed draws the same sample in every run.
-    """
-    workers = workers or min(8, os.cpu_count() or 1)
-    with concurrent.futures.ProcessPoolExecutor(max_workers=workers) as pool:
-        futures = {code: pool.submit(simulate, folder, f"code_{code}", (code, code), [-30.0], NOMINAL, corner, seed)
-                   for code in range(8)}
+    """Every code on one mismatch sample at 27 C and 2.5 V, both channels stepped together, a pair a code."""
+    grid = GRIDS[corner]
+    workers = workers or max(1, min(4, (os.cpu_count() or 2) // 2))
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = {code: pool.submit(run_pair, folder, f"code_{code}", [((code, code), LEVEL)], NOMINAL, corner,
+                                     seed, grid) for code in range(8)}
         found = {code: future.result() for code, future in futures.items()}
     print(f"{'code':>4} {'shift I (uV)':>13} {'IIP2 I (dBm)':>13} {'shift Q (uV)':>13} {'IIP2 Q (dBm)':>13}")
     for code in range(8):
         cells = []
         for channel in ("i", "q"):
-            shift = found[code][channel][-30.0]
-            cells += [f"{shift[0] * 1e6:13.2f}", f"{iip2_of(shift):13.2f}"]
+            _, _, shift, amplitude = found[code][channel][0]
+            cells += [f"{shift * 1e6:13.2f}", f"{iip2_of(shift, amplitude):13.2f}"]
         print(f"{code:>4} " + " ".join(cells))
     for channel in ("i", "q"):
-        best = max(range(8), key=lambda code: iip2_of(found[code][channel][-30.0]))
-        print(f"chosen code {channel.upper()} = {best}")
+        shifts = np.array([found[code][channel][0][2] for code in range(8)])
+        best = int(np.argmin(np.abs(shifts)))
+        inside = bool(np.any(np.sign(shifts[:-1]) != np.sign(shifts[1:])))
+        print(f"chosen code {channel.upper()} = {best}"
+              + ("" if inside else " (the shift does not change sign inside the code range)"))
+
+
+def halving(folder, corner, seed, grid):
+    """The corner plan at code 4 on a grid and on half of it, for choosing the grid."""
+    plan = [((4, 4), LEVEL), ((4, 4), -60.0), ((0, 0), LEVEL), ((0, 0), LEVEL + 3)]
+    conditions = conditions_of_corner(corner)
+    results = {}
+    for label, step in (("coarse", grid), ("fine", grid / 2)):
+        results[label] = run_pair(folder, f"grid_{step * 1e12:g}ps", plan, conditions, corner, seed, step)
+    print(f"{'segment':>16} {'channel':>7} {grid * 1e12:>8g} ps (uV) {grid * 0.5e12:>8g} ps (uV) {'difference':>10}")
+    for channel in ("i", "q"):
+        for index, (codes, level) in enumerate(plan):
+            coarse = results["coarse"][channel][index][2] * 1e6
+            fine = results["fine"][channel][index][2] * 1e6
+            print(f"{codes[0]}/{codes[1]} {level:>6g} dBm {channel:>7} {coarse:>14.3f} {fine:>14.3f} {coarse - fine:>10.3f}")
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--trim", action="store_true", help="step all eight codes on one sample")
+    parser.add_argument("--halving", type=float, metavar="PS", help="compare a grid of PS ps with its half")
     parser.add_argument("--seed", type=int, default=None)
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--dir", default=None)
@@ -193,13 +260,16 @@ def main():
     seed = arguments.seed
     if os.environ.get("SIGNOFF_SEED"):
         seed = int(os.environ["SIGNOFF_SEED"])
+    corner = os.environ.get("SIGNOFF_CORNER", arguments.corner)
     folder = pathlib.Path(arguments.dir or os.environ.get("SIGNOFF_DIR") or spice.ROOT / "build" / "iip2")
     try:
         if arguments.trim:
-            trim(folder, seed, arguments.corner)
+            trim(folder, seed, corner)
+        elif arguments.halving:
+            halving(folder, corner, seed, arguments.halving * 1e-12)
         else:
-            bench(folder, arguments.corner, seed)
-    except (RuntimeError, ValueError) as error:
+            bench(folder, corner, seed)
+    except (RuntimeError, ValueError, KeyError) as error:
         sys.exit(f"iip2: {error}")
 
 

@@ -218,3 +218,24 @@ def mean_over_periods(t, y, period, start, stop):
     times = np.concatenate([[start], t[inside], [end]])
     levels = np.concatenate([[np.interp(start, t, y)], y[inside], [np.interp(end, t, y)]])
     return float(np.trapezoid(levels, times) / (end - start))
+
+
+def paired_shift(time_on, trace_on, time_off, trace_off, period, start, stop):
+    """Mean of (toned - untoned) over whole periods, for two runs that must share one time grid.
+
+    A toned and an untoned run cancel their integration error and their drift only point by point, so a pair
+    whose grids differ is refused rather than interpolated.
+    """
+    time_on = np.asarray(time_on, dtype=float)
+    time_off = np.asarray(time_off, dtype=float)
+    if time_on.shape != time_off.shape:
+        raise ValueError(f"paired_shift: the runs have {time_on.size} and {time_off.size} time points, not one grid")
+    if time_on.size < 2:
+        raise ValueError("paired_shift: a run holds fewer than two time points")
+    smallest = float(np.min(np.diff(time_on))) if time_on.size > 1 else 0.0
+    if not smallest > 0:
+        raise ValueError("paired_shift: the time points are not strictly in order")
+    if np.max(np.abs(time_on - time_off)) > 1e-3 * smallest:
+        raise ValueError("paired_shift: the toned and untoned runs took different time points")
+    difference = np.asarray(trace_on, dtype=float) - np.asarray(trace_off, dtype=float)
+    return mean_over_periods(time_on, difference, period, start, stop)

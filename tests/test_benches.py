@@ -57,17 +57,38 @@ def test_flattening_refuses_a_wrong_port_count():
         netlist.devices(text, "xdut vcc 0 a b y top")
 
 
-def test_segments_settle_longer_after_a_code_step():
-    plan = [((1, 1), None), ((1, 1), -30.0), ((6, 6), None), ((6, 6), -30.0)]
-    tone, codes, windows, stop = iip2.segments(plan)
-    assert codes == [(0.0, (1, 1)), (windows[1][3], (6, 6))]
-    assert [level for _, level in tone] == [None, -30.0, None, -30.0]
-    for _, _, start, end in windows:
+def test_timeline_settles_longer_after_a_code_step():
+    plan = [((4, 4), -30.0), ((4, 4), -60.0), ((0, 7), -30.0), ((0, 7), -27.0)]
+    steps, tone, windows, stop = iip2.timeline(plan)
+    assert steps == [(0.0, (4, 4)), (pytest.approx(windows[1][1]), (0, 7))]
+    assert [level for _, level in tone] == [-30.0, -60.0, -30.0, -27.0]
+    assert [start for start, _ in tone] == pytest.approx([0.0] + [window[1] for window in windows[:-1]])
+    for start, end in windows:
         assert end - start == pytest.approx(iip2.BEAT)
-    starts = [0.0] + [window[3] for window in windows[:-1]]
-    settles = [window[2] - begin for window, begin in zip(windows, starts)]
-    assert settles == pytest.approx([iip2.FIRST_SETTLE, iip2.SETTLE, iip2.CODE_SETTLE, iip2.SETTLE])
-    assert stop == pytest.approx(windows[-1][3])
+    settles = [window[0] - begin for window, (begin, _) in zip(windows, tone)]
+    assert settles == pytest.approx([iip2.FIRST, iip2.TONE_SETTLE, iip2.CODE_SETTLE, iip2.TONE_SETTLE])
+    assert stop == pytest.approx(windows[-1][1])
+
+
+def test_timeline_refuses_an_empty_plan():
+    with pytest.raises(ValueError):
+        iip2.timeline([])
+
+
+@pytest.mark.parametrize("shift, step, code", [
+    (0.0, -12.0, 4), (-30.0, -12.0, 2), (28.0, -12.0, 6), (28.0, 12.0, 2), (-5.9, 12.0, 4), (-6.1, 12.0, 5),
+    (200.0, -12.0, 7), (-200.0, -12.0, 0),
+])
+def test_code_placed_from_the_designed_step(shift, step, code):
+    assert iip2.place_code(shift, step) == code
+
+
+def test_neighbour_follows_the_shift():
+    assert iip2.neighbour(3, 8e-6, -12.0) == 4
+    assert iip2.neighbour(3, -8e-6, -12.0) == 2
+    assert iip2.neighbour(0, -8e-6, -12.0) is None
+    assert iip2.neighbour(7, 8e-6, 12.0) == 6
+    assert iip2.far_end(4) == 0 and iip2.far_end(3) == 7
 
 
 def test_code_pins_step_with_real_edges():
@@ -79,25 +100,21 @@ def test_code_pins_step_with_real_edges():
 
 
 def test_iip2_of_one_tone():
-    pair = (24e-6, 0.085)
-    assert iip2.iip2_of(pair) == pytest.approx(-30 + 20 * math.log10(0.085 / 48e-6))
-    assert iip2.iip2_of((-24e-6, 0.085), -27.0) == pytest.approx(-27 + 20 * math.log10(0.085 / 48e-6))
+    assert iip2.iip2_of(24e-6, 0.085) == pytest.approx(-30 + 20 * math.log10(0.085 / 48e-6))
+    assert iip2.iip2_of(-24e-6, 0.085, -27.0) == pytest.approx(-27 + 20 * math.log10(0.085 / 48e-6))
 
 
 def test_resolution_checks_pass_a_clean_square_law():
-    amplitude = 0.085
-    shift = 24e-6
-    shifts = {-60.0: (shift * 1e-3, amplitude * 0.0316), -30.0: (shift, amplitude),
-              -27.0: (shift * 10 ** (6 / 20), amplitude * 10 ** (3 / 20))}
-    assert iip2.check_resolution("i", shifts) == []
+    low = (48e-6, 0.085)
+    high = (48e-6 * 10 ** (6 / 20), 0.085 * 10 ** (3 / 20))
+    assert iip2.check_resolution("i", 24e-9, low, high) == []
 
 
-@pytest.mark.parametrize("change, words", [
-    ({-60.0: (5e-6, 0.0027)}, "-60 dBm"),
-    ({-27.0: (24e-6 * 10 ** (3 / 20), 0.12)}, "grows by"),
+@pytest.mark.parametrize("floor, high, words", [
+    (5e-6, (48e-6 * 10 ** (6 / 20), 0.12), "-60 dBm"),
+    (1e-9, (48e-6 * 10 ** (3 / 20), 0.12), "grows by"),
+    (1e-9, (0.0, 0.12), "grows by"),
 ])
-def test_resolution_checks_fail_on_a_floor_or_a_wrong_slope(change, words):
-    shifts = {-60.0: (1e-9, 0.0027), -30.0: (24e-6, 0.085), -27.0: (24e-6 * 10 ** (6 / 20), 0.12)}
-    shifts.update(change)
-    problems = iip2.check_resolution("q", shifts)
+def test_resolution_checks_fail_on_a_floor_or_a_wrong_slope(floor, high, words):
+    problems = iip2.check_resolution("q", floor, (48e-6, 0.085), high)
     assert len(problems) == 1 and words in problems[0]

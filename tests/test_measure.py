@@ -208,3 +208,39 @@ def test_mean_over_periods_rejects_short_window():
     time = np.linspace(0.0, 1e-6, 1001)
     with pytest.raises(ValueError, match="less than one period"):
         measure.mean_over_periods(time, np.ones_like(time), 50e-9, 0.0, 40e-9)
+
+
+# Paired shift
+
+def test_paired_shift_recovers_a_shift_under_drift():
+    time = np.arange(0.0, 200e-9 + 1e-15, 10e-12)
+    drift = 1.9 + 2.4e-6 * time / 800e-9
+    beat = 0.08 * np.cos(2 * np.pi * 20e6 * time + 0.3)
+    shift = measure.paired_shift(time, drift + beat + 13.4e-6, time, drift, 50e-9, 50e-9, 100e-9)
+    assert shift == pytest.approx(13.4e-6, abs=0.01e-6)
+    shift = measure.paired_shift(time, drift + beat - 13.4e-6, time, drift, 50e-9, 50e-9, 100e-9)
+    assert shift == pytest.approx(-13.4e-6, abs=0.01e-6)
+
+
+def test_paired_shift_refuses_two_grids():
+    time = np.arange(0.0, 200e-9 + 1e-15, 10e-12)
+    other = time.copy()
+    other[5000] += 3e-12
+    with pytest.raises(ValueError, match="different time points"):
+        measure.paired_shift(time, time * 0, other, time * 0, 50e-9, 50e-9, 100e-9)
+    with pytest.raises(ValueError, match="not one grid"):
+        measure.paired_shift(time, time * 0, time[:-1], time[:-1] * 0, 50e-9, 50e-9, 100e-9)
+
+
+def test_paired_shift_refuses_a_short_record():
+    time = np.arange(0.0, 80e-9, 10e-12)
+    with pytest.raises(ValueError, match="outside"):
+        measure.paired_shift(time, time * 0, time, time * 0, 50e-9, 50e-9, 100e-9)
+
+
+def test_paired_shift_refuses_a_garbled_trace():
+    time = np.arange(0.0, 200e-9, 10e-12)
+    trace = np.zeros_like(time)
+    trace[6000] = np.nan
+    with pytest.raises(ValueError, match="NaN"):
+        measure.paired_shift(time, trace, time, time * 0, 50e-9, 50e-9, 100e-9)

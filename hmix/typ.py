@@ -1,0 +1,85 @@
+"""Whole mixer at typical: gain, IIP3, I/Q balance and IIP2, three benches at once."""
+
+import pathlib
+import re
+import subprocess
+import sys
+import threading
+import time
+
+from hmix import spice
+
+OUT = spice.ROOT / "build" / "typ"
+SEED = 1
+
+SUMMARY = [
+    ("top", "gain_i_db", "conversion gain I (dB)"),
+    ("top", "gain_q_db", "conversion gain Q (dB)"),
+    ("top", "iip3_i_dbm", "IIP3 I (dBm)"),
+    ("top", "iip3_q_dbm", "IIP3 Q (dBm)"),
+    ("top", "iq_phase_deg", "I minus Q phase at 1 MHz (deg)"),
+    ("top", "icc_ma", "supply current (mA)"),
+    ("phase", "phase_error_deg", "I/Q phase error, 2.40 to 2.48 GHz (deg)"),
+    ("phase", "gain_mismatch_db", "I/Q gain mismatch (dB)"),
+    ("iip2", "code_i", f"trim code I, sample {SEED}"),
+    ("iip2", "code_q", f"trim code Q, sample {SEED}"),
+    ("iip2", "iip2_i_dbm", f"IIP2 I after trim, sample {SEED} (dBm)"),
+    ("iip2", "iip2_q_dbm", f"IIP2 Q after trim, sample {SEED} (dBm)"),
+    ("iip2", "iip2_untrimmed_i_dbm", f"IIP2 I at code 4, sample {SEED} (dBm)"),
+    ("iip2", "iip2_untrimmed_q_dbm", f"IIP2 Q at code 4, sample {SEED} (dBm)"),
+]
+
+
+def commands():
+    sim = ["signoff", "sim", "signoff/hmix.toml"]
+    return {
+        "top": sim + ["top", "--corner", "tt", "--samples", "0", "--out", str(OUT / "top")],
+        "phase": sim + ["phase", "--corner", "tt", "--samples", "0", "--out", str(OUT / "phase")],
+        "iip2": [sys.executable, "-m", "hmix.iip2", "--corner", "tt", "--seed", str(SEED), "--dir", str(OUT / "iip2")],
+    }
+
+
+def follow(name, process, lines, start):
+    """Echo a bench's output with its name and the minutes since start, and keep it."""
+    for line in process.stdout:
+        lines.append(line.rstrip("\n"))
+        print(f"[{(time.time() - start) / 60:4.1f} min] {name}: {line.rstrip()}", flush=True)
+
+
+def main():
+    OUT.mkdir(parents=True, exist_ok=True)
+    start = time.time()
+    print(f"typ: top, phase and iip2 at tt, with IIP2 on mismatch sample {SEED}; runs in {OUT}", flush=True)
+    print("typ: the three benches run at once and take about 6 minutes on three free cores", flush=True)
+    running, outputs, readers = {}, {}, []
+    for name, command in commands().items():
+        outputs[name] = []
+        running[name] = subprocess.Popen(command, cwd=spice.ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                                         text=True)
+        reader = threading.Thread(target=follow, args=(name, running[name], outputs[name], start))
+        reader.start()
+        readers.append(reader)
+    for reader in readers:
+        reader.join()
+    failed = [name for name, process in running.items() if process.wait() != 0]
+
+    # Collect the figures of each bench, the last value of each name
+    figures = {}
+    for name, lines in outputs.items():
+        figures[name] = {}
+        for line in lines:
+            match = re.search(r"\b([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$", line)
+            if match:
+                figures[name][match[1]] = match[2]
+    print(f"\ntyp: results at tt after {(time.time() - start) / 60:.1f} min (schematic with estimated wire loads)")
+    for bench, key, label in SUMMARY:
+        value = figures[bench].get(key)
+        print(f"  {label:<45} {value if value is not None else 'not printed'}")
+    missing = [key for bench, key, _ in SUMMARY if bench not in failed and key not in figures[bench]]
+    if failed or missing:
+        sys.exit(f"typ: failed benches {failed or 'none'}, figures not printed {missing or 'none'}; "
+                 f"see the runs in {OUT}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,66 @@
+# IIP2 bench on paired runs
+
+The `iip2` bench reads the baseband DC shift under one -30 dBm tone at 2.46 GHz. At +35 dBm that shift is
+about 23 uV on outputs that sit near 2 V, so the bench must resolve about 1 uV. The first cut took its
+untoned reference from an earlier segment of the same run, at reltol 1e-5 with adaptive steps. Its slope
+check failed in 8 of 9 points, because the IP still drifts after its operating point and because adaptive
+steps differ between segments, so their integration errors do not cancel.
+
+## How the bench measures now
+
+Every figure comes from a pair of runs: one with the tone and one without it, with identical decks except
+for the tone's amplitude, on one fixed time grid. The grid is fixed by `.tran 10p STOP 0 10p` with
+`trtol=1e6`, which keeps truncation-error control from cutting the step, at reltol 1e-3, where no step is cut
+for convergence. `measure.paired_shift` refuses a pair whose runs took different time points, and takes the
+mean of the toned minus the untoned output over one whole 50 ns beat period. The LO, the code pins and the
+tone start at t = 0, and a run can hold several segments (codes and tone levels). The untoned run steps its
+codes at the same times, so the code transients cancel too.
+
+| Segment | Settling before its window | Window |
+|---|---|---|
+| first | 50 ns from t = 0 | 50 ns |
+| after a code step | 40 ns | 50 ns |
+| after a tone level step | 20 ns | 50 ns |
+
+At each corner and sample the bench runs two pairs:
+
+| Run | Conditions | Segments |
+|---|---|---|
+| `place` | 27 C, 2.5 V, the sample's process | code 4 at -30 dBm |
+| `corner` | the corner | held code at -30 and -60 dBm, code 4 at -30 dBm (not at tt, where `place` serves), far end of the code range at -30 and -27 dBm |
+
+The code is placed from the shift at code 4 and the designed step per code (`STEP_UV` in `hmix/iip2.py`,
+from the one-core record in `trim-lever.md`). At tt the held code's run is the confirmation, and where its
+shift exceeds 0.6 of a step the neighbour toward which the shift points is run and the better code kept.
+At ss_cold and ff_hot the placed code is held without a confirming run, to save its CPU time. The bench
+fails when a -60 dBm tone shifts the output by 10% or more of the +35 dBm shift (the floor), or when the
+shift at the far end of the code range grows by other than 6 +- 0.5 dB from -30 to -27 dBm (the slope).
+
+## Records
+
+All runs below are seed 1 at tt, code 4, pairs on a 10 ps grid unless said otherwise. They were made on
+copies of the project's cells, named after what they held, in folders outside the repository.
+
+Cost. A 100 ns pair on the 10 ps grid took 10,011 time points in each run and 60 CPU-seconds a run, about
+0.6 CPU-seconds a simulated nanosecond. On a 20 ps grid the toned run took 5,068 points and the untoned run
+5,013, because Newton iterations cut the toned run's steps, so 20 ps cannot serve as a paired grid.
+
+Settling with the first-cut cells. Over a 600 ns pair the shift read 13.37 uV (I) and 14.19 uV (Q) in the
+window from 50 to 100 ns and 13.44 and 14.24 uV from 500 to 550 ns.
+
+Settling with the designed switching offset and the rematched tails. From t = 0 the window from 40 to 90 ns
+read 13.16 and 14.45 uV against 13.47 and 14.36 uV settled. After a step from code 4 to code 0 the shift
+read -35.20, -33.87 and -34.03 uV (I) 20, 30 and 60 ns after the step. After a tone step from -30 to -27 dBm
+it read -70.73, -68.22, -67.89 and -67.75 uV 10, 20, 30 and 60 ns after the step. The 40 ns and 20 ns
+settling times above follow from these, and leave under 0.2 uV after a code step and about 0.5 uV after a
+tone step, which the floor and slope checks allow for.
+
+Test buffer low-pass. With the test buffer's input low-pass cut from 1 us to 50 ns (50 kohm, 1 pF) and
+nothing else changed, the shift settled with a time constant of about 56 ns and read 1.99 uV (I) from 50 to
+100 ns against 13.1 uV at 250 ns. A tone that starts at once drives a transient into each low-pass, and its
+decaying current flows through the 330 ohm loads. See `testbuf-lowpass-normal-mode.md` for the fix.
+
+Grid halving, on the cells with the designed offset and the 50 ns low-pass: the plan code 4 at -30 and
+-60 dBm, then code 0 at -30 and -27 dBm, on 10 ps and 5 ps grids (30,024 and 60,025 points a run). The two
+grids agreed within 0.22 uV on every segment of both channels (largest: Q, code 0, -27 dBm, 133.98 against
+133.77 uV). The 10 ps grid therefore serves at tt. The same halving at ss_cold and ff_hot is listed below.
