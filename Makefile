@@ -6,9 +6,9 @@ SEED ?= 7
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export TMPDIR ?= /tmp
 
-.PHONY: all rtl test unit signoff typ corners trim core model testmode clean
+.PHONY: all rtl layout test unit signoff typ corners trim core model testmode clean
 
-all: rtl
+all: rtl layout
 
 # Sequencer image for ngspice's d_cosim
 rtl:
@@ -21,7 +21,7 @@ test: rtl unit signoff
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  time -p signoff run $$config || exit 1; \
@@ -33,16 +33,19 @@ typ: rtl
 
 # Every bench over process, supply and temperature with the fixed-seed mismatch samples
 corners: rtl
-	signoff sim signoff/hmix.toml top phase iip2 stress noise --out build/corners
+	signoff sim signoff/hmix.toml top phase iip2 stress startup atest noise --out build/corners
 
 # Every trim code on one mismatch sample at 27 C and 2.5 V
 trim: rtl
 	$(PYTHON) -m hmix.iip2 --trim --seed $(SEED) --dir build/trim/seed$(SEED)
 
-# Drawn mixer slice: layout script, then its own sign-off (DRC, LVS, extraction and the trim reach row)
-core:
-	@echo "make core: drawing the slice into build/layout/mixslice.gds"
+# Drawn mixer slice into build/layout/mixslice.gds
+layout:
+	@echo "layout: drawing the slice into build/layout/mixslice.gds"
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/mixslice.py
+
+# Drawn mixer slice and its own sign-off (DRC, LVS, extraction and the trim reach row)
+core: layout
 	@echo "make core: signoff run signoff/core.toml"
 	signoff run signoff/core.toml
 	@echo "make core: done, report in build/signoff/core/report.json"

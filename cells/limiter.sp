@@ -1,6 +1,6 @@
 * LO limiter
 
-.subckt limiter VCC GND IB INP INN OUTP OUTN
+.subckt limiter VCC GND IB INP INN OUTP OUTN multiplier_length=27.1u
 
 * Bias reference from IB
 xmref IB IB GND GND sg13_hv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
@@ -37,12 +37,13 @@ xran VCC OUTN GND rppd w=1u l=5.24u b=0
 xrbp OUTP VR GND rppd w=1u l=7.92u b=0
 xrbn OUTN VR GND rppd w=1u l=7.92u b=0
 
-* Common-mode reference, 1.7 VBE
+* Common-mode reference, 1.7 VBE at the default multiplier_length
 * The multiplier takes only the current that the lower load halves pass, so it needs no bias of its own.
 * The diode in its collector keeps the multiplier's VCE near 0.7 VBE, since 1.7 VBE reaches 1.5 V cold.
+* The top level sets multiplier_length apart on the 0/180 and 90/270 limiters to give the quartets their switching offset.
 xqvd VR VR VRC GND npn13G2 Nx=2
 xqvr VRC VRB GND GND npn13G2 Nx=2
-xrv1 VR VRB GND rppd w=0.5u l=27.1u b=0
+xrv1 VR VRB GND rppd w=0.5u l={multiplier_length} b=0
 xrv2 VRB GND GND rppd w=0.5u l=38.8u b=0
 xcvr VR GND cap_cmim w=20u l=20u
 

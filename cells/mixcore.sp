@@ -7,37 +7,89 @@ xmib IB IB GND GND sg13_hv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.
 xmpref PREF IB GND GND sg13_hv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xppref PREF PREF VCC VCC sg13_hv_pmos w=20u l=1u ng=4 as=6.8p ad=6.8p ps=40.68u pd=40.68u
 
-* Side references, 93 uA each
+* Side references, 93 uA each from four separate pmos devices
 * The pmos width is trimmed 8% under the mirror ratio for its higher VDS.
-* Each one plus its trim input sets one tail at 15 times its current (1.395 mA of own bias).
-xppa TA PREF VCC VCC sg13_hv_pmos w=86u l=1u ng=18 as=29.2p ad=29.2p ps=172.7u pd=172.7u
-xppb TB PREF VCC VCC sg13_hv_pmos w=86u l=1u ng=18 as=29.2p ad=29.2p ps=172.7u pd=172.7u
-xqra TA TA SRA GND npn13G2 Nx=1
-xrra SRA GND GND rppd w=1u l=3.73u b=0
-xqrb TB TB SRB GND npn13G2 Nx=1
-xrrb SRB GND GND rppd w=1u l=3.73u b=0
+* The kit scales the pmos threshold draw with total area, so the split serves the common-centroid layout only.
+* Each side plus its trim input sets one tail at 15 times its current (1.395 mA of own bias).
+xppa1 TA PREF VCC VCC sg13_hv_pmos w=21.5u l=1u ng=4 as=7.31p ad=7.31p ps=43.68u pd=43.68u
+xppa2 TA PREF VCC VCC sg13_hv_pmos w=21.5u l=1u ng=4 as=7.31p ad=7.31p ps=43.68u pd=43.68u
+xppa3 TA PREF VCC VCC sg13_hv_pmos w=21.5u l=1u ng=4 as=7.31p ad=7.31p ps=43.68u pd=43.68u
+xppa4 TA PREF VCC VCC sg13_hv_pmos w=21.5u l=1u ng=4 as=7.31p ad=7.31p ps=43.68u pd=43.68u
+xppb1 TB PREF VCC VCC sg13_hv_pmos w=21.5u l=1u ng=4 as=7.31p ad=7.31p ps=43.68u pd=43.68u
+xppb2 TB PREF VCC VCC sg13_hv_pmos w=21.5u l=1u ng=4 as=7.31p ad=7.31p ps=43.68u pd=43.68u
+xppb3 TB PREF VCC VCC sg13_hv_pmos w=21.5u l=1u ng=4 as=7.31p ad=7.31p ps=43.68u pd=43.68u
+xppb4 TB PREF VCC VCC sg13_hv_pmos w=21.5u l=1u ng=4 as=7.31p ad=7.31p ps=43.68u pd=43.68u
 
-* Tail sinks, 5 instances of Nx=3 a side
-xqta1 EA TA STA1 GND npn13G2 Nx=3
-xrta1 STA1 GND GND rppd w=3u l=3.73u b=0
-xqta2 EA TA STA2 GND npn13G2 Nx=3
-xrta2 STA2 GND GND rppd w=3u l=3.73u b=0
-xqta3 EA TA STA3 GND npn13G2 Nx=3
-xrta3 STA3 GND GND rppd w=3u l=3.73u b=0
-xqta4 EA TA STA4 GND npn13G2 Nx=3
-xrta4 STA4 GND GND rppd w=3u l=3.73u b=0
-xqta5 EA TA STA5 GND npn13G2 Nx=3
-xrta5 STA5 GND GND rppd w=3u l=3.73u b=0
-xqtb1 EB TB STB1 GND npn13G2 Nx=3
-xrtb1 STB1 GND GND rppd w=3u l=3.73u b=0
-xqtb2 EB TB STB2 GND npn13G2 Nx=3
-xrtb2 STB2 GND GND rppd w=3u l=3.73u b=0
-xqtb3 EB TB STB3 GND npn13G2 Nx=3
-xrtb3 STB3 GND GND rppd w=3u l=3.73u b=0
-xqtb4 EB TB STB4 GND npn13G2 Nx=3
-xrtb4 STB4 GND GND rppd w=3u l=3.73u b=0
-xqtb5 EB TB STB5 GND npn13G2 Nx=3
-xrtb5 STB5 GND GND rppd w=3u l=3.73u b=0
+* Tail references, four Nx=1 instances a side at 23 uA, each on its own 4.2 kohm
+* The kit draws 10% of emitter area per instance, so four instances halve the reference's share of the tail offset.
+xqra1 TA TA SRA1 GND npn13G2 Nx=1
+xrra1 SRA1 GND GND rppd w=0.5u l=7.87u b=0
+xqra2 TA TA SRA2 GND npn13G2 Nx=1
+xrra2 SRA2 GND GND rppd w=0.5u l=7.87u b=0
+xqra3 TA TA SRA3 GND npn13G2 Nx=1
+xrra3 SRA3 GND GND rppd w=0.5u l=7.87u b=0
+xqra4 TA TA SRA4 GND npn13G2 Nx=1
+xrra4 SRA4 GND GND rppd w=0.5u l=7.87u b=0
+xqrb1 TB TB SRB1 GND npn13G2 Nx=1
+xrrb1 SRB1 GND GND rppd w=0.5u l=7.87u b=0
+xqrb2 TB TB SRB2 GND npn13G2 Nx=1
+xrrb2 SRB2 GND GND rppd w=0.5u l=7.87u b=0
+xqrb3 TB TB SRB3 GND npn13G2 Nx=1
+xrrb3 SRB3 GND GND rppd w=0.5u l=7.87u b=0
+xqrb4 TB TB SRB4 GND npn13G2 Nx=1
+xrrb4 SRB4 GND GND rppd w=0.5u l=7.87u b=0
+
+* Tail sinks, 12 instances of Nx=5 a side at the references' current density
+* The emitter drop stays near 0.1 V, the most that leaves the sinks 0.2 V of VCE at ss_cold.
+* The reference length is 1% over the sinks' to make up for the narrower resistor's edge.
+xqta1 EA TA STA1 GND npn13G2 Nx=5
+xrta1 STA1 GND GND rppd w=2.5u l=7.78u b=0
+xqta2 EA TA STA2 GND npn13G2 Nx=5
+xrta2 STA2 GND GND rppd w=2.5u l=7.78u b=0
+xqta3 EA TA STA3 GND npn13G2 Nx=5
+xrta3 STA3 GND GND rppd w=2.5u l=7.78u b=0
+xqta4 EA TA STA4 GND npn13G2 Nx=5
+xrta4 STA4 GND GND rppd w=2.5u l=7.78u b=0
+xqta5 EA TA STA5 GND npn13G2 Nx=5
+xrta5 STA5 GND GND rppd w=2.5u l=7.78u b=0
+xqta6 EA TA STA6 GND npn13G2 Nx=5
+xrta6 STA6 GND GND rppd w=2.5u l=7.78u b=0
+xqta7 EA TA STA7 GND npn13G2 Nx=5
+xrta7 STA7 GND GND rppd w=2.5u l=7.78u b=0
+xqta8 EA TA STA8 GND npn13G2 Nx=5
+xrta8 STA8 GND GND rppd w=2.5u l=7.78u b=0
+xqta9 EA TA STA9 GND npn13G2 Nx=5
+xrta9 STA9 GND GND rppd w=2.5u l=7.78u b=0
+xqta10 EA TA STA10 GND npn13G2 Nx=5
+xrta10 STA10 GND GND rppd w=2.5u l=7.78u b=0
+xqta11 EA TA STA11 GND npn13G2 Nx=5
+xrta11 STA11 GND GND rppd w=2.5u l=7.78u b=0
+xqta12 EA TA STA12 GND npn13G2 Nx=5
+xrta12 STA12 GND GND rppd w=2.5u l=7.78u b=0
+xqtb1 EB TB STB1 GND npn13G2 Nx=5
+xrtb1 STB1 GND GND rppd w=2.5u l=7.78u b=0
+xqtb2 EB TB STB2 GND npn13G2 Nx=5
+xrtb2 STB2 GND GND rppd w=2.5u l=7.78u b=0
+xqtb3 EB TB STB3 GND npn13G2 Nx=5
+xrtb3 STB3 GND GND rppd w=2.5u l=7.78u b=0
+xqtb4 EB TB STB4 GND npn13G2 Nx=5
+xrtb4 STB4 GND GND rppd w=2.5u l=7.78u b=0
+xqtb5 EB TB STB5 GND npn13G2 Nx=5
+xrtb5 STB5 GND GND rppd w=2.5u l=7.78u b=0
+xqtb6 EB TB STB6 GND npn13G2 Nx=5
+xrtb6 STB6 GND GND rppd w=2.5u l=7.78u b=0
+xqtb7 EB TB STB7 GND npn13G2 Nx=5
+xrtb7 STB7 GND GND rppd w=2.5u l=7.78u b=0
+xqtb8 EB TB STB8 GND npn13G2 Nx=5
+xrtb8 STB8 GND GND rppd w=2.5u l=7.78u b=0
+xqtb9 EB TB STB9 GND npn13G2 Nx=5
+xrtb9 STB9 GND GND rppd w=2.5u l=7.78u b=0
+xqtb10 EB TB STB10 GND npn13G2 Nx=5
+xrtb10 STB10 GND GND rppd w=2.5u l=7.78u b=0
+xqtb11 EB TB STB11 GND npn13G2 Nx=5
+xrtb11 STB11 GND GND rppd w=2.5u l=7.78u b=0
+xqtb12 EB TB STB12 GND npn13G2 Nx=5
+xrtb12 STB12 GND GND rppd w=2.5u l=7.78u b=0
 
 * Gm base bias replica, one Gm instance on a tail-drop resistor
 * The Gm emitters then sit near 0.33 V, which leaves the sinks about 0.23 V.

@@ -99,6 +99,71 @@ until that run exists.
        for each mechanism with what one code step moves.
      - The IM2 budget of ``hmix/budget.py``, with mismatch switched on for one group of devices at a time on
        three seeds, in ``doc/notes/im2-budget.md``, and ``make trim`` on the same seeds.
+   * - R12
+     - The IIP2 bench took its untoned reference from an earlier segment of the same run with adaptive steps,
+       so the drift of the IP and the step differences entered the shift, and its slope check failed in 8 of
+       9 points.
+     - high
+     - Each toned run is paired with an untoned run of the same deck on one fixed 10 ps grid (trtol 1e6,
+       reltol 1e-3), the pair's time points are compared before any shift is taken, and the floor and slope
+       are checked in every run, the slope at the far end of the code range.
+     - ``measure.paired_shift`` and its tests (a known shift under a drift, two grids, a short or garbled
+       record). Grid halving to 5 ps at tt, ss_cold and ff_hot in ``doc/notes/iip2-paired-runs.md``. The
+       ``iip2`` row in CI.
+   * - R13
+     - The trim budget does not close at 3 sigma with the held code: the random tail and Gm imbalance (2.5%)
+       is magnified by the offset as the code is, the untrimmed spread is 17 to 18 uV, and the code held from
+       27 C drifts at the corners.
+     - high
+     - Tail references and sinks rebuilt from 4 and 12 separate instances a side, a designed switching offset
+       of about 40 mV between the 0/180 and 90/270 LO lines (K about 3.45 uV per %), and a code placed from
+       the untrimmed shift and the designed step, confirmed at 27 C and 2.5 V.
+     - ``benches/blocks/core_gm_offset.py`` (null spread 1.72% over 100 seeds, not the 1.5% asked for, because
+       the Gm pair alone gives 1.41%) and the 30-seed one-core record of ``benches/blocks/core_trim.py`` at
+       tt, ss_cold and ff_hot with the held code, made at a 70 mV offset (29 of 30 cores at +35 dBm at tt and
+       ff_hot), in ``doc/notes/trim-lever.md``. At 40 mV the reach covers about 2 sigma. Still open: listed in
+       ``signoff/pending``.
+   * - R14
+     - The designed offset costs conversion gain as cos(pi d0 / 2).
+     - medium
+     - The offset was first sized for K near 6 uV per % (70 mV). The one-core bench gave d0 = 0.35 and
+       1.38 dB at tt, and the whole IP lost 2.1 dB at ff_hot and reached 4.4 degrees of phase error with
+       mismatch there (``doc/notes/trim-offset-cost.md``), so the offset is now 40 mV.
+     - The ``top`` and ``phase`` benches at every corner: at 40 mV the gain at ff_hot is 8.03 dB and the phase
+       error with mismatch 3.49 degrees worst (``doc/notes/trim-lever.md``).
+   * - R15
+     - The IIP2 bench and the whole run do not fit the CPU budget of 180 CPU-minutes.
+     - high
+     - Paired runs on the coarsest grid that halving accepts (10 ps; 20 ps cut steps), one pair to place the
+       code at 27 C and 2.5 V and one pair at the corner with the floor, code 4, and the far end of the code
+       range, the tt corner's run as the confirmation, and segments of 50 ns beat windows with 20 to 50 ns of
+       settling.
+     - The CPU time of one whole ``signoff run``, in the README with the run that made it.
+   * - R16
+     - No bench reads ATEST, so an inverted channel select or a follower that stops at a corner leaves the
+       production trim unusable while every row passes.
+     - high
+     - The ``atest`` bench enters test mode through the sequencer on the transistors, steps each channel's code,
+       reads ATEST with SIDE low and high, and compares its code step with the selected channel's pins, with
+       the test buffer's low-pass cut to 50 ns and stronger decode pull-ups. Outside test mode a pmos bypasses
+       each low-pass resistor, because a starting tone drove the 50 ns low-pass and moved the baseband DC by
+       up to 10 uV for 200 ns.
+     - Rows ``atest_readback_tt`` and ``atest_readback``, and the planted fault
+       ``tests/faults/atest_channel_inverted.patch``, which fails the first.
+   * - R17
+     - The limiters' self-biased common-mode reference has no start-up check from every node at 0 V.
+     - medium
+     - The ``startup`` bench ramps every supply, IREF and the code pins from 0 V with every node at 0 V and
+       compares each limiter's reference with its operating point.
+     - The locked row ``limiter_startup`` at every corner.
+   * - R18
+     - The I/Q gain balance spreads with mismatch to 0.16 to 0.25 dB at ff_hot, while the row is nominal.
+     - medium
+     - The ``phase`` bench's gain mismatch is printed on each mismatch sample beside the nominal row.
+     - The stretch row ``gain_mismatch_samples`` at every corner on samples 1 to 3.
+
+Two cases came from outside the project with the second review. The first, that no bench reads ATEST, is R16.
+The second, that minimum instance counts let the trim cover only about 2 sigma of mismatch, is part of R13.
 
 The first cut added one element that the plan did not have. Each limiter sets its load common mode with a
 VBE multiplier that takes its current only from the lower halves of the load resistors, so it is a

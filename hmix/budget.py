@@ -39,7 +39,7 @@ def group_of(cell, instance):
         return "gm"
     if re.fullmatch(r"xq[ab]\d+_\d+", instance):
         return "quartets"
-    if re.fullmatch(r"xpp[ab]|xqr[ab]|xrr[ab]|xqt[ab]\d+|xrt[ab]\d+", instance):
+    if re.fullmatch(r"xpp[ab]\d*|xqr[ab]\d*|xrr[ab]\d*|xqt[ab]\d+|xrt[ab]\d+", instance):
         return "tails"
     if re.fullmatch(r"xrl[pn]\d+", instance):
         return "loads"

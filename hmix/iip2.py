@@ -22,9 +22,9 @@ NOMINAL = {"temp": 27, "vdd": 2.5, "vddl": 1.2}
 # Fixed time grid of each corner, from the halving record in doc/notes/iip2-grid.md
 GRIDS = {"tt": 10e-12, "ss_cold": 10e-12, "ff_hot": 10e-12}
 
-# Designed shift per code step at 27 C and 2.5 V, from the one-core record in doc/notes/trim-lever.md.
+# Designed shift per code step at 27 C and 2.5 V, from the whole-IP runs in doc/notes/trim-lever.md.
 # The Q core's outputs are crossed, so its shift moves the other way.
-STEP_UV = {"i": 11.9, "q": -11.8}
+STEP_UV = {"i": 6.9, "q": -6.9}
 
 # A confirmation misses when the shift at the placed code exceeds this share of a step
 MISS = 0.6
@@ -176,18 +176,19 @@ def bench(folder, corner="tt", seed=None):
         print(f"shift_nominal_code4_{channel}_uv = {shift * 1e6:.3f}")
         print(f"placed_code_{channel} = {chosen[channel]}")
 
-    # Run the held code, the floor, code 4 and the far end at the corner
+    # Run the floor and the held code, code 4 and the far end at the corner
+    # The floor comes first, so that no earlier tone is still settling in its window.
     # At 27 C and 2.5 V the placing run already holds code 4, and the held code's run is the confirmation.
     # At the other corners the placed code is held without a confirming run of its own, to save its CPU time.
     held = (chosen["i"], chosen["q"])
     end = (far_end(chosen["i"]), far_end(chosen["q"]))
-    plan = [(held, LEVEL), (held, -60.0)] + ([] if same else [((4, 4), LEVEL)]) + [(end, LEVEL), (end, LEVEL + 3)]
+    plan = [(held, -60.0), (held, LEVEL)] + ([] if same else [((4, 4), LEVEL)]) + [(end, LEVEL), (end, LEVEL + 3)]
     found = run_pair(folder, "corner", plan, at_corner, corner, seed, grid)
     rows = {channel: [row[2:] for row in found[channel]] for channel in ("i", "q")}
     if same:
         for channel in ("i", "q"):
             rows[channel].insert(2, placed[channel][0][2:])
-    trimmed = {channel: rows[channel][0] for channel in ("i", "q")}
+    trimmed = {channel: rows[channel][1] for channel in ("i", "q")}
     if same:
         chosen, trimmed = confirm(folder, chosen, trimmed, at_corner, corner, seed, grid)
 
@@ -206,7 +207,7 @@ def bench(folder, corner="tt", seed=None):
         print(f"iip2_{channel}_dbm = {iip2_of(shift, amplitude):.3f}")
         print(f"iip2_untrimmed_dbm = {iip2_of(*untrimmed):.3f}")
         print(f"iip2_untrimmed_{channel}_dbm = {iip2_of(*untrimmed):.3f}")
-        problems += check_resolution(channel, rows[channel][1][0], rows[channel][3], rows[channel][4])
+        problems += check_resolution(channel, rows[channel][0][0], rows[channel][3], rows[channel][4])
     if problems:
         sys.exit("iip2: the bench cannot resolve the shift it measures: " + "; ".join(problems))
 
@@ -236,7 +237,7 @@ def trim(folder, seed, corner="tt", workers=None):
 
 def halving(folder, corner, seed, grid):
     """The corner plan at code 4 on a grid and on half of it, for choosing the grid."""
-    plan = [((4, 4), LEVEL), ((4, 4), -60.0), ((0, 0), LEVEL), ((0, 0), LEVEL + 3)]
+    plan = [((4, 4), -60.0), ((4, 4), LEVEL), ((0, 0), LEVEL), ((0, 0), LEVEL + 3)]
     conditions = conditions_of_corner(corner)
     results = {}
     for label, step in (("coarse", grid), ("fine", grid / 2)):

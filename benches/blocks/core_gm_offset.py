@@ -13,7 +13,8 @@ from hmix import spice  # noqa: E402
 
 CODES = (0, 4, 7)
 GM = [f"xqg{side}{index}" for side in "ab" for index in range(1, 9)]
-TAILS = [f"xqt{side}{index}" for side in "ab" for index in range(1, 6)]
+SINKS = 12
+TAILS = [f"xqt{side}{index}" for side in "ab" for index in range(1, SINKS + 1)]
 
 LIMITER_DECK = """* Limiter output common mode, quiet LO
 vvcc vcc 0 {vdd}
@@ -56,7 +57,8 @@ def core_deck(lo_cm, vdd, vddl):
         ".control",
         "save v(vcc) v(d2) v(d1) v(d0) " + " ".join(f"@q.xcore.{name}.qnpn13g2[ic]" for name in GM + TAILS),
     ]
-    sums = {"gma": GM[:8], "gmb": GM[8:], "taila": TAILS[:5], "tailb": TAILS[5:]}
+    half = len(TAILS) // 2
+    sums = {"gma": GM[:8], "gmb": GM[8:], "taila": TAILS[:half], "tailb": TAILS[half:]}
     for code in CODES:
         bits = [(code >> bit) & 1 for bit in (2, 1, 0)]
         lines += [f"alter vd{bit} dc = {value * vddl:g}" for bit, value in zip((2, 1, 0), bits)]

@@ -21,8 +21,8 @@ rl2p l2ps l2p 1.5k
 rl2n l2ns l2n 1.5k
 
 * Two limiters and one core
-xlim1 vcc 0 ib1 l1p l1n lo0 lo180 limiter
-xlim2 vcc 0 ib2 l2p l2n lo90 lo270 limiter
+xlim1 vcc 0 ib1 l1p l1n lo0 lo180 limiter multiplier_length=29.8u
+xlim2 vcc 0 ib2 l2p l2n lo90 lo270 limiter multiplier_length=24.4u
 xcore vcc 0 ibc rfp rfn lo0 lo90 lo180 lo270 ta tb outp outn mixcore
 
 * Limiter output wiring to both quartets
@@ -48,7 +48,7 @@ cload outp outn 2p
 .option method=gear reltol=1e-4
 
 .control
-save v(l1n) v(l1p) v(l2n) v(l2p) v(lo0) v(lo180) v(lo270) v(lo90) v(outn) v(outp) v(rfn) v(rfp) v(ta) v(tb) v(vcc) v(xcore.ca) v(xcore.cb) v(xcore.ea) v(xcore.eb) v(xcore.ga) v(xcore.gb) v(xcore.rt) v(xcore.sra) v(xcore.srb) v(xcore.sta1) v(xcore.sta2) v(xcore.sta3) v(xcore.sta4) v(xcore.sta5) v(xcore.stb1) v(xcore.stb2) v(xcore.stb3) v(xcore.stb4) v(xcore.stb5) v(xcore.vbias) v(xlim1.bn) v(xlim1.bp) v(xlim1.en) v(xlim1.ep) v(xlim1.fn) v(xlim1.fp) v(xlim1.vr) v(xlim1.vrb) v(xlim1.vrc) v(xlim2.bn) v(xlim2.bp) v(xlim2.en) v(xlim2.ep) v(xlim2.fn) v(xlim2.fp) v(xlim2.vr) v(xlim2.vrb) v(xlim2.vrc) i(vvcc)
+save v(l1n) v(l1p) v(l2n) v(l2p) v(lo0) v(lo180) v(lo270) v(lo90) v(outn) v(outp) v(rfn) v(rfp) v(ta) v(tb) v(vcc) v(xcore.ca) v(xcore.cb) v(xcore.ea) v(xcore.eb) v(xcore.ga) v(xcore.gb) v(xcore.rt) v(xcore.sra1) v(xcore.srb1) v(xcore.sta1) v(xcore.sta2) v(xcore.sta3) v(xcore.sta4) v(xcore.sta5) v(xcore.stb1) v(xcore.stb2) v(xcore.stb3) v(xcore.stb4) v(xcore.stb5) v(xcore.vbias) v(xlim1.bn) v(xlim1.bp) v(xlim1.en) v(xlim1.ep) v(xlim1.fn) v(xlim1.fp) v(xlim1.vr) v(xlim1.vrb) v(xlim1.vrc) v(xlim2.bn) v(xlim2.bp) v(xlim2.en) v(xlim2.ep) v(xlim2.fn) v(xlim2.fp) v(xlim2.vr) v(xlim2.vrb) v(xlim2.vrc) i(vvcc)
 tran 10p 1.3u 0.2u 10p
 
 * Fold the outputs at 1 MHz and the pins at the RF
@@ -80,6 +80,7 @@ let lo0_min = vecmin(v(lo0))
 let lo90_max = vecmax(v(lo90))
 let lo90_min = vecmin(v(lo90))
 meas tran lo_cm avg v(lo0) from=3e-07 to=1.3e-06
+meas tran lo_cm90 avg v(lo90) from=3e-07 to=1.3e-06
 let lo_swing = (lo0_max - lo0_min)/2
 
 * Worst collector-emitter and collector-base voltage of each device group
@@ -150,12 +151,12 @@ let fwd_lim2_cmref = vecmax(v(xlim2.vrb) - v(xlim2.vrc))
 if vce_lim2_cmref > vce_max
   let vce_max = vce_lim2_cmref
 end
-let vce_core_ref_a = vecmax(v(ta) - v(xcore.sra))
+let vce_core_ref_a = vecmax(v(ta) - v(xcore.sra1))
 let fwd_core_ref_a = vecmax(v(ta) - v(ta))
 if vce_core_ref_a > vce_max
   let vce_max = vce_core_ref_a
 end
-let vce_core_ref_b = vecmax(v(tb) - v(xcore.srb))
+let vce_core_ref_b = vecmax(v(tb) - v(xcore.srb1))
 let fwd_core_ref_b = vecmax(v(tb) - v(tb))
 if vce_core_ref_b > vce_max
   let vce_max = vce_core_ref_b
@@ -397,7 +398,7 @@ if vce_core_quartet_b270 > vce_quartet_max
 end
 
 * Report
-print if_amp_mv rf_amp_mv gain_db if_phase_deg icc_ma out_cm lo_cm lo_swing lo0_max lo0_min
+print if_amp_mv rf_amp_mv gain_db if_phase_deg icc_ma out_cm lo_cm lo_swing lo0_max lo0_min lo_cm90
 print vce_max vcb_fwd_max vce_gm_max vce_quartet_max fwd_gm_max fwd_quartet_max vce_tail_min
 print vce_lim1_follower_p vce_lim1_follower_n vce_lim1_pair_p vce_lim1_pair_n vce_lim1_cmdiode vce_lim1_cmref vce_lim2_follower_p vce_lim2_follower_n vce_lim2_pair_p vce_lim2_pair_n vce_lim2_cmdiode vce_lim2_cmref vce_core_ref_a vce_core_ref_b vce_core_replica vce_core_tail_a1 vce_core_tail_a2 vce_core_tail_a3 vce_core_tail_a4 vce_core_tail_a5 vce_core_tail_b1 vce_core_tail_b2 vce_core_tail_b3 vce_core_tail_b4 vce_core_tail_b5 vce_core_gm_a vce_core_gm_b vce_core_quartet_a0 vce_core_quartet_a90 vce_core_quartet_a180 vce_core_quartet_a270 vce_core_quartet_b0 vce_core_quartet_b90 vce_core_quartet_b180 vce_core_quartet_b270
 print fwd_lim1_follower_p fwd_lim1_follower_n fwd_lim1_pair_p fwd_lim1_pair_n fwd_lim1_cmdiode fwd_lim1_cmref fwd_lim2_follower_p fwd_lim2_follower_n fwd_lim2_pair_p fwd_lim2_pair_n fwd_lim2_cmdiode fwd_lim2_cmref fwd_core_ref_a fwd_core_ref_b fwd_core_replica fwd_core_tail_a1 fwd_core_tail_a2 fwd_core_tail_a3 fwd_core_tail_a4 fwd_core_tail_a5 fwd_core_tail_b1 fwd_core_tail_b2 fwd_core_tail_b3 fwd_core_tail_b4 fwd_core_tail_b5 fwd_core_gm_a fwd_core_gm_b fwd_core_quartet_a0 fwd_core_quartet_a90 fwd_core_quartet_a180 fwd_core_quartet_a270 fwd_core_quartet_b0 fwd_core_quartet_b90 fwd_core_quartet_b180 fwd_core_quartet_b270

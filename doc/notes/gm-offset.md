@@ -19,7 +19,7 @@ Run it with
 
     python3 benches/blocks/core_gm_offset.py --seeds 30
 
-It writes one folder per seed under `build/work/budget/gm_offset/`. Every seed is one ngspice run, so the mismatch sample is the same at all three codes. For each code the supply is ramped from 0 V with a DC sweep and the last point is kept, because a plain operating point fails to converge on seed 5 and its transient fallback fails too. The bench stops if the ramp does not end at vdd, if the code pins do not read back the code, if the tails do not sum to 2.6 to 3.4 mA, or if the tails move by less than 10% or more than 18% from code 0 to code 7.
+It writes one folder per seed under `build/work/budget/gm_offset/` unless `--dir` names another. Every seed is one ngspice run, so the mismatch sample is the same at all three codes. For each code the supply is ramped from 0 V with a DC sweep and the last point is kept, because a plain operating point fails to converge on seed 5 and its transient fallback fails too. The bench stops if the ramp does not end at vdd, if the code pins do not read back the code, if the tails do not sum to 2.6 to 3.4 mA, or if the tails move by less than 10% or more than 18% from code 0 to code 7.
 
 ## Definitions
 
@@ -29,57 +29,74 @@ The null is the DAC setting, on the DAC's nominal scale where code n is (2n - 7)
 
     null = -7% + 14% x g0 / (g0 - g7)
 
-with g0 and g7 the Gm imbalance at codes 0 and 7. A null between -7% and +7% lies between code 0 and code 7, so some code is within one step of it. The null balances the Gm DC currents only. It is not the IM2 null, which is covered in `im2-budget.md`.
+with g0 and g7 the Gm imbalance at codes 0 and 7. A null between -7% and +7% lies between code 0 and code 7, so some code is within one step of it. The null balances the Gm DC currents only. It is not the IM2 null, which is covered in the note "IM2 budget and the trim's reach".
 
 ## Results
 
-Without mismatch the tails sit at -7.08%, +1.01% and +7.08% at codes 0, 4 and 7, and the null is at 0.00%. Only 0.59 of the tail imbalance reaches the Gm collectors, because the 75 ohm degeneration between the emitters passes part of the difference to the other side. The Gm imbalance therefore moves by 8.24% (sigma 0.23%) from code 0 to code 7, or 1.18% per code.
+The figures below are for the tails as they are now: four Nx = 1 references and twelve Nx = 5 sinks a side, each instance on its own rppd (see the core's design note). Run `build/work/trim/gm_offset_tt` holds seeds 1 to 30 and `build/work/trim/gm_offset_tt100` seeds 1 to 100, both at tt.
 
-| Quantity over 30 seeds | Mean | Sigma | Least | Largest |
-|---|---|---|---|---|
-| Gm imbalance at code 4 (%) | +0.31 | 1.49 | -2.97 | +3.17 |
-| Tail imbalance at code 4 (%) | +0.86 | 1.88 | -2.17 | +5.54 |
-| Null (%) | +0.47 | 2.54 | -4.38 | +5.92 |
+Without mismatch the tails sit at -7.2% and +7.2% at codes 0 and 7, and the null is at 0.00%. Only 0.59 of the tail imbalance reaches the Gm collectors, because the 75 ohm degeneration between the emitters passes part of the difference to the other side. The Gm imbalance therefore moves by about 8.2% from code 0 to code 7, or 1.18% per code.
 
-All 30 nulls lie inside -7% to +7%, and 28 inside -5% to +5%. A normal fit to these 30 samples puts about 0.7% of cores outside the range.
+| Quantity | Seeds | Mean | Sigma | Least | Largest |
+|---|---|---|---|---|---|
+| Gm imbalance at code 4 (%) | 1 to 30 | +0.44 | 0.98 | -2.25 | +2.58 |
+| Tail imbalance at code 4 (%) | 1 to 30 | +1.02 | 0.89 | -1.21 | +2.40 |
+| Null (%) | 1 to 30 | +0.24 | 1.67 | -3.44 | +4.76 |
+| Null (%) | 1 to 100 | -0.09 | 1.72 | -4.87 | +4.76 |
+
+Every null of the 100 seeds lies inside -5% to +5%. The first cut, with one Nx = 1 reference, one pmos side reference and five Nx = 3 sinks a side, gave a null sigma of 2.54% and a tail imbalance sigma of 1.88% on seeds 1 to 30.
 
 | Seed | Gm, code 0 (%) | Gm, code 4 (%) | Gm, code 7 (%) | Tails, code 4 (%) | Null (%) |
 |---|---|---|---|---|---|
-| 1 | -5.03 | -0.41 | +3.05 | -0.03 | +1.71 |
-| 2 | -4.78 | -0.28 | +3.10 | +0.88 | +1.49 |
-| 3 | -4.43 | +0.38 | +3.98 | +0.31 | +0.37 |
-| 4 | -3.98 | +0.63 | +4.09 | +0.75 | -0.09 |
-| 5 | -5.91 | -1.03 | +2.63 | -0.42 | +2.68 |
-| 6 | -7.83 | -2.97 | +0.65 | -2.14 | +5.92 |
-| 7 | -2.02 | +2.54 | +5.97 | +1.31 | -3.46 |
-| 8 | -2.46 | +2.28 | +5.81 | +4.69 | -2.83 |
-| 9 | -5.29 | -0.49 | +3.09 | +0.45 | +1.84 |
-| 10 | -4.35 | +0.34 | +3.85 | +0.83 | +0.42 |
-| 11 | -4.41 | +0.56 | +4.29 | +1.39 | +0.10 |
-| 12 | -6.81 | -1.94 | +1.71 | -1.42 | +4.19 |
-| 13 | -2.28 | +2.37 | +5.84 | +2.26 | -3.07 |
-| 14 | -5.05 | -0.23 | +3.37 | +0.38 | +1.40 |
-| 15 | -5.20 | -0.60 | +2.85 | -1.18 | +2.04 |
-| 16 | -4.59 | +0.19 | +3.76 | +1.38 | +0.70 |
-| 17 | -2.22 | +2.49 | +6.01 | +3.01 | -3.22 |
-| 18 | -3.57 | +0.99 | +4.42 | +1.24 | -0.74 |
-| 19 | -3.59 | +0.99 | +4.42 | +1.75 | -0.73 |
-| 20 | -3.37 | +1.43 | +5.04 | +2.30 | -1.39 |
-| 21 | -4.05 | +0.57 | +4.05 | +1.41 | +0.00 |
-| 22 | -5.72 | -0.90 | +2.72 | -0.44 | +2.49 |
-| 23 | -7.01 | -2.50 | +0.87 | -1.28 | +5.45 |
-| 24 | -3.83 | +0.72 | +4.12 | +2.93 | -0.25 |
-| 25 | -1.54 | +3.17 | +6.68 | +5.54 | -4.38 |
-| 26 | -6.49 | -1.81 | +1.69 | -1.98 | +4.11 |
-| 27 | -4.37 | +0.18 | +3.60 | +1.71 | +0.68 |
-| 28 | -4.52 | +0.24 | +3.82 | -2.17 | +0.59 |
-| 29 | -4.10 | +0.83 | +4.54 | -0.34 | -0.35 |
-| 30 | -3.21 | +1.62 | +5.22 | +2.69 | -1.67 |
+| 1 | -3.33 | +1.15 | +4.50 | +2.40 | -1.05 |
+| 2 | -5.45 | -0.81 | +2.67 | -1.21 | +2.40 |
+| 3 | -3.33 | +1.45 | +5.06 | +2.40 | -1.44 |
+| 4 | -2.07 | +2.58 | +6.06 | +1.87 | -3.44 |
+| 5 | -3.84 | +1.10 | +4.79 | +1.26 | -0.78 |
+| 6 | -3.40 | +1.41 | +5.04 | -0.17 | -1.36 |
+| 7 | -3.47 | +1.18 | +4.70 | +1.76 | -1.05 |
+| 8 | -4.17 | +0.65 | +4.26 | +1.88 | -0.08 |
+| 9 | -5.28 | -0.51 | +3.08 | -0.14 | +1.84 |
+| 10 | -6.97 | -2.25 | +1.32 | +0.17 | +4.76 |
+| 11 | -5.12 | -0.28 | +3.36 | +1.55 | +1.46 |
+| 12 | -4.69 | +0.17 | +3.83 | +0.61 | +0.71 |
+| 13 | -3.50 | +1.05 | +4.46 | +1.11 | -0.84 |
+| 14 | -3.68 | +1.05 | +4.60 | +0.11 | -0.78 |
+| 15 | -4.30 | +0.34 | +3.83 | +0.07 | +0.41 |
+| 16 | -3.51 | +1.06 | +4.50 | +1.89 | -0.86 |
+| 17 | -4.08 | +0.89 | +4.62 | +0.14 | -0.44 |
+| 18 | -4.44 | +0.12 | +3.53 | +1.04 | +0.80 |
+| 19 | -4.43 | +0.13 | +3.57 | +1.16 | +0.75 |
+| 20 | -4.37 | +0.54 | +4.21 | +1.82 | +0.13 |
+| 21 | -4.03 | +0.59 | +4.07 | +0.83 | -0.04 |
+| 22 | -4.63 | +0.18 | +3.79 | +0.06 | +0.70 |
+| 23 | -2.63 | +1.74 | +5.04 | +2.10 | -2.19 |
+| 24 | -3.77 | +0.71 | +4.08 | +0.75 | -0.27 |
+| 25 | -4.49 | +0.35 | +3.95 | +0.31 | +0.45 |
+| 26 | -5.44 | -0.50 | +3.21 | +1.39 | +1.81 |
+| 27 | -4.91 | -0.18 | +3.36 | +2.02 | +1.31 |
+| 28 | -6.52 | -1.76 | +1.84 | +1.42 | +3.92 |
+| 29 | -4.41 | +0.34 | +3.88 | +0.70 | +0.44 |
+| 30 | -4.41 | +0.66 | +4.45 | +1.18 | -0.03 |
+
+## Where the spread comes from
+
+The spread was split by keeping the kit's mismatch in one group of `mixcore` devices at a time (`mm_ok=0` on every other device of the core, the trim DAC left drawn), over the same seeds at tt. With `mm_ok=0` the other devices take different values from the seed's stream, so each line is an independent sample of its group and the lines add only in the mean. The runs are in `build/work/trim/exp`.
+
+| Group with mismatch | First cut, seeds 1 to 30 | Now | Seeds now |
+|---|---|---|---|
+| Gm pair (16 instances of Nx = 1) | 1.71% | 1.41% | 1 to 100 |
+| tail reference npn13G2 | 1.17% | 0.70% | 1 to 100 |
+| pmos side references, reference rppd, sinks with their rppd | 0.77% (sinks), 0.31% (pmos) | 0.51% | 1 to 100 |
+| Gm degeneration, loads, base feed, quartets, replica | under 0.05% | | 1 to 30 |
+| trim DAC alone | 0.00% | | 1 to 30 |
+
+The Gm pair did not change, and its two figures differ by sampling alone (a sigma from 30 seeds is uncertain by about 13%). The Gm pair now sets most of the null's spread. Its eight Nx = 1 instances a side leave about 1.3 mV of offset, which the 0.59 transfer of the degeneration turns into about 1.4% on the DAC's scale. A null sigma of 1.5% or less therefore needs more than the tails: even ideal tails would leave 1.41%. Doubling the Gm instances to 16 a side would bring the Gm's share to about 1.0% and the null to about 1.3%, at twice the Gm's collector and substrate capacitance.
+
+The pmos side references draw their threshold from the kit with a sigma that scales with the inverse square root of the total gate area, so splitting each into four devices does not reduce their share. Only a longer or larger device does, which would need the shared PREF diode and the Gm base replica changed with it.
 
 ## What this means for R3
 
-The spread of the null is 2.5% at one sigma, against the 15% that the design review, R3, estimated for a pair of single instances. With eight instances per Gm device the DC balance is within the DAC's range on every sample, so R3's failing case does not occur at tt.
+All 100 nulls lie well inside the DAC's -7% to +7%, so the design review's R3 failing case does not occur at tt.
 
-Most of the remaining spread comes from the tails rather than from the Gm pair. The measured tail imbalance at code 4 has a sigma of 1.9% around its nominal +1.01%, and the null follows it with a correlation of -0.84. Each tail is referenced by a single Nx = 1 npn13G2 with its own rppd and by its own sg13_hv_pmos side reference, so those devices set most of the offset. If the range must hold at other corners with more margin, those references are the place to add instances.
-
-A balanced Gm DC current does not make the IM2 small. How far the code moves the baseband IM2, and how much of it comes from the Gm, is in `im2-budget.md`.
+A balanced Gm DC current does not make the IM2 small. How far the code moves the baseband IM2, and how much of it comes from the Gm, is in the note "IM2 budget and the trim's reach" and the note "IM2 trim lever".

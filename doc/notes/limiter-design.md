@@ -13,6 +13,24 @@ Each collector has 1.39 kohm of rppd to VCC and 2.08 kohm to a reference node VR
 | INP, INN | LO phase from a bridge, DC near VCC - 0.3 V |
 | OUTP, OUTN | quartet bases, OUTP in phase with INP |
 
+| Parameter | Default | Use |
+|---|---|---|
+| multiplier_length | 27.1u | length of the upper multiplier resistor (xrv1), which sets VR and so LO_CM |
+
+## Offset between the line pairs
+
+The top level gives limiters 1 and 2, which drive the 0 and 180 degree quartet bases of both cores, a multiplier_length of 29.8u, and limiters 3 and 4, which drive the 90 and 270 degree bases, 24.4u. The two pairs of lines then sit about 40 mV apart, half above and half below the common mode of the default length. The first sizing, 31.8u and 22.4u, moved VR by about +0.08 V and -0.08 V and gave about 70 mV, which cost too much gain and phase (see the note "IM2 trim lever"). This offset is the designed switching offset of the IM2 trim (see the note "IM2 trim lever"). A parameter was chosen over two copies of the cell so that the netlist keeps one limiter. Signoff passes it through unchanged: the netlist of run `build/work/trim/top` carries the lengths, and a 20 ns copy of its deck (`build/work/trim/probe_top`) read 63 mV between the I core's line pairs with the first trial lengths of 31.4u and 22.8u.
+
+`build/work/trim/exp/limsweep.sp` sweeps VCC with both lengths in one deck, inputs quiet at VCC - 0.3 V and 100 fF on each output (runs `build/work/trim/exp/limsweep_CORNER`).
+
+| Corner | 0/180 LO_CM at 2.3 / 2.7 V (V) | 90/270 LO_CM at 2.3 / 2.7 V (V) | Offset at 2.3 / 2.7 V (mV) | Both limiters at 2.3 / 2.7 V (mA) |
+|---|---|---|---|---|
+| tt | 1.700 / 1.949 | 1.633 / 1.877 | 66.9 / 71.9 | 2.25 / 2.69 |
+| ss_cold | 1.723 / 1.971 | 1.653 / 1.895 | 70.2 / 76.6 | 2.04 / 2.45 |
+| ff_hot | 1.681 / 1.930 | 1.618 / 1.862 | 63.3 / 67.5 | 2.48 / 2.96 |
+
+The offset follows VBE, so it is about 10% larger cold than hot. The multiplier's VCE with the longer resistor is at most 0.72 V (ss_cold, 2.7 V), and VR reaches 1.59 V there, still split between the diode and the multiplier.
+
 ## Results
 
 `benches/blocks/limiter_cm.sp` sweeps VCC from 2.3 to 2.7 V with the inputs quiet at VCC - 0.3 V and 100 fF on each output.

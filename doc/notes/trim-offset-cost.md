@@ -1,0 +1,9 @@
+# The LO offset costs more gain and phase than planned
+
+The design review, R14, expected the designed switching offset to cost about 0.5 dB of gain for K = 6 uV per %, from a trial with 30 mV that lost about 0.1 dB. With 70 mV between the 0/180 and 90/270 lines, the one-core bench loses 1.38 dB at tt and 1.49 dB at ff_hot, which matches cos(pi d0 / 2) for the d0 of 0.35 that the DC span gives (the note "IM2 trim lever"). In the whole IP at ff_hot the cost is 2.1 dB (gain 8.79 to 6.70 dB on I, runs `build/work/trim/top_nooff_ff_hot` and `build/work/trim/top_ff`), so the conversion gain row keeps only 0.65 dB of margin there.
+
+The offset also moves the I minus Q phase, from 89.93 to 86.58 degrees at ss_cold and from 90.87 to 93.33 degrees at ff_hot (runs `build/work/trim/top_nooff_ss_cold`, `build/work/trim/top_ss`), while at tt it stays at 89.99 degrees. Both corners end within 0.7 degree of the row's limits, so the phase error row with mismatch is likely to fail. The offset should not move the phase of ideal quadrature phases, so it probably magnifies a residual amplitude or edge asymmetry of the LO phases that grows at the corners. This was not isolated. A trial with the Q core's offset reversed (limiter 2 at 22.4u and limiter 4 at 31.8u, run `build/work/trim/top_flipq_ff_hot`) brought the phase back to 91.04 degrees but split the gains to 6.70 dB on I and 7.16 dB on Q, a 0.47 dB mismatch against the 0.3 dB row, so the offset keeps one sign in both cores.
+
+No fix is in place. The choices are a smaller offset with a smaller K, which lowers the coverage of the budget, or a larger second-order Gm current per % of tail imbalance, which raises K without more offset. Until one of them is made, the phase error row with mismatch and the gain rows must be rerun at both corners with the offset in place.
+
+The offset is now about 40 mV (multiplier lengths 29.8u and 24.4u). At ff_hot that gives 8.03 dB of gain, 92.36 degrees nominal and 3.49 degrees of phase error worst over samples 1 to 3, for a step of 6.9 uV per code at tt (`trim-lever.md`, section "Offset reduced to 40 mV"). The reach is about half, so the trim budget's coverage falls to about 2 sigma, which stays open.
