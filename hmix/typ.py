@@ -50,7 +50,7 @@ def main():
     OUT.mkdir(parents=True, exist_ok=True)
     start = time.time()
     print(f"typ: top, phase and iip2 at tt, with IIP2 on mismatch sample {SEED}; runs in {OUT}", flush=True)
-    print("typ: the three benches run at once and take about 6 minutes on three free cores", flush=True)
+    print("typ: the three benches run at once and take about 7 minutes on four free cores", flush=True)
     running, outputs, readers = {}, {}, []
     for name, command in commands().items():
         outputs[name] = []

@@ -5,7 +5,9 @@ baseband I and Q with an LO at half the RF frequency (1.20 to 1.24 GHz). Each mi
 the LO, so LO leakage into the RF port mixes to the LO frequency and its odd harmonics and never to DC.
 Quadrature comes from four 45 degree phases of the LO, taken from all-pass RC bridges whose I/Q difference is
 flat to first order against RC spread and frequency. Second-order distortion from residual asymmetry is
-cancelled by a 3-bit trim that unbalances the two tail currents of each core. The circuit follows T. Yamaji,
+cancelled by a 3-bit trim that unbalances the two tail currents of each core. Both quartets of each core
+carry a designed switching offset (the 0/180 LO lines sit about 40 mV above the 90/270 lines), through which
+the tail code moves the baseband IM2 by a known step on every core. The circuit follows T. Yamaji,
 H. Tanimoto and H. Kokatsu, "An I/Q Active Balanced Harmonic Mixer with IM2 Cancelers and a 45° Phase
 Shifter", paper SP 23.3.
 
@@ -14,7 +16,7 @@ Shifter", paper SP 23.3.
              |
         [lophase]  EF buffer, four all-pass bridges, wRC = tan 11.25, 33.75, 56.25, 78.75 deg
              |  P1 (-22.5)   P2 (-67.5)   P3 (-112.5)   P4 (-157.5), each differential
-        [limiter] x4   input emitter followers, soft-limiting degenerated pair
+        [limiter] x4   input emitter followers, soft-limiting degenerated pair; 1 and 2 sit 40 mV above 3 and 4
              |  I pair = P1, P3          Q pair = P2, P4
   RFP/RFN ---+--------------+----------------------+
              |              |                      |
@@ -24,7 +26,8 @@ Shifter", paper SP 23.3.
              |   ^          |   ^
    BBIP/BBIN |   +--- CODEI[2:0], CODEQ[2:0] from [hmix_seq] (pins, or the sequencer in test mode)
              |              |  BBQP/BBQN
-        [testbuf]  RC low-pass and source follower on each output, 4:1 mux to ATEST
+        [testbuf]  50 ns RC low-pass (bypassed outside test mode) and source follower on each output,
+                   4:1 mux to ATEST
 ```
 
 ## Results
@@ -77,15 +80,20 @@ Build the sequencer image and run the whole mixer at typical:
 
     make typ
 
+It runs the `top`, `phase` and `iip2` benches at tt at once, echoes each bench's progress with the minutes
+since the start, and ends with a summary of gain, IIP3, I/Q phase and gain error, the trim codes and IIP2
+after and before trim on mismatch sample 1. It takes about 7 minutes with four free cores.
+
 Run the tests and the whole sign-off, as CI does:
 
     make test
 
 `make corners` runs every bench over process, supply and temperature with the fixed-seed mismatch samples.
 `make trim SEED=7` steps both trim codes through all eight values on one mismatch sample at 27 C and 2.5 V and
-prints the IM2 shift and IIP2 at each code with the chosen code. `make core`, `make model` and `make testmode`
-stop with a message, because the drawn core, the behavioural model and the sequencer's own testbench are not
-built yet.
+prints the IM2 shift and IIP2 at each code with the chosen code. `make core` draws the slice of one core and
+its trim DAC with `layout/mixslice.py` and runs its own sign-off, `signoff run signoff/core.toml` (DRC, LVS,
+capacitance extraction and the trim reach row). `make model` and `make testmode` stop with a message,
+because the behavioural model and the sequencer's own testbench are not built yet.
 
 ## Tools
 
@@ -93,7 +101,8 @@ built yet.
 |---|---|
 | ngspice 45 with the XSPICE code models and `ivlng` | every bench, with the sequencer in Icarus through `d_cosim` |
 | Icarus Verilog 13 | the sequencer image for `d_cosim` |
-| IHP SG13G2 PDK under `$PDK_ROOT` | device models and the `sg13g2_stdcell` netlists |
+| IHP SG13G2 PDK under `$PDK_ROOT` | device models, the `sg13g2_stdcell` netlists and the SG13_dev PCells |
+| KLayout 0.30 | the layout script of the drawn slice, run with `klayout -zz` |
 | Python 3.11 with numpy, scipy and pytest | measurement code, command benches and tests (`.ci/run` installs scipy, matplotlib and pytest) |
 | `signoff` | the project's sign-off, installed on the machine |
 
@@ -124,10 +133,11 @@ that everything that failed is listed in `signoff/pending`, which CI prints, and
 
 | Folder | Contents |
 |---|---|
-| `cells/` | one hand-written SPICE subcircuit a block, the top level `hmix_top` and its estimated wire loads |
+| `cells/` | one hand-written SPICE subcircuit a block, the drawn slice `mixslice`, the top level `hmix_top` and its estimated wire loads |
+| `layout/` | the KLayout script that draws `mixslice`, and the one that draws its picture |
 | `rtl/` | the sequencer in SystemVerilog, its `d_cosim` wrapper and the netlist fragment that runs it in ngspice |
-| `benches/` | the sign-off decks (`top`, `noise`) and the block benches in `benches/blocks/` |
-| `hmix/` | measurement code, the command benches (`phase`, `iip2`, `stress`) and the IM2 budget (`budget`) |
+| `benches/` | the sign-off decks (`top`, `noise`), the slice's deck in `benches/core/` and the block benches in `benches/blocks/` |
+| `hmix/` | measurement code, the command benches (`phase`, `iip2`, `stress`, `atest`, `startup`), `make typ` (`typ`) and the IM2 budget (`budget`) |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | unit tests of the measurement code, their cases, and the planted faults |
-| `doc/` | the design review table and the design notes |
+| `doc/` | the design review table, the design notes and the picture of the drawn slice |

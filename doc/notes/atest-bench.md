@@ -50,3 +50,7 @@ A run takes 6 to 10 CPU-minutes (0.27 to 0.46 CPU-seconds per simulated nanoseco
 
 - The first run, with trapezoidal integration and a 20 ps largest step, stopped with a timestep too small in a tail sink of the I core at a SIDE edge, 1446 ns into the run (`build/work/atest/explore1`). The bench now integrates with gear, as the `stress` bench does.
 - With a few SIDE changes and 100 ns of waiting after each, the readings did not cancel the followers' charge injection, and the gains came out at 0.86 and 0.81 (`build/work/atest/explore2`). With SIDE toggling every 25 ns and 0.5u/2u switch pull-ups, the gains fell to 0.65 and 0.67 (`build/work/atest/v3_tt_40ps`), because a switch did not open within a half period. The note on the test buffer low-pass gives the cell change that fixed it.
+
+With the low-pass bypass outside test mode, `signoff sim signoff/hmix.toml atest --corner tt`
+(run `build/me/sim_atest`, before the offset was reduced from 70 mV) gave no failure, pin steps of -30.76 and
+29.62 mV and gains of 0.822 and 0.845, in 631 CPU-seconds.

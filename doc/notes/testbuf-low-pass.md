@@ -25,3 +25,7 @@ The table gives the ATEST difference against a 30 mV input step when SIDE toggle
 | ff_hot | 0.845 | 1.93 |
 
 The stronger pull-ups should also shorten the time the buffer takes to turn off after test mode (see the note on the test buffer turn-off). The `stress` bench has not been rerun with them.
+
+Outside test mode a pmos across each 50 kohm resistor now bypasses the low-pass, because a starting tone drove
+the 50 ns low-pass and moved the baseband DC for about 200 ns (`testbuf-lowpass-normal-mode.md`). Test mode
+opens the bypass with EN, so the readings below are unchanged in kind.
