@@ -138,7 +138,8 @@ until that run exists.
        code at 27 C and 2.5 V and one pair at the corner with the floor, code 4, and the far end of the code
        range, the tt corner's run as the confirmation, and segments of 50 ns beat windows with 20 to 50 ns of
        settling.
-     - The CPU time of one whole ``signoff run``, in the README with the run that made it.
+     - The CPU time of one whole ``signoff run``, in the README with the run that made it: 473 CPU-minutes
+       in the CI run of commit 4156f0a, so the ceiling is still missed and listed in ``signoff/pending``.
    * - R16
      - No bench reads ATEST, so an inverted channel select or a follower that stops at a corner leaves the
        production trim unusable while every row passes.

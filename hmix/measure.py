@@ -232,10 +232,11 @@ def paired_shift(time_on, trace_on, time_off, trace_off, period, start, stop):
         raise ValueError(f"paired_shift: the runs have {time_on.size} and {time_off.size} time points, not one grid")
     if time_on.size < 2:
         raise ValueError("paired_shift: a run holds fewer than two time points")
-    smallest = float(np.min(np.diff(time_on))) if time_on.size > 1 else 0.0
-    if not smallest > 0:
+    if not np.all(np.diff(time_on) > 0):
         raise ValueError("paired_shift: the time points are not strictly in order")
-    if np.max(np.abs(time_on - time_off)) > 1e-3 * smallest:
+
+    # Breakpoints may land a few femtoseconds apart in the two runs, so compare against the usual step
+    if np.max(np.abs(time_on - time_off)) > 1e-3 * float(np.median(np.diff(time_on))):
         raise ValueError("paired_shift: the toned and untoned runs took different time points")
     difference = np.asarray(trace_on, dtype=float) - np.asarray(trace_off, dtype=float)
     return mean_over_periods(time_on, difference, period, start, stop)

@@ -244,3 +244,11 @@ def test_paired_shift_refuses_a_garbled_trace():
     trace[6000] = np.nan
     with pytest.raises(ValueError, match="NaN"):
         measure.paired_shift(time, trace, time, time * 0, 50e-9, 50e-9, 100e-9)
+
+
+def test_paired_shift_takes_breakpoints_a_few_femtoseconds_apart():
+    time = np.arange(0.0, 200e-9 + 1e-15, 10e-12)
+    other = time.copy()
+    other[16037] += 2e-15
+    shift = measure.paired_shift(time, time * 0 + 5e-6, other, time * 0, 50e-9, 50e-9, 100e-9)
+    assert shift == pytest.approx(5e-6)

@@ -32,47 +32,79 @@ Shifter", paper SP 23.3.
 
 ## Results
 
-Every figure below comes from the transistor schematics with estimated wire loads, none from an extracted
-layout yet. They were made by the CI script `.ci/run` on a clean clone of commit e4c4873 on 2026-12-21,
-whose `signoff run signoff/hmix.toml` ended SIGNOFF OPEN (report in `build/signoff/hmix/report.json`,
-table in `build/signoff/hmix/spec/table.md`). The corners are tt (2.5 V, 27 C), ss_cold (ss, 2.3 V,
--40 C, passives and HBTs at their worst) and ff_hot (ff, 2.7 V, 85 C, passives and HBTs at their best),
-and the mismatch rows use the fixed samples 1 to 3 at each corner.
+Every figure below comes from the transistor schematics with estimated wire loads. The drawn slice of one
+core and its trim DAC is signed off on its own (below), but the whole-IP benches do not simulate its
+extraction yet. The figures were made by the CI script `.ci/run` on a clean clone of commit 4156f0a on
+2026-12-22 (report in `build/signoff/hmix/report.json`, table in `build/signoff/hmix/spec/table.md`).
+The corners are tt (2.5 V, 27 C), ss_cold (ss, 2.3 V, -40 C, passives and HBTs at their worst) and
+ff_hot (ff, 2.7 V, 85 C, passives and HBTs at their best), and the mismatch rows use the fixed samples 1
+to 3 at each corner.
 
 | Figure | Specification | Worst | Where | Best | Status |
 |---|---|---|---|---|---|
-| I minus Q phase at 1 MHz, whole IP at its pins | 86 to 94 deg | 90.87 deg | ff_hot | 89.92 deg | met |
-| Conversion gain, 2.441 GHz to 1 MHz, I and Q | at least 6 dB | 8.23 dB | ff_hot | 10.62 dB | met |
-| IIP3, I and Q | at least -10 dBm | -3.80 dBm | ff_hot | -2.58 dBm | met |
-| IIP2 after trim, every sample | at least +35 dBm | 37.0 dBm (printed) | ff_hot sample 2 | 84.4 dBm | not judged, see below |
-| IIP2 before trim (stretch) | none | 33.5 dBm (printed) | ff_hot sample 2 | 47.7 dBm | not judged |
-| I/Q phase error, 2.40 to 2.48 GHz, with mismatch | at most 4 deg | 1.84 deg | ff_hot sample 3 | 0.19 deg | met |
-| I/Q gain mismatch | at most 0.3 dB | 0.048 dB | ff_hot | 0.011 dB | met |
+| I minus Q phase at 1 MHz, whole IP at its pins | 86 to 94 deg | 92.36 deg | ff_hot | 90.12 deg | met |
+| Conversion gain, 2.441 GHz to 1 MHz, I and Q | at least 6 dB | 8.03 dB | ff_hot | 10.82 dB | met |
+| IIP3, I and Q | at least -10 dBm | -4.34 dBm | ff_hot | -3.38 dBm | met |
+| IIP2 after trim, every sample | at least +35 dBm | 38.7 dBm (printed) | ss_cold sample 1 | 86.2 dBm | open, see below |
+| IIP2 before trim (stretch) | none | see below | | | printed |
+| I/Q phase error, 2.40 to 2.48 GHz, with mismatch | at most 4 deg | 3.49 deg | ff_hot sample 3 | 0.37 deg | met |
+| I/Q gain mismatch | at most 0.3 dB | 0.072 dB | ss_cold | 0.025 dB | met |
+| I/Q gain mismatch on each mismatch sample (stretch) | at most 0.3 dB | 0.54 dB | tt sample 3 | 0.003 dB | printed, over |
 | Supply current, both rails, tt | at most 20 mA | 13.1 mA | tt | | met |
-| Highest HBT collector-emitter voltage | at most 1.5 V | 1.354 V | ss_cold | 1.152 V | met |
-| DSB noise figure, estimate from .noise (stretch) | at most 15 dB | 8.59 dB | ss_cold | 7.95 dB | met |
+| Highest HBT collector-emitter voltage | at most 1.5 V | 1.354 V | ss_cold | 1.163 V | met |
+| Start-up of the limiters' common-mode references | at most 20 mV | 0.103 mV | ss_cold | 0.007 mV | met |
+| ATEST read-back through the sequencer (own row) | no failed check | 0 failed, ATEST gain 0.82 to 0.85 | every corner | | met |
+| DSB noise figure, estimate from .noise (stretch) | at most 15 dB | 5.92 dB | ss_cold | 5.55 dB | met |
 | Model against transistors, conversion gain | within 0.5 dB | | | | model not built |
 | Sequencer bench, unknown outputs, setup and hold slack, routing | see the specification | | | | not built |
 
-The `iip2` bench printed an IIP2 after trim of 37.0 to 84.4 dBm on all nine corner and sample points, but
-it stops on its own slope check in eight of them: the shift grows by 3.9 to 7.2 dB from -30 to -27 dBm
-where 6 +- 0.5 dB is required, so the bench resolves about 2 uV at its tolerance (reltol 1e-5) and not the
-1 uV that the check asks for. Only ff_hot sample 1 passed both checks (40.9 dBm after trim). The row stays
-in `signoff/pending` until the bench resolves its shift. The IM2 budget (`doc/notes/im2-budget.md`) shows
-that the quartets make the untrimmed IM2 and that the tail code's reach differs from core to core, which is
-why the design still needs the second lever that the architecture names.
+The `iip2` bench pairs every toned run with an untoned run of the same deck on one fixed 10 ps time grid
+and checks in every run that a -60 dBm tone leaves no shift (floor) and that the shift at the far end of the
+code range grows by 6 +- 0.5 dB from -30 to -27 dBm (slope); `doc/notes/iip2-paired-runs.md` has the method,
+the settling records and the grid halving at every corner. The code is placed at 27 C and 2.5 V from the
+untrimmed shift and the designed step of 6.9 uV per code, and held at the corner.
 
-`make trim SEED=7` (run on 2026-12-21, `build/trim/seed7`) printed the shift at all eight codes: on Q it
-falls from 14.6 uV at code 0 to -3.1 uV at code 7 and the chosen code 6 gives 66.8 dBm, on I it stays
-between -4.1 and +0.7 uV (50 to 65 dBm).
+| Point | Codes I / Q | IIP2 after trim, I / Q (dBm) | At code 4, I / Q (dBm) | Checks |
+|---|---|---|---|---|
+| tt, sample 1 | 3 / 6 | 50.4 / 62.2 | 41.7 / 38.9 | passed |
+| tt, sample 2 | 4 / 2 | 48.3 / 78.6 | 48.3 / 38.7 | passed |
+| tt, sample 3 | 3 / 6 | 45.0 / 86.2 | 42.7 / 37.4 | passed |
+| ss_cold, sample 1 | 2 / 7 | 38.7 / 42.2 | 43.6 / 41.9 | slope on I 5.27 dB |
+| ss_cold, sample 2 | 3 / 2 | 41.0 / 50.2 | 46.0 / 40.7 | slope on I 5.16 dB |
+| ss_cold, sample 3 | 3 / 7 | 40.0 / 40.0 | 43.0 / 40.7 | passed |
+| ff_hot, samples 1 to 3 | 2 / 6, 4 / 2, 3 / 6 | not printed | | pair check |
 
-One time point of the whole circuit costs 6.7 ms of CPU at typical with trapezoidal integration, reltol
-1e-3 and 20 ps steps (539 points in a 10 ns run of the whole IP at its pins). The whole
-`signoff run` of that CI run, with its two planted faults, took 78.5 minutes on eight cores and 471
-CPU-minutes (user 28138 s, sys 107 s), against the 180 CPU-minute ceiling that the architecture sets and
-the 240 it never allows. No corner or sample was dropped. The `iip2` bench makes most of it: it needs
-reltol 1e-5 to approach its 1 uV resolution, which costs about 30 CPU-minutes for each of its nine corner
-and sample points. This is recorded in `doc/notes/bench-cpu-budget.md` and listed in `signoff/pending`.
+At ss_cold the slope check fails on two samples, most likely because the readings 40 ns after a code step
+had not settled at -40 C, and at ff_hot every sample stopped on the pair check, which refused two runs
+whose breakpoints lay 2 fs apart (the check now compares against the usual step). The row stays in
+`signoff/pending` after this second attempt. At ss_cold the code held from 27 C gives less IIP2 than code 4
+on four of the six cores, which is the drift against temperature that the trim budget has to carry.
+
+`make trim SEED=7` (run on 2026-12-22 with the cells of commit f70e5ec, `build/trim/seed7`) printed the
+shift at all eight codes. On I it rises from +13.0 uV at code 0 to +67.5 uV at code 7 and on Q it falls
+from -2.2 to -74.2 uV, so the best codes are 0 and 0 (39.9 and 54.6 dBm). This sample's untrimmed I shift
+(+43.9 uV at code 4) lies beyond the reach of the 40 mV offset, and its null falls below code 0.
+
+The designed switching offset was first sized at 70 mV for a step of 12 uV per code. A 30-seed record of one
+core (`doc/notes/trim-lever.md`) trimmed 29 of 30 cores to +35 dBm at tt and ff_hot with the held code, but
+in the whole IP that offset cost 2.1 dB of gain at ff_hot and raised the I/Q phase error with mismatch to
+4.39 degrees there, so the offset is now 40 mV. The 3-sigma trim budget is not closed and is listed in
+`signoff/pending`.
+
+The drawn slice (`make core`, `signoff run signoff/core.toml` in the same CI run) passes DRC with no error,
+LVS, capacitance extraction and its trim reach row (3.91 to 4.50% of Gm imbalance between codes 0 and 7
+at the three corners), and its planted strap fault fails LVS. It measures 267.8 by 282.4 um.
+
+![Drawn slice of one core and its trim DAC](doc/img/mixslice.png)
+
+The planted faults (the exchanged bridge resistors, the exchanged Q quartet inputs and the inverted ATEST
+channel select) each failed their row. That `signoff run signoff/hmix.toml` took 78.5 minutes on eight cores
+and 473 CPU-minutes (user 28278 s, sys 117 s), no better than the first cut's 471 and far over the 180
+CPU-minute ceiling that the architecture sets. The paired IIP2 bench costs about 10 to 13 CPU-minutes a
+point, the ATEST bench 13 to 16 a run and the `top` bench 9 to 16 a run. This is listed in `signoff/pending`
+and in `doc/notes/bench-cpu-budget.md`. Its verdict was SIGNOFF FAIL, because the `iip2` row was not yet
+listed as pending in that commit; the commit after it lists the row and changes nothing else that the run
+simulates except the pair check's tolerance, which only the ff_hot points of `iip2` reach.
 
 ## Getting started
 

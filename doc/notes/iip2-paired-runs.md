@@ -27,7 +27,7 @@ At each corner and sample the bench runs two pairs:
 | Run | Conditions | Segments |
 |---|---|---|
 | `place` | 27 C, 2.5 V, the sample's process | code 4 at -30 dBm |
-| `corner` | the corner | held code at -30 and -60 dBm, code 4 at -30 dBm (not at tt, where `place` serves), far end of the code range at -30 and -27 dBm |
+| `corner` | the corner | held code at -60 and -30 dBm, code 4 at -30 dBm (not at tt, where `place` serves), far end of the code range at -30 and -27 dBm |
 
 The code is placed from the shift at code 4 and the designed step per code (`STEP_UV` in `hmix/iip2.py`,
 from the one-core record in `trim-lever.md`). At tt the held code's run is the confirmation, and where its
@@ -63,4 +63,30 @@ decaying current flows through the 330 ohm loads. See `testbuf-lowpass-normal-mo
 Grid halving, on the cells with the designed offset and the 50 ns low-pass: the plan code 4 at -30 and
 -60 dBm, then code 0 at -30 and -27 dBm, on 10 ps and 5 ps grids (30,024 and 60,025 points a run). The two
 grids agreed within 0.22 uV on every segment of both channels (largest: Q, code 0, -27 dBm, 133.98 against
-133.77 uV). The 10 ps grid therefore serves at tt. The same halving at ss_cold and ff_hot is listed below.
+133.77 uV). The 10 ps grid therefore serves at tt.
+
+The same halving at ss_cold and ff_hot, on the cells with the 70 mV offset and the low-pass bypass, with the
+-60 dBm segment still after the -30 dBm one (33,024 and 66,025 points a run):
+
+| Segment | ss_cold, 10 / 5 ps (uV) | ff_hot, 10 / 5 ps (uV) |
+|---|---|---|
+| code 4, -30 dBm, I / Q | 11.40 / 11.35, 10.62 / 11.44 | 15.07 / 15.23, 14.86 / 15.08 |
+| code 4, -60 dBm, I / Q | 12.44 / 12.48, 4.63 / 4.67 | 1.70 / 1.69, -1.34 / -1.34 |
+| code 0, -30 dBm, I / Q | -35.27 / -33.99, 53.77 / 53.77 | -33.57 / -33.63, 67.64 / 67.59 |
+| code 0, -27 dBm, I / Q | -70.18 / -69.18, 103.26 / 102.43 | -67.89 / -67.86, 135.07 / 134.96 |
+
+At ff_hot the grids agree within 0.23 uV. At ss_cold they differ by up to 1.3 uV, and the -60 dBm segment
+reads 12.4 uV on I where the tone's own shift is about 0.01 uV, so at -40 C a reading 20 ns after the tone
+steps down has not settled. A single segment from t = 0 settles at ss_cold as at tt (11.40 uV from 50 to
+100 ns against 11.53 uV at 300 ns, a 600 ns pair). The bench therefore takes its floor first, from t = 0.
+
+## Results in CI, second attempt
+
+The CI run of commit 4156f0a gave at tt, on samples 1 to 3, 45.0 to 86.2 dBm after trim with floor ratios
+of at most 0.001 and slopes of 5.90 to 6.21 dB. At ss_cold the slope check failed on I for samples 1 and 2
+(5.27 and 5.16 dB), and the step between codes 2 and 4 read about twice the step between codes 4 and 7.
+Both point at readings 40 ns after a code step that have not settled at -40 C. At ff_hot every sample
+stopped on the pair check: the runs had the same number of points (42,034), but one breakpoint lay 2 fs
+apart, and the check compared against the smallest interval of the grid. It now compares against the
+median interval. The next attempt runs each code in a pair of its own from t = 0, which costs about as
+much as the code steps do, and repeats the ss_cold halving with the floor first.
