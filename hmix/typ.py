@@ -46,11 +46,23 @@ def follow(name, process, lines, start):
         print(f"[{(time.time() - start) / 60:4.1f} min] {name}: {line.rstrip()}", flush=True)
 
 
+def figures_of(lines):
+    """The last value of each name in a bench's output.
+
+    signoff sim prints "bench corner: a=1, b=2", and the iip2 command prints "a = 1".
+    """
+    found = {}
+    for line in lines:
+        for key, value in re.findall(r"\b([A-Za-z_]\w*)\s*=\s*([-+]?[0-9][-+0-9.eE]*)", line):
+            found[key] = value
+    return found
+
+
 def main():
     OUT.mkdir(parents=True, exist_ok=True)
     start = time.time()
     print(f"typ: top, phase and iip2 at tt, with IIP2 on mismatch sample {SEED}; runs in {OUT}", flush=True)
-    print("typ: the three benches run at once and take about 7 minutes on four free cores", flush=True)
+    print("typ: the three benches run at once and take about 15 minutes on four free cores", flush=True)
     running, outputs, readers = {}, {}, []
     for name, command in commands().items():
         outputs[name] = []
@@ -63,14 +75,7 @@ def main():
         reader.join()
     failed = [name for name, process in running.items() if process.wait() != 0]
 
-    # Collect the figures of each bench, the last value of each name
-    figures = {}
-    for name, lines in outputs.items():
-        figures[name] = {}
-        for line in lines:
-            match = re.search(r"\b([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$", line)
-            if match:
-                figures[name][match[1]] = match[2]
+    figures = {name: figures_of(lines) for name, lines in outputs.items()}
     print(f"\ntyp: results at tt after {(time.time() - start) / 60:.1f} min (schematic with estimated wire loads)")
     for bench, key, label in SUMMARY:
         value = figures[bench].get(key)

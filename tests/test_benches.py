@@ -5,7 +5,7 @@ import pathlib
 
 import pytest
 
-from hmix import deck, iip2, netlist
+from hmix import deck, iip2, netlist, typ
 
 CASES = pathlib.Path(__file__).parent / "cases"
 
@@ -118,3 +118,11 @@ def test_resolution_checks_pass_a_clean_square_law():
 def test_resolution_checks_fail_on_a_floor_or_a_wrong_slope(floor, high, words):
     problems = iip2.check_resolution("q", floor, (48e-6, 0.085), high)
     assert len(problems) == 1 and words in problems[0]
+
+
+def test_typ_reads_both_kinds_of_output():
+    lines = ["[ 5.9 min] phase: phase tt: iq_phase_2400_deg=90.368, phase_error_deg=0.368, gain_mismatch_db=0.0529",
+             "iip2_i_dbm = 50.381", "iip2_i_dbm = 51.5", "row gain_mismatch, met on the schematic: 0.0529 dB"]
+    found = typ.figures_of(lines)
+    assert found == {"iq_phase_2400_deg": "90.368", "phase_error_deg": "0.368", "gain_mismatch_db": "0.0529",
+                     "iip2_i_dbm": "51.5"}
