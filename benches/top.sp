@@ -63,12 +63,12 @@ ctc0 tc0 0 200f
 ratest atest 0 1meg
 catest atest 0 10p
 
-.tran 20p 1.1u 0 20p
+.tran 20p 1.05u 0 20p
 .control
 save v(bbip) v(bbin) v(bbqp) v(bbqn) v(rfp) v(rfn) i(vcc) i(vddl)
 run
-meas tran icc_avg avg i(vcc) from=0.1u to=1.1u
-meas tran iddl_avg avg i(vddl) from=0.1u to=1.1u
+meas tran icc_avg avg i(vcc) from=0.05u to=1.05u
+meas tran iddl_avg avg i(vddl) from=0.05u to=1.05u
 let icc_ma = -(icc_avg + iddl_avg) * 1000
 print icc_ma
 set wr_singlescale

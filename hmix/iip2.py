@@ -93,6 +93,14 @@ def run_pair(folder, name, plan, conditions, corner, seed, grid):
     return found
 
 
+def run_pairs(folder, plans, conditions, corner, seed, grid):
+    """Several pairs at once, each from t = 0; returns {name: found} as run_pair gives it."""
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(plans)) as pool:
+        futures = {name: pool.submit(run_pair, folder, name, plan, conditions, corner, seed, grid)
+                   for name, plan in plans.items()}
+        return {name: future.result() for name, future in futures.items()}
+
+
 def iip2_of(shift, amplitude, level=LEVEL):
     return measure.iip2_dbm(level, amplitude, shift)
 
@@ -176,18 +184,21 @@ def bench(folder, corner="tt", seed=None):
         print(f"shift_nominal_code4_{channel}_uv = {shift * 1e6:.3f}")
         print(f"placed_code_{channel} = {chosen[channel]}")
 
-    # Run the floor and the held code, code 4 and the far end at the corner
-    # The floor comes first, so that no earlier tone is still settling in its window.
-    # At 27 C and 2.5 V the placing run already holds code 4, and the held code's run is the confirmation.
-    # At the other corners the placed code is held without a confirming run of its own, to save its CPU time.
+    # Run the floor, the held code, code 4 and the far end at the corner, every reading in a pair from t = 0
+    # At -40 C the shift takes well over 20 ns to follow a step of the code or of the tone level, so no run
+    # steps either. At 27 C and 2.5 V the placing run already holds code 4, and the held code's run is the
+    # confirmation.
     held = (chosen["i"], chosen["q"])
     end = (far_end(chosen["i"]), far_end(chosen["q"]))
-    plan = [(held, -60.0), (held, LEVEL)] + ([] if same else [((4, 4), LEVEL)]) + [(end, LEVEL), (end, LEVEL + 3)]
-    found = run_pair(folder, "corner", plan, at_corner, corner, seed, grid)
-    rows = {channel: [row[2:] for row in found[channel]] for channel in ("i", "q")}
+    plans = {"floor": [(held, -60.0)], "held": [(held, LEVEL)], "end": [(end, LEVEL)],
+             "end_3db": [(end, LEVEL + 3)]}
+    if not same:
+        plans["mid"] = [((4, 4), LEVEL)]
+    found = run_pairs(folder, plans, at_corner, corner, seed, grid)
     if same:
-        for channel in ("i", "q"):
-            rows[channel].insert(2, placed[channel][0][2:])
+        found["mid"] = placed
+    rows = {channel: [found[name][channel][0][2:] for name in ("floor", "held", "mid", "end", "end_3db")]
+            for channel in ("i", "q")}
     trimmed = {channel: rows[channel][1] for channel in ("i", "q")}
     if same:
         chosen, trimmed = confirm(folder, chosen, trimmed, at_corner, corner, seed, grid)
@@ -236,17 +247,21 @@ def trim(folder, seed, corner="tt", workers=None):
 
 
 def halving(folder, corner, seed, grid):
-    """The corner plan at code 4 on a grid and on half of it, for choosing the grid."""
-    plan = [((4, 4), -60.0), ((4, 4), LEVEL), ((0, 0), LEVEL), ((0, 0), LEVEL + 3)]
+    """The floor and code 4, and the slope at code 0, a pair each, on a grid and on half of it."""
+    plans = {"floor": [((4, 4), -60.0)], "mid": [((4, 4), LEVEL)], "end": [((0, 0), LEVEL)],
+             "end_3db": [((0, 0), LEVEL + 3)]}
     conditions = conditions_of_corner(corner)
     results = {}
     for label, step in (("coarse", grid), ("fine", grid / 2)):
-        results[label] = run_pair(folder, f"grid_{step * 1e12:g}ps", plan, conditions, corner, seed, step)
+        named = {f"{name}_{step * 1e12:g}ps": plan for name, plan in plans.items()}
+        found = run_pairs(folder, named, conditions, corner, seed, step)
+        results[label] = {name: found[f"{name}_{step * 1e12:g}ps"] for name in plans}
     print(f"{'segment':>16} {'channel':>7} {grid * 1e12:>8g} ps (uV) {grid * 0.5e12:>8g} ps (uV) {'difference':>10}")
     for channel in ("i", "q"):
-        for index, (codes, level) in enumerate(plan):
-            coarse = results["coarse"][channel][index][2] * 1e6
-            fine = results["fine"][channel][index][2] * 1e6
+        for name, plan in plans.items():
+            (codes, level), = plan
+            coarse = results["coarse"][name][channel][0][2] * 1e6
+            fine = results["fine"][name][channel][0][2] * 1e6
             print(f"{codes[0]}/{codes[1]} {level:>6g} dBm {channel:>7} {coarse:>14.3f} {fine:>14.3f} {coarse - fine:>10.3f}")
 
 

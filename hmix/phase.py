@@ -7,7 +7,7 @@ from hmix import deck, measure, spice
 
 IF_HZ = 10e6
 BANDS = (2.40e9, 2.44e9, 2.48e9)
-SETTLE = 60e-9
+SETTLE = 30e-9
 WINDOW = 100e-9
 
 

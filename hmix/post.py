@@ -7,7 +7,7 @@ import sys
 
 from hmix import measure
 
-WINDOW = (0.1e-6, 1.1e-6)
+WINDOW = (0.05e-6, 1.05e-6)
 IF_TONES = [1e6, 2e6, 3e6, 4e6, 5e6, 6e6]
 
 

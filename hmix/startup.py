@@ -9,6 +9,8 @@ LO_HZ = 1.22e9
 PERIOD = 1 / LO_HZ
 RAMP = 100e-9
 SETTLE = 150e-9
+REFERENCE_SETTLE = 40e-9
+STEP = 50e-12
 WINDOW = 60 * PERIOD
 LIMITERS = ("xlim1", "xlim2", "xlim3", "xlim4")
 PROBES = [f"v(xdut.{name}.vr)" for name in LIMITERS]
@@ -63,19 +65,22 @@ def run(folder, name, title, pins, analysis, start, corner, seed):
 def bench(folder, corner="tt", seed=None):
     folder = pathlib.Path(folder)
     stop = RAMP + SETTLE + WINDOW + 1e-9
-    reference_stop = SETTLE / 2 + WINDOW + 1e-9
+    reference_stop = REFERENCE_SETTLE + WINDOW + 1e-9
     pins = deck.pins((4, 4))
 
     # Ramp every supply with every node at 0 V
     # Each analysis runs in its own process, because the sequencer's co-simulation does not start again.
+    # A largest step of 20 ps bound every step, while at STEP the truncation error sets most of them, because
+    # ngspice holds trtol at 1 with the sequencer's XSPICE devices in the deck.
     print(f"startup: supplies ramped over {RAMP * 1e9:.0f} ns from 0 V, read {SETTLE * 1e9:.0f} ns later", flush=True)
     ramp_levels, ramp_cpu = run(folder, "ramp", "Limiter references from 0 V", ramped(pins),
-                                f"tran 20p {stop:.6g} 0 20p uic", RAMP + SETTLE, corner, seed)
+                                f"tran {STEP:.3g} {stop:.6g} 0 {STEP:.3g} uic", RAMP + SETTLE, corner, seed)
     print(f"startup: ramp run done, {ramp_cpu:.1f} CPU-seconds", flush=True)
 
     # Run from the operating point
     op_levels, op_cpu = run(folder, "reference", "Limiter references from the operating point", pins,
-                            f"tran 20p {reference_stop:.6g} 0 20p", SETTLE / 2, corner, seed)
+                            f"tran {STEP:.3g} {reference_stop:.6g} 0 {STEP:.3g}",
+                            REFERENCE_SETTLE, corner, seed)
     print(f"startup: reference run done, {op_cpu:.1f} CPU-seconds", flush=True)
 
     # Compare the references

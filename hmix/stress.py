@@ -9,6 +9,7 @@ from hmix import deck, measure, netlist, spice
 
 TOP_LINE = "xdut vcc vddl 0 iref lop lon rfp rfn bbip bbin bbqp bbqn ci2 ci1 ci0 cq2 cq1 cq0 test strobe latch side tc2 tc1 tc0 atest hmix_top"
 STOP = 420e-9
+STEP = 20e-12
 
 
 def circuit_text():
@@ -69,7 +70,8 @@ def bench(folder, corner="tt", seed=None):
                   + f".control\nsave {saves}\ndc vcc 0 {vdd:g} 0.02\n{writing}wrdata ramp.dat {names}\n.endc\n",
                   place, name="ramp")
     spice.execute("* Collector-emitter stress, mode changes\n" + common
-                  + f".control\nsave {saves} i(vcc) i(vddl) v(atest)\ntran 10p {STOP:.6g} 0 10p\n{writing}"
+                  + f".control\nsave {saves} i(vcc) i(vddl) v(atest)\n"
+                  + f"tran {STEP:.6g} {STOP:.6g} 0 {STEP:.6g}\n{writing}"
                   + f"wrdata transient.dat {names} i(vcc) i(vddl) v(atest)\n.endc\n", place, name="transient")
     worst = (-1.0, "", "")
     for label in ("ramp", "transient"):

@@ -115,7 +115,7 @@ Build the sequencer image and run the whole mixer at typical:
 It runs the `top`, `phase` and `iip2` benches at tt at once, echoes each bench's progress with the minutes
 since the start, and ends with a summary of gain, IIP3, I/Q phase and gain error, the trim codes and IIP2
 after and before trim on mismatch sample 1. It took 12.9 minutes on a free machine with eight cores (run of commit fb9813c), most of
-it the 1.1 us transient of `top`.
+it the 1.05 us transient of `top`.
 
 Run the tests and the whole sign-off, as CI does:
 

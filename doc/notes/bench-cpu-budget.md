@@ -27,3 +27,46 @@ cores with 12 to 25 others during that run, which inflates CPU time against a fr
 took 60 CPU-seconds a run at a load of about 8. The split by bench is therefore
 an estimate, and the budget is not met. The bench time-outs were raised (90 minutes for `top` and `phase`,
 150 for `iip2`), because at a load of 25 the `top` run at tt did not finish within the default 30 minutes.
+
+## Third attempt
+
+Each bench was run alone at tt with `signoff sim signoff/hmix.toml BENCH --corner tt --samples 0` on commit
+2847a00 (runs in `/work/exp/cpu`, outside the repository, with up to nine ngspice processes on eight cores):
+
+| Bench | CPU-seconds a run at tt | Runs in one `signoff run` | Time points a run |
+|---|---|---|---|
+| `iip2` | 1,538 | 9 | 106,000 (pairs) |
+| `atest` | 1,035 | 4 | 45,800 |
+| `top` | 892 | 5 | 55,700 |
+| `stress` | 655 | 3 | 42,400 |
+| `phase` | 393 | 12 | 24,300 (three frequencies) |
+| `startup` | 303 | 3 | 21,300 |
+| `noise` | 2 | 3 | |
+
+These add up to about 500 CPU-minutes. A whole-IP time point costs 10 to 15 ms whatever the step, and a fixed
+step with truncation control relaxed costs no less per point, so only fewer points help. The cuts taken, each
+checked at tt and ss_cold against the figures of the CI run of 4156f0a (records in `/work/exp/benchcut` and
+`/work/exp/atestcut`, outside the repository):
+
+| Bench | Change | Points a run | Largest change of a judged figure |
+|---|---|---|---|
+| `stress` | 20 ps step instead of 10 ps | 42,363 to 23,177 | vce_max 0.1 mV |
+| `phase` | 30 ns settling instead of 60 ns | 24,295 to 19,755 | 0.016 deg, 0.001 dB |
+| `top` | window from 50 ns instead of 100 ns, still 1 us long | 55,743 to 53,243 | IIP3 0.04 dB, gain 0.0003 dB |
+| `startup` | 50 ps largest step, reference read from 40 ns | 21,300 to about 9,000 | 0.001 mV |
+
+The `stress` bench's printed ATEST current 55 ns after test mode moved from 0.487 to 0.502 uA at tt, a
+difference of two currents near 1 uA, which no row judges. `atest` was not cut. Its steps are set by
+truncation-error control, because ngspice holds trtol at 1 in decks with the sequencer's XSPICE devices, so
+a coarser largest step saved under 10%, and reading its windows 30 ns earlier moved the ATEST gain by 0.021.
+The `top` window cannot be shorter than one period of the 1 MHz tone: a least-squares fit over half of it is
+ill-conditioned.
+
+The `iip2` bench costs more than before, because at -40 C a reading must not follow a step of the code or
+the tone level (see `iip2-paired-runs.md`), so each of its five or six readings takes a 100 ns pair of its
+own. The 10 ps grid cannot be coarsened: on 20 ps the toned run takes 61 to 97 more points than the untoned
+one, with the iteration limit at 10 or 100, so the pair no longer shares a grid. A bench point therefore
+holds about 120,000 points at ss_cold and ff_hot and 100,000 at tt, about 25 CPU-minutes, and the nine
+points take some 210 CPU-minutes on their own, more than the whole ceiling. The 180 CPU-minute ceiling is
+out of reach while the `iip2` row is read from whole-IP pairs at every corner and sample on a 10 ps grid.
+The behavioural model can carry the long records, but the row itself is a transistor figure.

@@ -13,21 +13,19 @@ for the tone's amplitude, on one fixed time grid. The grid is fixed by `.tran 10
 `trtol=1e6`, which keeps truncation-error control from cutting the step, at reltol 1e-3, where no step is cut
 for convergence. `measure.paired_shift` refuses a pair whose runs took different time points, and takes the
 mean of the toned minus the untoned output over one whole 50 ns beat period. The LO, the code pins and the
-tone start at t = 0, and a run can hold several segments (codes and tone levels). The untoned run steps its
-codes at the same times, so the code transients cancel too.
+tone start at t = 0, and every reading has a pair of its own: the window runs from 50 to 100 ns, and no run
+steps its code or its tone level. At -40 C the shift takes well over 20 ns to follow either step (see the
+third attempt below).
 
-| Segment | Settling before its window | Window |
-|---|---|---|
-| first | 50 ns from t = 0 | 50 ns |
-| after a code step | 40 ns | 50 ns |
-| after a tone level step | 20 ns | 50 ns |
+At each corner and sample the bench runs these pairs, the corner's pairs all at once:
 
-At each corner and sample the bench runs two pairs:
-
-| Run | Conditions | Segments |
+| Pair | Conditions | Code and tone |
 |---|---|---|
 | `place` | 27 C, 2.5 V, the sample's process | code 4 at -30 dBm |
-| `corner` | the corner | held code at -60 and -30 dBm, code 4 at -30 dBm (not at tt, where `place` serves), far end of the code range at -30 and -27 dBm |
+| `floor` | the corner | held code at -60 dBm |
+| `held` | the corner | held code at -30 dBm |
+| `mid` | the corner, not at tt, where `place` serves | code 4 at -30 dBm |
+| `end`, `end_3db` | the corner | far end of the code range at -30 and -27 dBm |
 
 The code is placed from the shift at code 4 and the designed step per code (`STEP_UV` in `hmix/iip2.py`,
 from the one-core record in `trim-lever.md`). At tt the held code's run is the confirmation, and where its
@@ -90,3 +88,26 @@ stopped on the pair check: the runs had the same number of points (42,034), but 
 apart, and the check compared against the smallest interval of the grid. It now compares against the
 median interval. The next attempt runs each code in a pair of its own from t = 0, which costs about as
 much as the code steps do, and repeats the ss_cold halving with the floor first.
+
+## Third attempt
+
+The pair-per-code bench (code and tone steps still inside the held code's and the far end's runs) read the
+same at ss_cold as the second attempt: on sample 1 the slope on I at code 7 was 5.27 dB against 5.27 dB
+in CI, so the code steps were not the cause. Each tone level of the far end was then run in a pair of its
+own from t = 0, on ss_cold sample 1 at codes 7/0 (runs in `/work/exp/slope/ss_cold_s1_70`, outside the
+repository):
+
+| Tone (dBm) | I on 10 ps (uV) | I on 5 ps (uV) | Q on 10 ps (uV) | Q on 5 ps (uV) |
+|---|---|---|---|---|
+| -36 | 7.087 | | 9.159 | |
+| -33 | 14.364 | | 18.501 | |
+| -30 | 28.827 | 28.722 | 36.865 | 36.880 |
+| -27 | 58.369 | 58.066 | 74.074 | 74.098 |
+
+The shift grows by 6.14, 6.05 and 6.13 dB over the three 3 dB steps on I, and the two grids agree within
+0.3 uV, so the circuit's IM2 is square-law at -27 dBm and the 10 ps grid serves at ss_cold. The bench's
+-27 dBm reading, taken 20 ns after the tone stepped up from -30 dBm, was 52.7 uV, about 10% short of
+the settled 58.4 uV. A step of the tone level at -40 C therefore settles far slower than the 20 ns measured
+at tt, and the held code's reading after the -60 dBm floor was short in the same way. Every reading now
+has its own pair from t = 0, which costs one more 100 ns pair for each corner and sample than the runs
+with tone steps did.

@@ -4,12 +4,12 @@ Each limiter sets its load common mode from a VBE multiplier that is fed only by
 
 ## Method
 
-The bench drives the whole IP at its pins (the sequencer in Icarus through `d_cosim`), with the LO at -6 dBm, TEST low and the code pins at code 4. It runs two transients, each in its own ngspice process, with gear integration and a largest step of 20 ps:
+The bench drives the whole IP at its pins (the sequencer in Icarus through `d_cosim`), with the LO at -6 dBm, TEST low and the code pins at code 4. It runs two transients, each in its own ngspice process, with gear integration and a largest step of 50 ps (20 ps bound every step and cost 2.8 times the CPU for the same figures):
 
 | Run | Start | Supplies | Window of the mean |
 |---|---|---|---|
 | ramp | every node at 0 V (`uic`) | VCC, VDDL, the IREF source and the high code pins ramp linearly from 0 over 100 ns | 250 to 299 ns |
-| reference | the operating point | constant | 75 to 124 ns |
+| reference | the operating point | constant | 40 to 89 ns |
 
 Each VR (`v(xdut.xlim1.vr)` to `v(xdut.xlim4.vr)`) is averaged over 60 whole LO periods in its window. The bench prints each level in both runs, each distance in mV and `cm_error_mv`, the largest of the four. The signoff entry lists `cm_error_mv` under `as_printed`, because the distances are genuinely below a millivolt and would otherwise be taken for a value in volts.
 
