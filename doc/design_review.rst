@@ -169,6 +169,6 @@ The second, that minimum instance counts let the trim cover only about 2 sigma o
 The first cut added one element that the plan did not have. Each limiter sets its load common mode with a
 VBE multiplier that takes its current only from the lower halves of the load resistors, so it is a
 self-biased reference. It has no stable state without current, because the loads pull the node up from
-VCC whenever the multiplier is off. The ``stress`` bench sweeps VCC from 0 V to the corner's supply in DC
-steps and then runs its transient from the operating point at every corner; a transient start-up from all
-nodes at 0 V has not been run yet, and stays listed in ``signoff/pending``.
+VCC whenever the multiplier is off. The ``startup`` bench of R17 starts it from every node at 0 V at every
+corner, and the ``stress`` bench also sweeps VCC from 0 V to the corner's supply in DC steps before its
+transient.
