@@ -6,7 +6,7 @@ SEED ?= 7
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export TMPDIR ?= /tmp
 
-.PHONY: all rtl layout test unit signoff typ corners trim core model testmode clean
+.PHONY: all rtl layout test unit signoff typ corners crossings trim core model testmode clean
 
 all: rtl layout
 
@@ -34,6 +34,11 @@ typ: rtl
 # Every bench over process, supply and temperature with the fixed-seed mismatch samples
 corners: rtl
 	signoff sim signoff/hmix.toml top phase iip2 stress startup atest noise --out build/corners
+
+# Shortest block benches at the supply, temperature and process crossings that sign-off leaves out
+crossings: rtl
+	$(PYTHON) benches/blocks/crossings.py run --dir build/crossings
+	$(PYTHON) benches/blocks/crossings.py tables --dir build/crossings
 
 # Every trim code on one mismatch sample at 27 C and 2.5 V
 trim: rtl

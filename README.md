@@ -122,6 +122,8 @@ Run the tests and the whole sign-off, as CI does:
     make test
 
 `make corners` runs every bench over process, supply and temperature with the fixed-seed mismatch samples.
+`make crossings` runs the shortest bench of each block at the four crossings of supply, temperature and
+process that sign-off leaves out (`doc/notes/crossings.md`).
 `make trim SEED=7` steps both trim codes through all eight values on one mismatch sample at 27 C and 2.5 V and
 prints the IM2 shift and IIP2 at each code with the chosen code. `make core` draws the slice of one core and
 its trim DAC with `layout/mixslice.py` and runs its own sign-off, `signoff run signoff/core.toml` (DRC, LVS,

@@ -17,8 +17,8 @@ processes at a time. The cells, the block benches and `hmix/spice.py` are those 
 The runs and the tables come from `benches/blocks/crossings.py`. It builds each deck as `python3 -m hmix.spice`
 does (title, corner header from `hmix.spice.header`, kit and cell includes, deck body), runs it through
 `hmix.spice.execute`, which fails a run on any ngspice error, and judges each figure against the limit below.
-A figure that cannot be read is shown as "not read" and fails the command, as does a failed run. To repeat the
-runs and the tables from the checkout:
+A figure that cannot be read is shown as "not read" and fails the command, as does a failed run. `make crossings`
+repeats the runs into `build/crossings` and prints the tables. To choose the folder yourself:
 
     make rtl
     python3 benches/blocks/crossings.py run --dir FOLDER
