@@ -121,8 +121,10 @@ until that run exists.
      - ``benches/blocks/core_gm_offset.py`` (null spread 1.72% over 100 seeds, not the 1.5% asked for, because
        the Gm pair alone gives 1.41%) and the 30-seed one-core record of ``benches/blocks/core_trim.py`` at
        tt, ss_cold and ff_hot with the held code, made at a 70 mV offset (29 of 30 cores at +35 dBm at tt and
-       ff_hot), in ``doc/notes/trim-lever.md``. At 40 mV the reach covers about 2 sigma. Still open: listed in
-       ``signoff/pending``.
+       ff_hot), in ``doc/notes/trim-lever.md``. At 40 mV the reach covers about 2 sigma. A larger K from the Gm
+       stage (less degeneration, a smaller base feed) was tried on the one-core bench and ten seeds, and reached
+       at most 2.5 sigma, because the Gm pair's own offset grows as the degeneration falls
+       (``doc/notes/trim-gm-lever.md``). Out of reach after three attempts: listed in ``signoff/pending``.
    * - R14
      - The designed offset costs conversion gain as cos(pi d0 / 2).
      - medium

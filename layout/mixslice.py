@@ -380,7 +380,7 @@ def track_key(channel, pin, split):
 
 
 def with_pairs_apart(zone):
-    """Keep both members of a pair side by side, with an empty slot on either side of the pair."""
+    """Keep both members of a pair close, with an empty slot between them and on either side."""
     partner = {}
     for first, second in PAIRS:
         partner[first] = second
@@ -397,9 +397,12 @@ def with_pairs_apart(zone):
         group = [key]
         mate = [other for other in zone if other[0] == partner[key[0]] and other[1:] == key[1:] and other not in done]
         group += mate[:1]
+        # Leave an empty slot between the two members too. Side by side over a whole row they coupled by
+        # 12 to 51 fF, which the antiphase swing doubles. The gap cuts that to a third, worth 0.3 dB of gain.
         result.append(None)
-        result += group
-        result.append(None)
+        for member in group:
+            result.append(member)
+            result.append(None)
         done.update(group)
     return result
 
@@ -593,9 +596,36 @@ for position, net in enumerate(others):
     else:
         trunk_x[net] = snap(right_edge + 2.0 + TRUNK_PITCH * (position // 2))
 first = (len(others) + 1) // 2 + 1
+
+
+def row_edges(index):
+    _, row, _ = placed[index]
+    return (min(origin_x + device.bbox.left for device, origin_x, _ in row),
+            max(origin_x + device.bbox.right for device, origin_x, _ in row))
+
+
+# A pair whose channels lie between rows narrower than the slice takes its trunks just outside those rows.
+# Running out to the slice's edge added up to 60 um to each LO, Gm base and output track.
 for position, (left_net, right_net) in enumerate(PAIRS):
-    trunk_x[left_net] = snap(left_edge - 2.0 - TRUNK_PITCH * (first + position))
-    trunk_x[right_net] = snap(right_edge + 2.0 + TRUNK_PITCH * (first + position))
+    channels = [channel for net in (left_net, right_net) for channel, _ in nets[net]]
+    rows_passed = range(max(min(channels) - 1, 0), min(max(channels), len(placed) - 1) + 1)
+    near_left = min(row_edges(index)[0] for index in rows_passed) - 2.0 - TRUNK_PITCH * position
+    near_right = max(row_edges(index)[1] for index in rows_passed) + 2.0 + TRUNK_PITCH * position
+    if near_left - left_edge > 2.0 and right_edge - near_right > 2.0:
+        trunk_x[left_net] = snap(near_left)
+        trunk_x[right_net] = snap(near_right)
+    else:
+        trunk_x[left_net] = snap(left_edge - 2.0 - TRUNK_PITCH * (first + position))
+        trunk_x[right_net] = snap(right_edge + 2.0 + TRUNK_PITCH * (first + position))
+
+# Check that no two trunks meet
+trunk_y = {net: [track_y[channel][key] for channel, key in nets[net]] for net in trunk_x}
+for net, x in trunk_x.items():
+    for other, other_x in trunk_x.items():
+        if net < other and abs(x - other_x) < TRUNK_PITCH - 0.01:
+            if min(trunk_y[net]) - 0.3 <= max(trunk_y[other]) + 0.3 + 0.21 and \
+                    min(trunk_y[other]) - 0.3 <= max(trunk_y[net]) + 0.3 + 0.21:
+                fail(f"trunks of {net} and {other} meet at x = {x:.2f}")
 
 for (channel, key), span in track_span.items():
     net, layer_name, _ = key

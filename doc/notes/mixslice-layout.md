@@ -43,7 +43,7 @@ Dummies have every terminal on GND, so LVS drops them. The counts and sizes of t
 
 Between two rows runs a channel of horizontal tracks, Metal3 for nets strapped up on Metal2 and Metal5 for nets strapped on Metal4 (emitters, MIM plates and the Gm collectors). A net that meets in one channel from both rows shares one track there, so most local nets (the sink emitters, CA between the Gm collectors and the side A quartet) need nothing more. Nets with tracks in several channels, and every port, are joined by a vertical Metal4 trunk beside the rows.
 
-The trunks of the seven differential pairs (OUTP/OUTN, CA/CB, GA/GB, EA/EB, L0/L180, L90/L270, TA/TB) are mirrored, one member in each side channel, outside the trunks of the other nets, which are shared out between the two sides. In a channel, both members of a pair take adjacent tracks with an empty track on either side. The script checks every pair of straps for spacing before it draws, and gives a shared track that would make two straps collide separate tracks for the two rows.
+The trunks of the seven differential pairs (OUTP/OUTN, CA/CB, GA/GB, EA/EB, L0/L180, L90/L270, TA/TB) are mirrored, one member in each side channel, outside the trunks of the other nets, which are shared out between the two sides. A pair whose channels lie between rows narrower than the slice (the outputs, CA/CB, GA/GB and the LO lines) takes its trunks 2 um outside those rows instead, so its tracks stop there and its wiring is 4 to 8 fF lower. In a channel, the two members of a pair have one empty track between them and one on either side. Adjacent members coupled by 12 to 51 fF over the length of a row, which the antiphase swing doubles, and the gap gives back 0.3 dB of the slice's gain (see the note "The drawn slice lost 1.1 dB of gain to its wiring"). The script checks every pair of straps for spacing before it draws, and gives a shared track that would make two straps collide separate tracks for the two rows.
 
 ## Results
 
@@ -53,22 +53,22 @@ The trunks of the seven differential pairs (OUTP/OUTN, CA/CB, GA/GB, EA/EB, L0/L
 |---|---|
 | DRC, kit deck and maximal deck | 0 errors (density and antennas not run) |
 | LVS, Magic and netgen | match |
-| Area | 75,619 um2 (267.8 x 282.4 um) |
-| Wiring capacitance, all nets | 1,827 fF |
+| Area | 78,618 um2 (267.8 x 293.6 um) |
+| Wiring capacitance, all nets | 1,676 fF |
 | Fault `core_strap_wrong_net` | caught by LVS |
 
 | Net pair | Wiring capacitance (fF) |
 |---|---|
-| OUTP / OUTN | 64.7 / 69.4 |
+| OUTP / OUTN | 42.3 / 46.4 |
 | RFP / RFN | 5.3 / 5.3 |
-| GA / GB | 47.5 / 47.7 |
-| CA / CB | 57.8 / 62.3 |
-| EA / EB | 130.5 / 138.5 |
-| L0 / L180 | 58.4 / 54.8 |
-| L90 / L270 | 52.7 / 49.7 |
-| TA / TB | 152.3 / 143.1 |
+| GA / GB | 33.8 / 33.2 |
+| CA / CB | 54.0 / 57.4 |
+| EA / EB | 100.2 / 106.6 |
+| L0 / L180 | 38.2 / 34.2 |
+| L90 / L270 | 34.3 / 31.0 |
+| TA / TB | 122.9 / 112.3 |
 
-The figures are the sums of the extracted capacitances (to ground and coupling) in `build/signoff/core/netlists/mixslice.spice`. The remaining difference between OUTP and OUTN comes from the order of the other tracks in the two channels the outputs use, and is under 0.3% of the 2 pF output load.
+The figures are the sums of the extracted capacitances (to ground and coupling) in `build/signoff/core/netlists/mixslice.spice`. The remaining difference between OUTP and OUTN comes from the order of the other tracks in the two channels the outputs use, and is under 0.3% of the 2 pF output load. L0 carries 8 fF more to ground than L180, as it did before the pairs were spaced, and this was not traced.
 
 ## Trim reach
 
@@ -84,4 +84,4 @@ The DAC moves 14 uA of the 200 uA that the two side references carry, which is 7
 
 ## Not covered
 
-The mismatch samples are not run on the slice. `signoff/hmix.toml` still simulates the schematics of `mixcore` and `trimdac` with their estimated wire loads. No LEF is written.
+The mismatch samples are not run on the slice alone. `signoff/hmix.toml` still simulates the schematics of `mixcore` and `trimdac` with their estimated wire loads, because the whole IP on two extracted slices failed the IIP2 bench's slope check (the note "The drawn slice lost 1.1 dB of gain to its wiring"). No LEF is written.
