@@ -136,12 +136,13 @@ until that run exists.
    * - R15
      - The IIP2 bench and the whole run do not fit the CPU budget of 180 CPU-minutes.
      - high
-     - Paired runs on the coarsest grid that halving accepts (10 ps; 20 ps cut steps), one pair to place the
-       code at 27 C and 2.5 V and one pair at the corner with the floor, code 4, and the far end of the code
-       range, the tt corner's run as the confirmation, and segments of 50 ns beat windows with 20 to 50 ns of
-       settling.
-     - The CPU time of one whole ``signoff run``, in the README with the run that made it: 473 CPU-minutes
-       in the CI run of commit 4156f0a, so the ceiling is still missed and listed in ``signoff/pending``.
+     - Paired runs on the coarsest grid that halving accepts (10 ps; 20 ps cut steps), the code placed from one
+       pair at 27 C and 2.5 V, the tt corner's run as the confirmation, and shorter windows and coarser steps
+       in ``stress``, ``phase``, ``top`` and ``startup``. Each IIP2 reading needs a 100 ns pair of its own,
+       because at -40 C the shift follows a step of code or tone level far slower than 20 ns.
+     - The CPU time of one whole ``signoff run``, in the README with the run that made it: 427 CPU-minutes
+       in the CI run of commit 61aa8d1, of which the ``iip2`` bench takes about 210. Out of reach after three
+       attempts (``doc/notes/bench-cpu-budget.md``): listed in ``signoff/pending``.
    * - R16
      - No bench reads ATEST, so an inverted channel select or a follower that stops at a corner leaves the
        production trim unusable while every row passes.

@@ -34,77 +34,81 @@ Shifter", paper SP 23.3.
 
 Every figure below comes from the transistor schematics with estimated wire loads. The drawn slice of one
 core and its trim DAC is signed off on its own (below), but the whole-IP benches do not simulate its
-extraction yet. The figures were made by the CI script `.ci/run` on a clean clone of commit 4156f0a on
-2026-12-22 (report in `build/signoff/hmix/report.json`, table in `build/signoff/hmix/spec/table.md`).
-The corners are tt (2.5 V, 27 C), ss_cold (ss, 2.3 V, -40 C, passives and HBTs at their worst) and
-ff_hot (ff, 2.7 V, 85 C, passives and HBTs at their best), and the mismatch rows use the fixed samples 1
-to 3 at each corner.
+extraction yet (see the last paragraph of this section). The figures were made by the CI script `.ci/run`
+on a clean clone of commit 61aa8d1 on 2026-12-22 (report in `build/signoff/hmix/report.json`, table in
+`build/signoff/hmix/spec/table.md`). The corners are tt (2.5 V, 27 C), ss_cold (ss, 2.3 V, -40 C,
+passives and HBTs at their worst) and ff_hot (ff, 2.7 V, 85 C, passives and HBTs at their best), and the
+mismatch rows use the fixed samples 1 to 3 at each corner.
 
 | Figure | Specification | Worst | Where | Best | Status |
 |---|---|---|---|---|---|
 | I minus Q phase at 1 MHz, whole IP at its pins | 86 to 94 deg | 92.36 deg | ff_hot | 90.12 deg | met |
 | Conversion gain, 2.441 GHz to 1 MHz, I and Q | at least 6 dB | 8.03 dB | ff_hot | 10.82 dB | met |
-| IIP3, I and Q | at least -10 dBm | -4.34 dBm | ff_hot | -3.38 dBm | met |
-| IIP2 after trim, every sample | at least +35 dBm | 38.7 dBm (printed) | ss_cold sample 1 | 86.2 dBm | open, see below |
-| IIP2 before trim (stretch) | none | see below | | | printed |
-| I/Q phase error, 2.40 to 2.48 GHz, with mismatch | at most 4 deg | 3.49 deg | ff_hot sample 3 | 0.37 deg | met |
-| I/Q gain mismatch | at most 0.3 dB | 0.072 dB | ss_cold | 0.025 dB | met |
-| I/Q gain mismatch on each mismatch sample (stretch) | at most 0.3 dB | 0.54 dB | tt sample 3 | 0.003 dB | printed, over |
+| IIP3, I and Q | at least -10 dBm | -4.36 dBm | ff_hot | -3.42 dBm | met |
+| IIP2 after trim, every sample | at least +35 dBm | 43.2 dBm | ss_cold sample 3 | 113.8 dBm | met |
+| IIP2 after trim (stretch) | at least +45 dBm | 43.2 dBm | ss_cold sample 3 | | printed, one point under |
+| IIP2 at code 4, before trim (stretch) | none | 35.1 dBm | ff_hot sample 3 | 58.1 dBm | printed |
+| I/Q phase error, 2.40 to 2.48 GHz, with mismatch | at most 4 deg | 3.47 deg | ff_hot sample 3 | 0.94 deg | met |
+| I/Q gain mismatch | at most 0.3 dB | 0.072 dB | ss_cold | 0.026 dB | met |
+| I/Q gain mismatch on each mismatch sample (stretch) | at most 0.3 dB | 0.54 dB | tt sample 3 | 0.004 dB | printed, over |
 | Supply current, both rails, tt | at most 20 mA | 13.1 mA | tt | | met |
-| Highest HBT collector-emitter voltage | at most 1.5 V | 1.354 V | ss_cold | 1.163 V | met |
+| Highest HBT collector-emitter voltage | at most 1.5 V | 1.354 V | ss_cold | 1.167 V | met |
 | Start-up of the limiters' common-mode references | at most 20 mV | 0.103 mV | ss_cold | 0.007 mV | met |
-| ATEST read-back through the sequencer (own row) | no failed check | 0 failed, ATEST gain 0.82 to 0.85 | every corner | | met |
+| ATEST read-back through the sequencer (own row) | no failed check | 0 failed, ATEST gain 0.79 to 0.85 | every corner | | met |
 | DSB noise figure, estimate from .noise (stretch) | at most 15 dB | 5.92 dB | ss_cold | 5.55 dB | met |
 | Model against transistors, conversion gain | within 0.5 dB | | | | model not built |
 | Sequencer bench, unknown outputs, setup and hold slack, routing | see the specification | | | | not built |
 
-The `iip2` bench pairs every toned run with an untoned run of the same deck on one fixed 10 ps time grid
-and checks in every run that a -60 dBm tone leaves no shift (floor) and that the shift at the far end of the
-code range grows by 6 +- 0.5 dB from -30 to -27 dBm (slope); `doc/notes/iip2-paired-runs.md` has the method,
-the settling records and the grid halving at every corner. The code is placed at 27 C and 2.5 V from the
-untrimmed shift and the designed step of 6.9 uV per code, and held at the corner.
+The `iip2` bench gives every reading a pair of runs of its own, one with the tone and one without, on one
+fixed 10 ps time grid from t = 0, because at -40 C the shift takes far longer than 20 ns to follow a step of
+the code or the tone level. It checks in every run that a -60 dBm tone leaves no shift (floor, as a
+fraction of the +35 dBm shift) and that the shift at the far end of the code range grows by 6 +- 0.5 dB
+from -30 to -27 dBm (slope). The code is placed at 27 C and 2.5 V from the untrimmed shift and the designed
+step of 6.9 uV per code, and held at the corner. `doc/notes/iip2-paired-runs.md` has the method, the
+settling records and the grid halving at every corner.
 
-| Point | Codes I / Q | IIP2 after trim, I / Q (dBm) | At code 4, I / Q (dBm) | Checks |
-|---|---|---|---|---|
-| tt, sample 1 | 3 / 6 | 50.4 / 62.2 | 41.7 / 38.9 | passed |
-| tt, sample 2 | 4 / 2 | 48.3 / 78.6 | 48.3 / 38.7 | passed |
-| tt, sample 3 | 3 / 6 | 45.0 / 86.2 | 42.7 / 37.4 | passed |
-| ss_cold, sample 1 | 2 / 7 | 38.7 / 42.2 | 43.6 / 41.9 | slope on I 5.27 dB |
-| ss_cold, sample 2 | 3 / 2 | 41.0 / 50.2 | 46.0 / 40.7 | slope on I 5.16 dB |
-| ss_cold, sample 3 | 3 / 7 | 40.0 / 40.0 | 43.0 / 40.7 | passed |
-| ff_hot, samples 1 to 3 | 2 / 6, 4 / 2, 3 / 6 | not printed | | pair check |
+| Point | Codes I / Q | IIP2 after trim, I / Q (dBm) | At code 4, I / Q (dBm) | Slope, I / Q (dB) | Floor, worse channel |
+|---|---|---|---|---|---|
+| tt, sample 1 | 2 / 6 | 53.1 / 62.8 | 41.7 / 38.9 | 6.07 / 6.05 | 0.0002 |
+| tt, sample 2 | 3 / 2 | 52.4 / 83.5 | 48.3 / 38.7 | 6.07 / 6.06 | 0.0010 |
+| tt, sample 3 | 3 / 6 | 52.8 / 80.7 | 42.7 / 37.4 | 6.07 / 6.04 | 0.0002 |
+| ss_cold, sample 1 | 2 / 7 | 51.3 / 47.5 | 44.2 / 41.8 | 6.13 / 6.06 | 0.0022 |
+| ss_cold, sample 2 | 3 / 2 | 76.8 / 66.1 | 46.8 / 40.9 | 6.22 / 6.11 | 0.0008 |
+| ss_cold, sample 3 | 3 / 7 | 57.4 / 43.2 | 43.6 / 40.5 | 6.05 / 6.11 | 0.0009 |
+| ff_hot, sample 1 | 2 / 6 | 54.8 / 65.2 | 39.8 / 37.2 | 6.04 / 6.03 | 0.0001 |
+| ff_hot, sample 2 | 4 / 2 | 57.6 / 60.4 | 58.1 / 37.3 | 6.07 / 6.04 | 0.0005 |
+| ff_hot, sample 3 | 3 / 6 | 46.2 / 113.8 | 43.3 / 35.1 | 6.05 / 6.03 | 0.0000 |
 
-At ss_cold the slope check fails on two samples, most likely because the readings 40 ns after a code step
-had not settled at -40 C, and at ff_hot every sample stopped on the pair check, which refused two runs
-whose breakpoints lay 2 fs apart (the check now compares against the usual step). The row stays in
-`signoff/pending` after this second attempt. At ss_cold the code held from 27 C gives less IIP2 than code 4
-on four of the six cores, which is the drift against temperature that the trim budget has to carry.
-
-`make trim SEED=7` (run on 2026-12-22 with the cells of commit f70e5ec, `build/trim/seed7`) printed the
+`make trim SEED=7` (run on 2026-12-22 on commit f12bbe7, whose cells are those of the CI run) printed the
 shift at all eight codes. On I it rises from +13.0 uV at code 0 to +67.5 uV at code 7 and on Q it falls
-from -2.2 to -74.2 uV, so the best codes are 0 and 0 (39.9 and 54.6 dBm). This sample's untrimmed I shift
-(+43.9 uV at code 4) lies beyond the reach of the 40 mV offset, and its null falls below code 0.
+from -2.2 to -74.2 uV, so the best codes are 0 and 0 (39.9 and 54.6 dBm). This sample's untrimmed shifts
+(+43.9 and -43.3 uV at code 4) lie beyond the reach of the 40 mV offset, and both nulls fall below code 0.
 
-The designed switching offset was first sized at 70 mV for a step of 12 uV per code. A 30-seed record of one
-core (`doc/notes/trim-lever.md`) trimmed 29 of 30 cores to +35 dBm at tt and ff_hot with the held code, but
-in the whole IP that offset cost 2.1 dB of gain at ff_hot and raised the I/Q phase error with mismatch to
-4.39 degrees there, so the offset is now 40 mV. The 3-sigma trim budget is not closed and is listed in
-`signoff/pending`.
+The trim budget asks that the code's reach cover 3 sigma of the untrimmed spread. It covers about 2.1
+sigma at the 40 mV offset, and three attempts have not closed it: a 70 mV offset (29 of 30 one-core seeds
+trimmed to +35 dBm, but 2.1 dB of gain and 4.4 degrees of phase error lost at ff_hot,
+`doc/notes/trim-offset-cost.md`), the present 40 mV, and a larger K from the Gm stage, which widens the
+Gm pair's own offset as fast as it raises K (at most 2.5 sigma, `doc/notes/trim-gm-lever.md`). The row
+stays in `signoff/pending` with its best figure.
 
 The drawn slice (`make core`, `signoff run signoff/core.toml` in the same CI run) passes DRC with no error,
 LVS, capacitance extraction and its trim reach row (3.91 to 4.50% of Gm imbalance between codes 0 and 7
-at the three corners), and its planted strap fault fails LVS. It measures 267.8 by 282.4 um.
+at the three corners), and its planted strap fault fails LVS. It measures 267.8 by 293.6 um. Its first
+layout lost 1.15 dB of gain to its wiring at tt. The members of each differential pair now run a track
+apart and their trunks stop just outside the rows they serve, which gives 0.5 dB of it back
+(`doc/notes/mixslice-gain-wiring.md`). A sign-off of the whole IP on two extracted slices kept the gain
+rows (8.79 dB at tt, 7.33 dB at ff_hot) but moved the untrimmed Q IM2 by 17 to 41 uV and bent the
+far-end slope to 4.8 to 5.4 dB, so the `iip2` bench refused it. The models configuration therefore still
+simulates the schematic core, and the item stays in `signoff/pending`.
 
 ![Drawn slice of one core and its trim DAC](doc/img/mixslice.png)
 
 The planted faults (the exchanged bridge resistors, the exchanged Q quartet inputs and the inverted ATEST
-channel select) each failed their row. That `signoff run signoff/hmix.toml` took 78.5 minutes on eight cores
-and 473 CPU-minutes (user 28278 s, sys 117 s), no better than the first cut's 471 and far over the 180
-CPU-minute ceiling that the architecture sets. The paired IIP2 bench costs about 10 to 13 CPU-minutes a
-point, the ATEST bench 13 to 16 a run and the `top` bench 9 to 16 a run. This is listed in `signoff/pending`
-and in `doc/notes/bench-cpu-budget.md`. Its verdict was SIGNOFF FAIL, because the `iip2` row was not yet
-listed as pending in that commit; the commit after it lists the row and changes nothing else that the run
-simulates except the pair check's tolerance, which only the ff_hot points of `iip2` reach.
+channel select) each failed their row. That `signoff run signoff/hmix.toml` took 73.8 minutes on eight cores
+and 427 CPU-minutes (user 25,492 s, sys 129 s), against the 180 CPU-minute ceiling that the
+architecture sets. The paired IIP2 bench alone needs about 25 CPU-minutes a point and 210 for its nine
+points, so the ceiling is out of reach while the row is read from whole-IP pairs (`doc/notes/bench-cpu-budget.md`).
+Its verdict was SIGNOFF OPEN: every row that failed is listed in `signoff/pending`.
 
 ## Getting started
 
@@ -114,8 +118,9 @@ Build the sequencer image and run the whole mixer at typical:
 
 It runs the `top`, `phase` and `iip2` benches at tt at once, echoes each bench's progress with the minutes
 since the start, and ends with a summary of gain, IIP3, I/Q phase and gain error, the trim codes and IIP2
-after and before trim on mismatch sample 1. It took 12.9 minutes on a free machine with eight cores (run of commit fb9813c), most of
-it the 1.05 us transient of `top`.
+after and before trim on mismatch sample 1. On commit 61aa8d1 it took 12.4 minutes and 36 CPU-minutes on
+eight cores, shared with the last minutes of a CI run, most of it the 1.05 us transient of `top`, and
+printed the figures of the CI run's tt point and sample 1.
 
 Run the tests and the whole sign-off, as CI does:
 

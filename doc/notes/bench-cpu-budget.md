@@ -70,3 +70,7 @@ holds about 120,000 points at ss_cold and ff_hot and 100,000 at tt, about 25 CPU
 points take some 210 CPU-minutes on their own, more than the whole ceiling. The 180 CPU-minute ceiling is
 out of reach while the `iip2` row is read from whole-IP pairs at every corner and sample on a 10 ps grid.
 The behavioural model can carry the long records, but the row itself is a transistor figure.
+
+The CI run of commit 61aa8d1, with these cuts and the paired `iip2` bench, took 427 CPU-minutes (user
+25,492 s, sys 129 s) and 73.8 minutes on eight cores for `signoff run signoff/hmix.toml`, faults included,
+against 473 CPU-minutes in the CI run of 4156f0a. The row stays out of reach.
