@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT))
 
 from hmix import atest, spice  # noqa: E402
 
-FOLDER = pathlib.Path("/work/exp/crossings")
+FOLDER = ROOT / "build" / "crossings"
 WORKERS = 2
 
 POINTS = {

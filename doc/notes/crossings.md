@@ -28,12 +28,12 @@ Each run gets its own folder `FOLDER/BLOCK/POINT/`, which holds the deck as simu
 with every printed figure and `time.json` with the run's wall time. `run` starts with the five mixcore
 transients, which take about 4 to 5 minutes each; every other run takes seconds.
 
-The record below is the run of 2026-12-22 (13:33 to 13:45 UTC), made with the default folder
-`/work/exp/crossings/`, which is outside the repository:
+The record below is the run of 2026-12-22 (13:33 to 13:45 UTC) on commit 4ba77b5, whose folders lie in
+`/work/exp/crossings/`, outside the repository (the script's default folder is now `build/crossings`):
 
     make rtl
-    python3 benches/blocks/crossings.py run
-    python3 benches/blocks/crossings.py tables
+    python3 benches/blocks/crossings.py run --dir /work/exp/crossings
+    python3 benches/blocks/crossings.py tables --dir /work/exp/crossings
 
 All 37 runs completed: 30 bench runs, two reference runs of lophase at the sign-off corners and five operating
 points of the mixcore deck. The run took 740 s of wall time and 1377 s of ngspice CPU time on a shared machine.
