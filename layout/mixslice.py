@@ -563,12 +563,18 @@ for layer_name, pin, channel, key, device, x, y, target, shape in stubs:
     span[1] = max(span[1], x)
 
 
+def row_edges(index):
+    _, row, _ = placed[index]
+    return (min(origin_x + device.bbox.left for device, origin_x, _ in row),
+            max(origin_x + device.bbox.right for device, origin_x, _ in row))
+
+
 # Cover the mos rows with thick oxide, and the pmos rows with NWell
 for index, (kind, row, height) in enumerate(placed):
     if kind not in ("nmos", "pmos"):
         continue
-    left = min(origin_x + device.bbox.left for device, origin_x, _ in row) - 0.7
-    right = max(origin_x + device.bbox.right for device, origin_x, _ in row) + 0.7
+    left, right = row_edges(index)
+    left, right = left - 0.7, right + 0.7
     bottom = row_y[index] - 0.7
     top_edge = row_y[index] + height + 0.7
     box("ThickGateOx", left, bottom, right, top_edge)
@@ -581,8 +587,8 @@ for index, (kind, row, height) in enumerate(placed):
 nets = {}
 for (channel, key), span in track_span.items():
     nets.setdefault(key[0], []).append((channel, key))
-left_edge = min(origin_x + device.bbox.left for _, row, _ in placed for device, origin_x, _ in row)
-right_edge = max(origin_x + device.bbox.right for _, row, _ in placed for device, origin_x, _ in row)
+left_edge = min(row_edges(index)[0] for index in range(len(placed)))
+right_edge = max(row_edges(index)[1] for index in range(len(placed)))
 trunk_nets = [net for net in nets if len(nets[net]) > 1 or net in PORTS]
 paired = [net for pair in PAIRS for net in pair]
 for net in paired:
@@ -597,11 +603,6 @@ for position, net in enumerate(others):
         trunk_x[net] = snap(right_edge + 2.0 + TRUNK_PITCH * (position // 2))
 first = (len(others) + 1) // 2 + 1
 
-
-def row_edges(index):
-    _, row, _ = placed[index]
-    return (min(origin_x + device.bbox.left for device, origin_x, _ in row),
-            max(origin_x + device.bbox.right for device, origin_x, _ in row))
 
 
 # A pair whose channels lie between rows narrower than the slice takes its trunks just outside those rows.
@@ -619,6 +620,7 @@ for position, (left_net, right_net) in enumerate(PAIRS):
         trunk_x[right_net] = snap(right_edge + 2.0 + TRUNK_PITCH * (first + position))
 
 # Check that no two trunks meet
+# Each trunk runs 0.3 um past its end tracks, and two Metal4 trunks need 0.21 um between them.
 trunk_y = {net: [track_y[channel][key] for channel, key in nets[net]] for net in trunk_x}
 for net, x in trunk_x.items():
     for other, other_x in trunk_x.items():
