@@ -53,6 +53,7 @@ mismatch rows use the fixed samples 1 to 3 at each corner.
 | I/Q gain mismatch on each mismatch sample (stretch) | at most 0.3 dB | 0.54 dB | tt sample 3 | 0.004 dB | printed, over |
 | Supply current, both rails, tt | at most 20 mA | 13.1 mA | tt | | met |
 | Highest HBT collector-emitter voltage | at most 1.5 V | 1.354 V | ss_cold | 1.167 V | met |
+| Quartet collector-base forward bias, stress bench (headroom table of the architecture, no row) | at most 0.35 V | 0.47 V | ss_cold | 0.39 V in the steady window | over, listed |
 | Start-up of the limiters' common-mode references | at most 20 mV | 0.103 mV | ss_cold | 0.007 mV | met |
 | ATEST read-back through the sequencer (own row) | no failed check | 0 failed, ATEST gain 0.79 to 0.85 | every corner | | met |
 | DSB noise figure, estimate from .noise (stretch) | at most 15 dB | 5.92 dB | ss_cold | 5.55 dB | met |

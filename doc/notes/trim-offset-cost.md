@@ -7,3 +7,5 @@ The offset also moves the I minus Q phase, from 89.93 to 86.58 degrees at ss_col
 No fix is in place. The choices are a smaller offset with a smaller K, which lowers the coverage of the budget, or a larger second-order Gm current per % of tail imbalance, which raises K without more offset. Until one of them is made, the phase error row with mismatch and the gain rows must be rerun at both corners with the offset in place.
 
 The offset is now about 40 mV (multiplier lengths 29.8u and 24.4u). At ff_hot that gives 8.03 dB of gain, 92.36 degrees nominal and 3.49 degrees of phase error worst over samples 1 to 3, for a step of 6.9 uV per code at tt (`trim-lever.md`, section "Offset reduced to 40 mV"). The reach is about half, so the trim budget's coverage falls to about 2 sigma, which stays open.
+
+The `stress` bench's waveforms in the CI run of 61aa8d1 (-3 dBm LO, two -20 dBm tones, 160 to 195 ns) show such a residual. The phase between the I core's L0 and L90 lines at the LO frequency is 90.3 deg at tt, 95.6 deg at ss_cold and 83.3 deg at ff_hot, and that of the Q core 89.6, 83.9 and 94.3 deg, while the I/Q difference, the mean of the P1 to P2 and P3 to P4 steps, stays at 45.2, 45.3 and 45.1 deg. The bridges keep the I/Q difference flat against RC spread but not the 90 degrees inside each core, and a core whose quartets switch at unequal intervals turns the offset into a phase and gain error of its own. This fits the opposite signs of the phase change at ss_cold and ff_hot, but it has not been confirmed by a run with ideal LO phases.
