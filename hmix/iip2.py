@@ -13,13 +13,16 @@ from hmix import deck, measure, spice
 
 TONE_HZ = 2.46e9
 BEAT = 50e-9
-FIRST = 50e-9
+# The first window opens 80 ns after t = 0. On the extracted slices the code lines leave their undefined state
+# at t = 0 and kick the core's bias through the drawn wiring; the shift then settles to 0.3 uV by 80 ns and is
+# still 2 uV off at 50 ns (doc/notes/iip2-paired-runs.md, extracted slices).
+FIRST = 80e-9
 TONE_SETTLE = 20e-9
 CODE_SETTLE = 40e-9
 LEVEL = -30.0
 NOMINAL = {"temp": 27, "vdd": 2.5, "vddl": 1.2}
 
-# Fixed time grid of each corner, from the halving record in doc/notes/iip2-grid.md
+# Fixed time grid of each corner, from the halving record in doc/notes/iip2-paired-runs.md
 GRIDS = {"tt": 10e-12, "ss_cold": 10e-12, "ff_hot": 10e-12}
 
 # Designed shift per code step at 27 C and 2.5 V, from the whole-IP runs in doc/notes/trim-lever.md.

@@ -17,7 +17,9 @@ def circuit_text():
     if os.environ.get("SIGNOFF_NETLIST"):
         parts.append(pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text())
     else:
-        parts += [(spice.ROOT / "cells" / f"{name}.sp").read_text() for name in spice.CELLS]
+        for name in spice.CELLS:
+            path = (spice.ROOT / "cells" / f"{name}.sp").resolve()
+            parts.append(spice.inline(path.read_text(), (path,)))
     for name in ("hmix_top.sp", "wireloads.sp"):
         parts.append((spice.ROOT / "cells" / name).read_text())
     parts.append((spice.ROOT / "rtl" / "hmix_seq_analog.inc").read_text())

@@ -207,9 +207,11 @@ rows.append(("nmos", [
 # Place the DAC switches, shifter loads and inverters
 rows.append(("pmos", [
     ntap("tp0"),
-    mos("xpload2", "pmosHV", "4u", "4u", 1, "VCC", "gateb2", "unitbias"),
-    mos("xpload1", "pmosHV", "4u", "4u", 1, "VCC", "gatea1", "unitbias"),
-    mos("xpload0", "pmosHV", "4u", "4u", 1, "VCC", "gatea0", "unitbias"),
+    mos("xpload2", "pmosHV", "16u", "4u", 4, "VCC", "gateb2", "unitbias"),
+    ntap("tp01"),
+    mos("xpload1", "pmosHV", "16u", "4u", 4, "VCC", "gatea1", "unitbias"),
+    ntap("tp02"),
+    mos("xpload0", "pmosHV", "16u", "4u", 4, "VCC", "gatea0", "unitbias"),
     ntap("tp1"),
     mos("xpinv2", "pmosHV", "1u", "0.45u", 1, "VCC", "gatea2", "gateb2"),
     mos("xpinv1", "pmosHV", "1u", "0.45u", 1, "VCC", "gateb1", "gatea1"),

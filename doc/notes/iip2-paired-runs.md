@@ -13,7 +13,7 @@ for the tone's amplitude, on one fixed time grid. The grid is fixed by `.tran 10
 `trtol=1e6`, which keeps truncation-error control from cutting the step, at reltol 1e-3, where no step is cut
 for convergence. `measure.paired_shift` refuses a pair whose runs took different time points, and takes the
 mean of the toned minus the untoned output over one whole 50 ns beat period. The LO, the code pins and the
-tone start at t = 0, and every reading has a pair of its own: the window runs from 50 to 100 ns, and no run
+tone start at t = 0, and every reading has a pair of its own: the window runs from 80 to 130 ns, and no run
 steps its code or its tone level. At -40 C the shift takes well over 20 ns to follow either step (see the
 third attempt below).
 
@@ -111,3 +111,11 @@ the settled 58.4 uV. A step of the tone level at -40 C therefore settles far slo
 at tt, and the held code's reading after the -60 dBm floor was short in the same way. Every reading now
 has its own pair from t = 0, which costs one more 100 ns pair for each corner and sample than the runs
 with tone steps did.
+
+## Extracted slices
+
+On the extracted slices the shift settles later, because the DAC's level shifters switch out of their undefined
+start and their drawn wiring couples the swing into the core's bias (see the note "The IM2 shift on the
+extracted slices had not settled"). With four-unit pull-ups in the level shifters, a 300 ns pair at tt, code 4,
+no mismatch, read +4.6 / -5.5 uV (I / Q) from 50 ns, +3.6 / -3.3 uV from 80 ns and +3.9 / -3.5 uV from 150 ns
+on. The first window therefore opens at 80 ns, and each pair takes 130 ns.
