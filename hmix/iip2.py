@@ -13,9 +13,8 @@ from hmix import deck, measure, spice
 
 TONE_HZ = 2.46e9
 BEAT = 50e-9
-# The first window opens 80 ns after t = 0. On the extracted slices the code lines leave their undefined state
-# at t = 0 and kick the core's bias through the drawn wiring; the shift then settles to 0.3 uV by 80 ns and is
-# still 2 uV off at 50 ns (doc/notes/iip2-paired-runs.md, extracted slices).
+# The code lines leave their undefined start at t = 0 and kick the core's bias, so the shift is still about
+# 1 uV off at 50 ns at ss_cold and 2 uV off on the extracted slices (doc/notes/mixslice-startup-settle.md).
 FIRST = 80e-9
 TONE_SETTLE = 20e-9
 CODE_SETTLE = 40e-9

@@ -118,4 +118,5 @@ On the extracted slices the shift settles later, because the DAC's level shifter
 start and their drawn wiring couples the swing into the core's bias (see the note "The IM2 shift on the
 extracted slices had not settled"). With four-unit pull-ups in the level shifters, a 300 ns pair at tt, code 4,
 no mismatch, read +4.6 / -5.5 uV (I / Q) from 50 ns, +3.6 / -3.3 uV from 80 ns and +3.9 / -3.5 uV from 150 ns
-on. The first window therefore opens at 80 ns, and each pair takes 130 ns.
+on. At ss_cold the schematic itself read +4.1 / -4.7 uV from 50 ns and +3.9 / -3.6 uV from 80 ns. The first
+window therefore opens at 80 ns, and each pair takes 130 ns.

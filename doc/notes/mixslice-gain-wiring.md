@@ -45,4 +45,4 @@ The whole sign-off was then started on two extracted slices, with 15 fF kept on 
 | tt, sample 3 | -6.9 | -16.7 | 5 / 2 | 6.08 / 4.75 |
 | ss_cold, sample 2 (held at the 27 C shifts +12.9 and -18.0) | +9.0 | -15.6 | 2 / 1 | 5.37 / 4.97 |
 
-The Q shift sits 17 to 41 uV below zero on every sample, while the I shift stays within the schematic's spread. At the far end of the code range (code 7) the Q shift reached -46 to -67 uV, and it grew by only 4.8 to 5.4 dB from -30 to -27 dBm instead of 6 dB, so the bench refused the reading at the three points that had finished. Both slices are the same layout, and a fault inside the slice would move the I and Q shifts by opposite amounts, because the Q outputs are crossed at the top level. Only the Q shift moved, and the Q slice sees the LO phases P2 and P4, so the likely cause is the extracted coupling between the LO lines and the RF and Gm nets, which mixes differently at each channel's LO phase. L0 also carries 8 fF more to ground than L180. The cause was traced later, and it was neither coupling nor the circuit's IM2. On the extracted slices the shift had not settled in the bench's window, because the DAC's level shifters charged their drawn wiring slowly at the start of each run (see the note "The IM2 shift on the extracted slices had not settled"). With that fixed, the models configuration simulates the extracted slices.
+The Q shift sits 17 to 41 uV below zero on every sample, while the I shift stays within the schematic's spread. At the far end of the code range (code 7) the Q shift reached -46 to -67 uV, and it grew by only 4.8 to 5.4 dB from -30 to -27 dBm instead of 6 dB, so the bench refused the reading at the three points that had finished. Both slices are the same layout, and a fault inside the slice would move the I and Q shifts by opposite amounts, because the Q outputs are crossed at the top level. Only the Q shift moved, and the Q slice sees the LO phases P2 and P4, so the likely cause is the extracted coupling between the LO lines and the RF and Gm nets, which mixes differently at each channel's LO phase. L0 also carries 8 fF more to ground than L180. The cause was traced later, and it was neither coupling nor the circuit's IM2. On the extracted slices the shift had not settled in the bench's window, because the DAC's level shifters charged their drawn wiring slowly at the start of each run (see the note "The IM2 shift on the extracted slices had not settled"). That is fixed, but the whole sign-off on the extracted slices takes about four times the CPU time of the schematic, so the models configuration still simulates the schematic core.

@@ -53,8 +53,8 @@ The trunks of the seven differential pairs (OUTP/OUTN, CA/CB, GA/GB, EA/EB, L0/L
 |---|---|
 | DRC, kit deck and maximal deck | 0 errors (density and antennas not run) |
 | LVS, Magic and netgen | match |
-| Area | 78,618 um2 (267.8 x 293.6 um) |
-| Wiring capacitance, all nets | 1,676 fF |
+| Area | 78,243 um2 (267.8 x 292.2 um) |
+| Wiring capacitance, all nets | 1,706 fF |
 | Fault `core_strap_wrong_net` | caught by LVS |
 
 | Net pair | Wiring capacitance (fF) |
@@ -66,7 +66,7 @@ The trunks of the seven differential pairs (OUTP/OUTN, CA/CB, GA/GB, EA/EB, L0/L
 | EA / EB | 100.2 / 106.6 |
 | L0 / L180 | 38.2 / 34.2 |
 | L90 / L270 | 34.3 / 31.0 |
-| TA / TB | 122.9 / 112.3 |
+| TA / TB | 122.7 / 111.4 |
 
 The figures are the sums of the extracted capacitances (to ground and coupling) in `build/signoff/core/netlists/mixslice.spice`. The remaining difference between OUTP and OUTN comes from the order of the other tracks in the two channels the outputs use, and is under 0.3% of the 2 pF output load. L0 carries 8 fF more to ground than L180, as it did before the pairs were spaced, and this was not traced.
 

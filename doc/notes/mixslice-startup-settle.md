@@ -33,4 +33,15 @@ Removing the capacitance of one group of nets at a time from the Q slice left Q 
 - The level shifters' pull-ups are four units (8 uA) instead of one (`cells/trimdac.sp`, drawn with two more well ties in `layout/mixslice.py`). This costs at most 18 uA more per DAC, while a pull-down is on. The shifted nets of the new layout carry 9 to 42 fF. `make core` still passes DRC, LVS and its row.
 - The `iip2` bench opens its first window at 80 ns instead of 50 ns. On the extracted slices the shift is then within 0.3 uV of its settled value at tt. Each pair is 130 ns instead of 100 ns, about 30% more CPU time for the bench.
 
+At ss_cold (2.3 V, -40 C, no mismatch, code 4, runs `ss_sch` and `ss_ext2`) the shift also moves after 50 ns on the schematic, and both read alike from 70 ns on:
+
+| Window start (ns) | 40 | 50 | 60 | 70 | 80 |
+|---|---|---|---|---|---|
+| schematic, I / Q (uV) | +2.0 / -4.9 | +4.1 / -4.7 | +4.4 / -3.7 | +4.0 / -3.5 | +3.9 / -3.6 |
+| extracted, four-unit pull-ups, I / Q (uV) | +2.4 / -5.9 | +4.8 / -4.5 | +4.6 / -3.2 | +4.0 / -3.1 | +3.8 / -3.4 |
+
+## Cost of the extracted slices
+
+A 130 ns run at ss_cold took about 11 CPU-minutes on the extracted slices against 3.6 on the schematic, on the same fixed grid. A whole sign-off on the extracted slices (`.ci/run` on a clean clone of commit 59df485, which was not kept) ran its `iip2` runs at tt at more than 4.7 CPU-minutes each, against about 1.3 on the schematic. Estimated from those rates, the whole run would need about 1,300 CPU-minutes, nearly three hours on eight cores, and it was stopped after 40 minutes. The extra time goes into the coupling capacitors, about 700 in each slice, which join many nets in the circuit matrix. This was not measured further. The models configuration therefore still simulates the schematic slices with estimated wire loads, and the four-unit pull-ups and the 80 ns window are kept there.
+
 The remaining transient comes from the wiring's coupling between the DAC's shifted nets and the core's bias nets (PREF to the unit bias 12.8 fF, IBCORE to a shifted net 4.7 fF). A layout that screens them would let the window open earlier. It was not drawn.
