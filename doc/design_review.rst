@@ -80,7 +80,8 @@ until that run exists.
      - Each level shifter has a defined default without VDDL: test buffer off, mux open, DAC at code 4.
      - ``benches/blocks/trimdac_dc.sp`` and ``benches/blocks/testbuf_dc.sp`` from both starting states
        (ATEST leakage under 1 nA after 60 us), and the VDDL segment of the ``stress`` bench, where the supply
-       current with VDDL at 0 V equals the normal one (13.118 against 13.119 mA at tt).
+       current with VDDL at 0 V stays within 30 uA of the normal one (13.109 against 13.133 mA at tt, CI of
+       commit 47001b2). Each of the DAC's four-unit shifter pull-ups draws 8 uA while its pull-down conducts.
    * - R9
      - A lost or extra strobe latches a code 2% away from the intended one without any check.
      - medium
@@ -138,10 +139,11 @@ until that run exists.
      - high
      - Paired runs on the coarsest grid that halving accepts (10 ps; 20 ps cut steps), the code placed from one
        pair at 27 C and 2.5 V, the tt corner's run as the confirmation, and shorter windows and coarser steps
-       in ``stress``, ``phase``, ``top`` and ``startup``. Each IIP2 reading needs a 100 ns pair of its own,
+       in ``stress``, ``phase``, ``top`` and ``startup``. Each IIP2 reading needs a 130 ns pair of its own,
        because at -40 C the shift follows a step of code or tone level far slower than 20 ns.
      - The CPU time of one whole ``signoff run``, in the README with the run that made it: 427 CPU-minutes
-       in the CI run of commit 61aa8d1, of which the ``iip2`` bench takes about 210. Out of reach after three
+       in the CI run of commit 61aa8d1, of which the ``iip2`` bench takes about 210, and 494 CPU-minutes in
+       that of commit 47001b2, whose IIP2 pairs are 130 ns long. Out of reach after three
        attempts (``doc/notes/bench-cpu-budget.md``): listed in ``signoff/pending``.
    * - R16
      - No bench reads ATEST, so an inverted channel select or a follower that stops at a corner leaves the

@@ -35,7 +35,7 @@ Shifter", paper SP 23.3.
 Every figure below comes from the transistor schematics with estimated wire loads. The drawn slice of one
 core and its trim DAC is signed off on its own (below), but the whole-IP benches do not simulate its
 extraction yet (see the last paragraph of this section). The figures were made by the CI script `.ci/run`
-on a clean clone of commit 61aa8d1 on 2026-12-22 (report in `build/signoff/hmix/report.json`, table in
+on a clean clone of commit 47001b2 on 2026-12-22 (report in `build/signoff/hmix/report.json`, table in
 `build/signoff/hmix/spec/table.md`). The corners are tt (2.5 V, 27 C), ss_cold (ss, 2.3 V, -40 C,
 passives and HBTs at their worst) and ff_hot (ff, 2.7 V, 85 C, passives and HBTs at their best), and the
 mismatch rows use the fixed samples 1 to 3 at each corner.
@@ -44,16 +44,16 @@ mismatch rows use the fixed samples 1 to 3 at each corner.
 |---|---|---|---|---|---|
 | I minus Q phase at 1 MHz, whole IP at its pins | 86 to 94 deg | 92.36 deg | ff_hot | 90.12 deg | met |
 | Conversion gain, 2.441 GHz to 1 MHz, I and Q | at least 6 dB | 8.03 dB | ff_hot | 10.82 dB | met |
-| IIP3, I and Q | at least -10 dBm | -4.36 dBm | ff_hot | -3.42 dBm | met |
-| IIP2 after trim, every sample | at least +35 dBm | 43.2 dBm | ss_cold sample 3 | 113.8 dBm | met |
-| IIP2 after trim (stretch) | at least +45 dBm | 43.2 dBm | ss_cold sample 3 | | printed, one point under |
-| IIP2 at code 4, before trim (stretch) | none | 35.1 dBm | ff_hot sample 3 | 58.1 dBm | printed |
-| I/Q phase error, 2.40 to 2.48 GHz, with mismatch | at most 4 deg | 3.47 deg | ff_hot sample 3 | 0.94 deg | met |
-| I/Q gain mismatch | at most 0.3 dB | 0.072 dB | ss_cold | 0.026 dB | met |
-| I/Q gain mismatch on each mismatch sample (stretch) | at most 0.3 dB | 0.54 dB | tt sample 3 | 0.004 dB | printed, over |
+| IIP3, I and Q | at least -10 dBm | -4.38 dBm | ff_hot | -3.42 dBm | met |
+| IIP2 after trim, every sample | at least +35 dBm | 41.0 dBm | ff_hot sample 3 | 81.2 dBm | met |
+| IIP2 after trim (stretch) | at least +45 dBm | 41.0 dBm | ff_hot sample 3 | | printed, two points under |
+| IIP2 at code 4, before trim (stretch) | none | 34.9 dBm | ff_hot sample 3 | 58.0 dBm | printed |
+| I/Q phase error, 2.40 to 2.48 GHz, with mismatch | at most 4 deg | 3.46 deg | ff_hot sample 3 | 0.94 deg | met |
+| I/Q gain mismatch | at most 0.3 dB | 0.073 dB | ss_cold | 0.026 dB | met |
+| I/Q gain mismatch on each mismatch sample (stretch) | at most 0.3 dB | 0.55 dB | tt sample 3 | 0.005 dB | printed, over |
 | Supply current, both rails, tt | at most 20 mA | 13.1 mA | tt | | met |
-| Highest HBT collector-emitter voltage | at most 1.5 V | 1.354 V | ss_cold | 1.167 V | met |
-| Quartet collector-base forward bias, stress bench (headroom table of the architecture, no row) | at most 0.35 V | 0.47 V | ss_cold | 0.39 V in the steady window | over, listed |
+| Highest HBT collector-emitter voltage | at most 1.5 V | 1.354 V | ss_cold | 1.168 V | met |
+| Quartet collector-base forward bias, stress bench (headroom table of the architecture, no row, CI of 61aa8d1) | at most 0.35 V | 0.47 V | ss_cold | 0.39 V in the steady window | over, listed |
 | Start-up of the limiters' common-mode references | at most 20 mV | 0.103 mV | ss_cold | 0.007 mV | met |
 | ATEST read-back through the sequencer (own row) | no failed check | 0 failed, ATEST gain 0.79 to 0.85 | every corner | | met |
 | DSB noise figure, estimate from .noise (stretch) | at most 15 dB | 5.92 dB | ss_cold | 5.55 dB | met |
@@ -70,17 +70,18 @@ settling records and the grid halving at every corner.
 
 | Point | Codes I / Q | IIP2 after trim, I / Q (dBm) | At code 4, I / Q (dBm) | Slope, I / Q (dB) | Floor, worse channel |
 |---|---|---|---|---|---|
-| tt, sample 1 | 2 / 6 | 53.1 / 62.8 | 41.7 / 38.9 | 6.07 / 6.05 | 0.0002 |
-| tt, sample 2 | 3 / 2 | 52.4 / 83.5 | 48.3 / 38.7 | 6.07 / 6.06 | 0.0010 |
-| tt, sample 3 | 3 / 6 | 52.8 / 80.7 | 42.7 / 37.4 | 6.07 / 6.04 | 0.0002 |
-| ss_cold, sample 1 | 2 / 7 | 51.3 / 47.5 | 44.2 / 41.8 | 6.13 / 6.06 | 0.0022 |
-| ss_cold, sample 2 | 3 / 2 | 76.8 / 66.1 | 46.8 / 40.9 | 6.22 / 6.11 | 0.0008 |
-| ss_cold, sample 3 | 3 / 7 | 57.4 / 43.2 | 43.6 / 40.5 | 6.05 / 6.11 | 0.0009 |
-| ff_hot, sample 1 | 2 / 6 | 54.8 / 65.2 | 39.8 / 37.2 | 6.04 / 6.03 | 0.0001 |
-| ff_hot, sample 2 | 4 / 2 | 57.6 / 60.4 | 58.1 / 37.3 | 6.07 / 6.04 | 0.0005 |
-| ff_hot, sample 3 | 3 / 6 | 46.2 / 113.8 | 43.3 / 35.1 | 6.05 / 6.03 | 0.0000 |
+| tt, sample 1 | 2 / 6 | 53.1 / 62.7 | 41.7 / 38.7 | 6.07 / 6.06 | 0.0001 |
+| tt, sample 2 | 3 / 2 | 52.4 / 71.1 | 48.5 / 38.9 | 6.07 / 6.05 | 0.0010 |
+| tt, sample 3 | 3 / 6 | 52.9 / 81.2 | 42.8 / 37.3 | 6.07 / 6.05 | 0.0001 |
+| ss_cold, sample 1 | 2 / 7 | 51.5 / 47.4 | 44.2 / 41.8 | 6.12 / 6.06 | 0.0027 |
+| ss_cold, sample 2 | 3 / 2 | 69.9 / 70.9 | 46.9 / 41.0 | 6.22 / 6.10 | 0.0009 |
+| ss_cold, sample 3 | 3 / 7 | 58.2 / 43.1 | 43.6 / 40.5 | 6.05 / 6.12 | 0.0008 |
+| ff_hot, sample 1 | 2 / 6 | 54.3 / 67.2 | 39.8 / 36.9 | 6.05 / 6.04 | 0.0002 |
+| ff_hot, sample 2 | 4 / 2 | 57.5 / 63.7 | 58.0 / 37.6 | 6.06 / 6.03 | 0.0002 |
+| ff_hot, sample 3 | 3 / 7 | 45.9 / 41.0 | 43.3 / 34.9 | 6.06 / 6.03 | 0.0008 |
 
-`make trim SEED=7` (run on 2026-12-22 on commit f12bbe7, whose cells are those of the CI run) printed the
+`make trim SEED=7` (run on 2026-12-22 on commit f12bbe7, before the level shifters had four-unit pull-ups
+and the IIP2 window opened at 80 ns, and not rerun since) printed the
 shift at all eight codes. On I it rises from +13.0 uV at code 0 to +67.5 uV at code 7 and on Q it falls
 from -2.2 to -74.2 uV, so the best codes are 0 and 0 (39.9 and 54.6 dBm). This sample's untrimmed shifts
 (+43.9 and -43.3 uV at code 4) lie beyond the reach of the 40 mV offset, and both nulls fall below code 0.
@@ -94,21 +95,27 @@ stays in `signoff/pending` with its best figure.
 
 The drawn slice (`make core`, `signoff run signoff/core.toml` in the same CI run) passes DRC with no error,
 LVS, capacitance extraction and its trim reach row (3.91 to 4.50% of Gm imbalance between codes 0 and 7
-at the three corners), and its planted strap fault fails LVS. It measures 267.8 by 293.6 um. Its first
+at the three corners), and its planted strap fault fails LVS. It measures 267.8 by 292.2 um. Its first
 layout lost 1.15 dB of gain to its wiring at tt. The members of each differential pair now run a track
 apart and their trunks stop just outside the rows they serve, which gives 0.5 dB of it back
-(`doc/notes/mixslice-gain-wiring.md`). A sign-off of the whole IP on two extracted slices kept the gain
-rows (8.79 dB at tt, 7.33 dB at ff_hot) but moved the untrimmed Q IM2 by 17 to 41 uV and bent the
-far-end slope to 4.8 to 5.4 dB, so the `iip2` bench refused it. The models configuration therefore still
-simulates the schematic core, and the item stays in `signoff/pending`.
+(`doc/notes/mixslice-gain-wiring.md`). On two extracted slices the whole IP keeps the gain rows (8.79 dB
+at tt, 7.33 dB at ff_hot). Their untrimmed Q IM2 first read 17 to 41 uV low, which was a start-up
+transient and not IM2. The DAC's level shifters charged their drawn wiring through 2 uA pull-ups for about
+60 ns, and the swing moved the core's bias. With four-unit pull-ups and the IIP2 window from 80 ns, the
+extracted slices read within 0.4 uV of the schematic at tt and ss_cold without mismatch
+(`doc/notes/mixslice-startup-settle.md`). A run on the extracted slices takes about four times the CPU
+time of one on the schematic, so a whole sign-off on them would need about 1,300 CPU-minutes by estimate.
+The models configuration therefore still simulates the schematic slices, and the item stays in
+`signoff/pending`.
 
 ![Drawn slice of one core and its trim DAC](doc/img/mixslice.png)
 
 The planted faults (the exchanged bridge resistors, the exchanged Q quartet inputs and the inverted ATEST
-channel select) each failed their row. That `signoff run signoff/hmix.toml` took 73.8 minutes on eight cores
-and 427 CPU-minutes (user 25,492 s, sys 129 s), against the 180 CPU-minute ceiling that the
-architecture sets. The paired IIP2 bench alone needs about 25 CPU-minutes a point and 210 for its nine
-points, so the ceiling is out of reach while the row is read from whole-IP pairs (`doc/notes/bench-cpu-budget.md`).
+channel select) each failed their row. That `signoff run signoff/hmix.toml` took 82.8 minutes on eight cores
+and 494 CPU-minutes (user 29,459 s, sys 156 s), against the 180 CPU-minute ceiling that the
+architecture sets. The paired IIP2 bench alone needed about 25 CPU-minutes a point and 210 for its nine
+points with 100 ns pairs (CI of 61aa8d1, 427 CPU-minutes in all), and its pairs now take 130 ns, so the
+ceiling is out of reach while the row is read from whole-IP pairs (`doc/notes/bench-cpu-budget.md`).
 Its verdict was SIGNOFF OPEN: every row that failed is listed in `signoff/pending`.
 
 ## Getting started
@@ -121,7 +128,8 @@ It runs the `top`, `phase` and `iip2` benches at tt at once, echoes each bench's
 since the start, and ends with a summary of gain, IIP3, I/Q phase and gain error, the trim codes and IIP2
 after and before trim on mismatch sample 1. On commit 61aa8d1 it took 12.4 minutes and 36 CPU-minutes on
 eight cores, shared with the last minutes of a CI run, most of it the 1.05 us transient of `top`, and
-printed the figures of the CI run's tt point and sample 1.
+printed the figures of the CI run's tt point and sample 1. It was not timed again after the IIP2 pairs
+grew from 100 to 130 ns.
 
 Run the tests and the whole sign-off, as CI does:
 
