@@ -53,7 +53,7 @@ mismatch rows use the fixed samples 1 to 3 at each corner.
 | I/Q gain mismatch on each mismatch sample (stretch) | at most 0.3 dB | 0.55 dB | tt sample 3 | 0.005 dB | printed, over |
 | Supply current, both rails, tt | at most 20 mA | 13.1 mA | tt | | met |
 | Highest HBT collector-emitter voltage | at most 1.5 V | 1.354 V | ss_cold | 1.168 V | met |
-| Quartet collector-base forward bias, stress bench (headroom table of the architecture, no row, CI of 61aa8d1) | at most 0.35 V | 0.47 V | ss_cold | 0.39 V in the steady window | over, listed |
+| Quartet collector-base forward bias, stress bench (headroom table of the architecture, no row) | at most 0.35 V | 0.47 V | ss_cold | 0.38 V in the steady window | over, listed |
 | Start-up of the limiters' common-mode references | at most 20 mV | 0.103 mV | ss_cold | 0.007 mV | met |
 | ATEST read-back through the sequencer (own row) | no failed check | 0 failed, ATEST gain 0.79 to 0.85 | every corner | | met |
 | DSB noise figure, estimate from .noise (stretch) | at most 15 dB | 5.92 dB | ss_cold | 5.55 dB | met |
@@ -111,7 +111,8 @@ The models configuration therefore still simulates the schematic slices, and the
 ![Drawn slice of one core and its trim DAC](doc/img/mixslice.png)
 
 The planted faults (the exchanged bridge resistors, the exchanged Q quartet inputs and the inverted ATEST
-channel select) each failed their row. That `signoff run signoff/hmix.toml` took 82.8 minutes on eight cores
+channel select) each failed their row. The last whole `signoff run signoff/hmix.toml`, faults included (CI run of
+commit 47001b2), took 82.8 minutes on eight cores
 and 494 CPU-minutes (user 29,459 s, sys 156 s), against the 180 CPU-minute ceiling that the
 architecture sets. The paired IIP2 bench alone needed about 25 CPU-minutes a point and 210 for its nine
 points with 100 ns pairs (CI of 61aa8d1, 427 CPU-minutes in all), and its pairs now take 130 ns, so the
