@@ -34,11 +34,13 @@ rrfn rfn 0 50
 vd2 d2 0 {vddl}
 vd1 d1 0 0
 vd0 d0 0 0
-xdac vcc 0 vddl ib_dac d2 d1 d0 ta tb trimdac
-xcore vcc 0 ib_core rfp rfn l0 l90 l180 l270 ta tb outp outn mixcore
+xslice vcc 0 vddl ib_core ib_dac rfp rfn l0 l90 l180 l270 d2 d1 d0 outp outn mixslice
 
 * Resistive part of the baseband load only, because the estimate is taken at RF
 rload outp outn 10k
+
+* The noise analysis refuses KLU, which the sign-off options select for every transient
+.option sparse
 
 .noise v(outp,outn) vrf lin 1 2.44g 2.44g
 .control

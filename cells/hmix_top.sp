@@ -34,14 +34,10 @@ xlim2 VCC GND ib_lim2 p2p p2n l2p l2n limiter multiplier_length=29.8u
 xlim3 VCC GND ib_lim3 p3p p3n l3p l3n limiter multiplier_length=24.4u
 xlim4 VCC GND ib_lim4 p4p p4n l4p l4n limiter multiplier_length=24.4u
 
-* Mixer cores
+* Mixer slices, each one core and its IM2 trim DAC as drawn
 * The Q core's outputs are crossed so that Q lags I for RF above twice the LO.
-xcorei VCC GND ib_corei RFP RFN l1p l3p l1n l3n tai tbi BBIP BBIN mixcore
-xcoreq VCC GND ib_coreq RFP RFN l2p l4p l2n l4n taq tbq BBQN BBQP mixcore
-
-* IM2 trim
-xdaci VCC GND VDDL ib_daci di2 di1 di0 tai tbi trimdac
-xdacq VCC GND VDDL ib_dacq dq2 dq1 dq0 taq tbq trimdac
+xslicei VCC GND VDDL ib_corei ib_daci RFP RFN l1p l3p l1n l3n di2 di1 di0 BBIP BBIN mixslice
+xsliceq VCC GND VDDL ib_coreq ib_dacq RFP RFN l2p l4p l2n l4n dq2 dq1 dq0 BBQN BBQP mixslice
 
 * Test buffer and mux
 xside sideb SIDE VDDL GND sg13g2_buf_1
@@ -53,5 +49,5 @@ xlogic VDDL GND TEST STROBE LATCH CODEI2 CODEI1 CODEI0 CODEQ2 CODEQ1 CODEQ0
 
 * Estimated wire loads
 xwires GND RFP RFN p1p p1n p2p p2n p3p p3n p4p p4n l1p l1n l2p l2n l3p l3n l4p l4n
-+ BBIP BBIN BBQP BBQN tai tbi taq tbq wireloads
++ BBIP BBIN BBQP BBQN wireloads
 .ends hmix_top

@@ -1,7 +1,7 @@
 * Estimated wire loads of the top level
 
 .subckt wireloads GND RFP RFN p1p p1n p2p p2n p3p p3n p4p p4n l1p l1n l2p l2n l3p l3n l4p l4n
-+ BBIP BBIN BBQP BBQN tai tbi taq tbq
++ BBIP BBIN BBQP BBQN
 
 * RF pins to both cores, about 150 um of Metal3 each
 crfp RFP GND 25f
@@ -17,7 +17,7 @@ cp3n p3n GND 4f
 cp4p p4p GND 4f
 cp4n p4n GND 4f
 
-* Limiter outputs to both quartets of one core, about 100 um each
+* Limiter outputs to the slice, about 100 um each; the lines inside the slice are in its extraction
 cl1p l1p GND 15f
 cl1n l1n GND 15f
 cl2p l2p GND 15f
@@ -33,9 +33,4 @@ cbbin BBIN GND 30f
 cbbqp BBQP GND 30f
 cbbqn BBQN GND 30f
 
-* Trim currents from the DAC to the tail references
-ctai tai GND 10f
-ctbi tbi GND 10f
-ctaq taq GND 10f
-ctbq tbq GND 10f
 .ends wireloads

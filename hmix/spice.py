@@ -12,7 +12,7 @@ import tomllib
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "hmix.limits.toml"
 CONFIG = ROOT / "signoff" / "hmix.toml"
-CELLS = ["lophase", "limiter", "mixcore", "trimdac", "testbuf"]
+CELLS = ["lophase", "limiter", "mixslice", "testbuf"]
 
 
 def corners():

@@ -15,7 +15,18 @@ aload [TEST STROBE LATCH CI2 CI1 CI0 CQ2 CQ1 CQ0]
 * The image is built by make rtl; $ROOT is the project's root, which the runners fill in.
 .model hmix_seq_vvp d_cosim simulation="ivlng" delay=100p sim_args=["$ROOT/build/rtl/hmix_seq.vvp"]
 aseq [dtest dstrobe dlatch dci2 dci1 dci0 dcq2 dcq1 dcq0]
-+ [dci2o dci1o dci0o dcq2o dcq1o dcq0o dtc2 dtc1 dtc0 dtben dselq] hmix_seq_vvp
++ [dci2x dci1x dci0x dcq2x dcq1x dcq0x dtc2 dtc1 dtc0 dtben dselq] hmix_seq_vvp
+
+* Add the pins back to the codes
+* The sequencer sends each code bit as its difference from the pin, because d_cosim outputs stay at zero
+* through the operating point. The code lines then hold the pin code from t = 0 in normal mode.
+axci2 [dci2x dci2] dci2o code_add
+axci1 [dci1x dci1] dci1o code_add
+axci0 [dci0x dci0] dci0o code_add
+axcq2 [dcq2x dcq2] dcq2o code_add
+axcq1 [dcq1x dcq1] dcq1o code_add
+axcq0 [dcq0x dcq0] dcq0o code_add
+.model code_add d_xor rise_delay=10p fall_delay=10p
 
 * Drive the kit buffers
 adrive [dci2o dci1o dci0o dcq2o dcq1o dcq0o dtc2 dtc1 dtc0 dtben dselq]

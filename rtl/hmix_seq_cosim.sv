@@ -27,6 +27,9 @@ module hmix_seq_cosim (
         .sel_q     (sel_q)
     );
 
-    assign outs = {codei, codeq, tcode, tbuf_en, sel_q};
+    // Send each code as its difference from the pins, which the deck's xor gates add back. ngspice holds
+    // the outputs of d_cosim at zero through the operating point, so the code lines then start at the pin
+    // code instead of switching the trim DAC's level shifters at the first time step.
+    assign outs = {codei ^ pins[5:3], codeq ^ pins[2:0], tcode, tbuf_en, sel_q};
 
 endmodule
