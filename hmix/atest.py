@@ -16,8 +16,11 @@ EDGE = 0.2e-9
 TEST_RISE = 1e-9
 HALF = 30e-9
 WINDOW = 15 * PERIOD
-CODE_SETTLE = 150e-9
-CHANNEL_SETTLE = 130e-9
+# Waits from the settling record in doc/notes/atest-bench.md. Entering test mode injects the largest
+# common-mode transient into the filters, so the first reading waits longest.
+ENTRY_SETTLE = 140e-9
+CODE_SETTLE = 110e-9
+CHANNEL_SETTLE = 50e-9
 STEP = 40e-12
 GAIN_WINDOW = (0.70, 0.95)
 MIN_STEP = 0.5e-3
@@ -39,6 +42,7 @@ class Plan(NamedTuple):
     side: str
     readings: list
     stop: float
+    strobes: list
 
 
 def level_wave(changes):
@@ -52,7 +56,7 @@ def level_wave(changes):
 
 
 def schedule(codes=CODES):
-    """Pin waveforms and reading windows: the high I code, the low I code, then the low and high Q code.
+    """Pin waveforms and reading windows: the low and high I code, then the low and high Q code.
 
     SIDE toggles every HALF from the start, so every follower sees the same switching at every reading and
     its charge injection into the low-pass cancels in the code step. Each reading takes the ends of three
@@ -60,7 +64,7 @@ def schedule(codes=CODES):
     """
     low, high = codes
     if low != 0 or not 0 < high <= 7:
-        raise ValueError(f"codes {codes} must be 0 and a higher code, because the Q counter starts at 0")
+        raise ValueError(f"codes {codes} must be 0 and a higher code, because each counter starts at 0")
     strobes, latch, readings = [], [], []
     time = TEST_RISE
 
@@ -78,17 +82,16 @@ def schedule(codes=CODES):
                                     (index + 1) * HALF))
         time = (first + 3) * HALF
 
-    # Step the I code up, then on through the wrap to 0
+    # Read I at the counter's reset code, then step it up
+    read("i", low, ENTRY_SETTLE)
     step(high)
     read("i", high, CODE_SETTLE)
-    step(8 - high)
-    read("i", 0, CODE_SETTLE)
 
-    # Latch I and move to Q, whose counter starts at 0
+    # Latch I and move to Q, whose counter starts at 0 where its pins already held it
     latch += [(time + 1e-9, 1), (time + 15e-9, 0)]
     strobes.append(time + 8e-9)
     time = strobes[-1]
-    read("q", 0, CHANNEL_SETTLE)
+    read("q", low, CHANNEL_SETTLE)
     step(high)
     read("q", high, CODE_SETTLE)
 
@@ -97,7 +100,7 @@ def schedule(codes=CODES):
     side = [(index * HALF, index % 2) for index in range(1, count)]
     strobe_changes = [change for edge in strobes for change in ((edge, 1), (edge + STROBE_PERIOD / 2, 0))]
     return Plan(level_wave([(TEST_RISE, 1)]), level_wave(strobe_changes), level_wave(latch), level_wave(side),
-                readings, stop)
+                readings, stop, strobes)
 
 
 def stimulus(plan):
@@ -175,16 +178,18 @@ def compare(levels, codes=CODES, gain_window=GAIN_WINDOW, min_step=MIN_STEP):
 
 def bench(folder, corner="tt", seed=None):
     folder = pathlib.Path(folder)
-    vddl = float(os.environ.get("SIGNOFF_VDDL") or spice.corners()[corner].get("params", {})["vddl"])
+    known = spice.corners()
+    if corner not in known and not os.environ.get("SIGNOFF_HEADER"):
+        raise ValueError(f"unknown corner {corner!r}, the known corners are {', '.join(known)}")
+    vddl = float(os.environ.get("SIGNOFF_VDDL") or known[corner]["params"]["vddl"])
     plan = schedule()
     print(f"atest: {len(plan.readings)} readings over {plan.stop * 1e9:.0f} ns, codes {CODES[0]} and {CODES[1]}",
           flush=True)
 
     # Run the whole IP
-    # Integrate with gear, because trap stopped on a timestep too small at a SIDE edge.
     probes = " ".join(PROBES)
     text = ("* ATEST read-back through the sequencer\n" + deck.header(None, corner, seed) + deck.netlist()
-            + stimulus(plan) + ".option method=gear\n"
+            + stimulus(plan)
             + f".control\nsave {probes}\ntran {STEP:.3g} {plan.stop:.6g} 0 {STEP:.3g}\n"
             + f"set wr_singlescale\nset wr_vecnames\noption numdgt=7\nwrdata atest.dat {probes}\n.endc\n")
     before = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -1,10 +1,12 @@
-"""IIP2 after the IM2 trim, from toned and untoned runs paired on one fixed time grid."""
+"""IIP2 after the IM2 trim, from toned runs paired with shared untoned runs on one fixed time grid."""
 
 import argparse
 import concurrent.futures
 import math
 import os
 import pathlib
+import re
+import resource
 import sys
 
 import numpy as np
@@ -13,13 +15,19 @@ from hmix import deck, measure, spice
 
 TONE_HZ = 2.46e9
 BEAT = 50e-9
-# The code lines leave their undefined start at t = 0 and kick the core's bias, so the shift is still about
-# 1 uV off at 50 ns at ss_cold and 2 uV off on the extracted slices (doc/notes/mixslice-startup-settle.md).
-FIRST = 80e-9
-TONE_SETTLE = 20e-9
-CODE_SETTLE = 40e-9
+# The code lines hold their code from the operating point on. From 40 ns both channels read within 0.3 uV of
+# their settled shift on the extracted slices at tt and ss_cold (the note "The IM2 shift on the extracted slices
+# had not settled", section "Code lines defined from the operating point").
+FIRST = 40e-9
 LEVEL = -30.0
+FLOOR_LEVEL = -60.0
+SLOPE_LEVEL = -27.0
 NOMINAL = {"temp": 27, "vdd": 2.5, "vddl": 1.2}
+MIDDLE = (4, 4)
+# Runs at once in one bench point. Sign-off counts a command bench as one core and runs several points at once,
+# so a point keeps to two runs; make trim has the machine to itself and runs four.
+WORKERS = 2
+TRIM_WORKERS = 4
 
 # Fixed time grid of each corner, from the halving record in doc/notes/iip2-paired-runs.md
 GRIDS = {"tt": 10e-12, "ss_cold": 10e-12, "ff_hot": 10e-12}
@@ -31,76 +39,128 @@ STEP_UV = {"i": 6.9, "q": -6.9}
 # A confirmation misses when the shift at the placed code exceeds this share of a step
 MISS = 0.6
 
-# trtol keeps truncation-error control from cutting the step, so both runs of a pair take the grid's points
-OPTIONS = ".option method=trap reltol=1e-3 trtol=1e6"
+# A grid error of about 1 uV bends the slope of a smaller far-end shift by more than the check allows
+LEAST_END_SHIFT = 20e-6
+
+# trtol keeps truncation-error control from cutting the step, so every run of a pair takes the grid's points
+OPTIONS = ".option method=trap reltol=1e-3 trtol=1e6 klu gminfactor=3"
+
+CHANNELS = ("i", "q")
 
 
-def timeline(plan):
-    """Code steps, tone schedule and averaging windows of a plan of (codes, dBm) segments.
-
-    Each segment's codes and tone level start where the window before it ends; a code step settles longer
-    than a tone step.
-    """
-    if not plan:
-        raise ValueError("the plan holds no segment")
-    steps, tone, windows, end, previous = [], [], [], 0.0, None
-    for index, (codes, level) in enumerate(plan):
-        codes = tuple(codes)
-        if index == 0:
-            start = FIRST
-        else:
-            start = end + (CODE_SETTLE if codes != previous else TONE_SETTLE)
-        if codes != previous:
-            steps.append((end, codes))
-        tone.append((end, level))
-        windows.append((start, start + BEAT))
-        end, previous = start + BEAT, codes
-    return steps, tone, windows, end
+def window():
+    """The averaging window and the stop time that every run shares."""
+    return FIRST, FIRST + BEAT
 
 
-def deck_text(title, steps, tone, stop, conditions, corner, seed, grid):
-    rf = deck.tone_source("rf", "rfp", "rfn", [(TONE_HZ, tone)])
+def deck_text(title, codes, level, stop, conditions, corner, seed, grid):
+    """One run from t = 0 at fixed codes, toned at level dBm, or untoned where level is None."""
+    rf = deck.tone_source("rf", "rfp", "rfn", [(TONE_HZ, [(0.0, level)])])
     return (f"* {title}\n" + deck.header(conditions, corner, seed) + deck.netlist()
-            + deck.pins(steps, rf_text=rf) + OPTIONS + "\n"
+            + deck.pins(tuple(codes), rf_text=rf) + OPTIONS + "\n"
             + f".tran {grid:.6g} {stop:.6g} 0 {grid:.6g}\n.control\nsave v(bbip) v(bbin) v(bbqp) v(bbqn)\nrun\n"
             + "let out_i = v(bbip) - v(bbin)\nlet out_q = v(bbqp) - v(bbqn)\n"
             + "set wr_singlescale\nset wr_vecnames\noption numdgt=15\nwrdata shift.dat out_i out_q\n.endc\n")
 
 
+def solver_of(log):
+    """The linear solver that an ngspice log names, or None."""
+    found = re.findall(r"(?i)Using (.+?) as Direct Linear Solver", log)
+    return found[-1].strip() if found else None
+
+
+def cpu_seconds():
+    """CPU time of every finished child process of this one."""
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return used.ru_utime + used.ru_stime
+
+
+def tone_label(level):
+    return "off" if level is None else f"{'m' if level < 0 else 'p'}{abs(level):g}dbm"
+
+
+class Runs:
+    """Single toned and untoned runs of one corner, sample and grid, each run once and kept by its settings.
+
+    A reading pairs a toned run with the untoned run of the same codes and conditions, so readings that share a
+    code share that untoned run.
+    """
+
+    def __init__(self, folder, corner, seed, grid, workers=WORKERS):
+        self.folder = pathlib.Path(folder)
+        self.corner, self.seed, self.grid, self.workers = corner, seed, grid, workers
+        self.done = {}
+        self.count = 0
+
+    def key(self, codes, level, conditions):
+        held = tuple(sorted((name, float(value)) for name, value in conditions.items()))
+        return tuple(int(code) for code in codes), level, held
+
+    def name(self, codes, level, conditions):
+        where = "nominal" if self.key(codes, level, conditions)[2] == self.key(codes, level, NOMINAL)[2] else "corner"
+        return f"{where}_{codes[0]}{codes[1]}_{tone_label(level)}"
+
+    def simulate(self, codes, level, conditions):
+        """One ngspice run; returns its time points and the two differential outputs."""
+        name = self.name(codes, level, conditions)
+        stop = window()[1] + 5 * self.grid
+        text = deck_text(f"IM2 shift, {name}", codes, level, stop, conditions, self.corner, self.seed, self.grid)
+        log = spice.execute(text, self.folder / name)
+        solver = solver_of(log)
+        if solver is None or solver.upper() != "KLU":
+            raise RuntimeError(f"run {name} used {solver or 'a solver its log does not name'}, not KLU")
+        time, traces = measure.read_wrdata(self.folder / name / "shift.dat")
+        print(f"iip2: {name}: {time.size} time points, {solver}", flush=True)
+        return time, traces
+
+    def need(self, wanted):
+        """Run every (codes, level, conditions) not yet run, several at once."""
+        fresh = {}
+        for codes, level, conditions in wanted:
+            key = self.key(codes, level, conditions)
+            if key not in self.done and key not in fresh:
+                fresh[key] = (codes, level, conditions)
+        if not fresh:
+            return
+        print(f"iip2: starting {len(fresh)} runs: "
+              + ", ".join(self.name(*settings) for settings in fresh.values()), flush=True)
+        before = cpu_seconds()
+        with concurrent.futures.ThreadPoolExecutor(max_workers=min(self.workers, len(fresh))) as pool:
+            futures = {key: pool.submit(self.simulate, *settings) for key, settings in fresh.items()}
+            for key, future in futures.items():
+                self.done[key] = future.result()
+                self.count += 1
+        spent = cpu_seconds() - before
+        print(f"iip2: {len(fresh)} runs took {spent:.1f} CPU-s, {spent / len(fresh):.1f} a run", flush=True)
+
+    def reading(self, codes, level, conditions):
+        """{channel: (shift, beat amplitude)} from the toned run at level and the untoned run of its codes."""
+        self.need([(codes, level, conditions), (codes, None, conditions)])
+        time_on, on = self.done[self.key(codes, level, conditions)]
+        time_off, off = self.done[self.key(codes, None, conditions)]
+        start, stop = window()
+        found = {}
+        for channel in CHANNELS:
+            trace = f"out_{channel}"
+            if trace not in on or trace not in off:
+                raise ValueError(f"run {self.name(codes, level, conditions)} holds no {trace}")
+            shift = measure.paired_shift(time_on, on[trace], time_off, off[trace], BEAT, start, stop)
+            points, samples = measure.resample(time_on, on[trace], 0.1e-9, start, stop)
+            _, amplitudes, _ = measure.tone_fit(points, samples, [1 / BEAT, 2 / BEAT])
+            found[channel] = (shift, float(amplitudes[0]))
+        return found
+
+
 def run_pair(folder, name, plan, conditions, corner, seed, grid):
-    """A toned and an untoned run of one plan; returns {channel: [(codes, dBm, shift, beat amplitude)]}."""
-    steps, tone, windows, stop = timeline(plan)
-    stop += 5 * grid
-    quiet = [(start, None) for start, _ in tone]
-    place = pathlib.Path(folder) / name
-    described = ", ".join(f"{codes[0]}/{codes[1]} at {level:g} dBm" for codes, level in plan)
-    print(f"iip2: {name}: {described}, {stop * 1e9:.0f} ns on a {grid * 1e12:.0f} ps grid", flush=True)
-    texts = {"on": deck_text(f"IM2 shift, {name}, toned", steps, tone, stop, conditions, corner, seed, grid),
-             "off": deck_text(f"IM2 shift, {name}, untoned", steps, quiet, stop, conditions, corner, seed, grid)}
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        list(pool.map(lambda key: spice.execute(texts[key], place / key), texts))
-    time_on, on = measure.read_wrdata(place / "on" / "shift.dat")
-    time_off, off = measure.read_wrdata(place / "off" / "shift.dat")
-    found = {}
-    for channel in ("i", "q"):
-        rows = []
-        for (codes, level), (start, stop_window) in zip(plan, windows):
-            shift = measure.paired_shift(time_on, on[f"out_{channel}"], time_off, off[f"out_{channel}"],
-                                         BEAT, start, stop_window)
-            grid_points, samples = measure.resample(time_on, on[f"out_{channel}"], 0.1e-9, start, stop_window)
-            _, amplitudes, _ = measure.tone_fit(grid_points, samples, [1 / BEAT, 2 / BEAT])
-            rows.append((tuple(codes), level, shift, float(amplitudes[0])))
-        found[channel] = rows
-    print(f"iip2: {name}: {time_on.size} time points in each run", flush=True)
-    return found
+    """Readings of a plan of (codes, dBm), each toned run from t = 0 paired with the untoned run of its codes.
 
-
-def run_pairs(folder, plans, conditions, corner, seed, grid):
-    """Several pairs at once, each from t = 0; returns {name: found} as run_pair gives it."""
-    with concurrent.futures.ThreadPoolExecutor(max_workers=len(plans)) as pool:
-        futures = {name: pool.submit(run_pair, folder, name, plan, conditions, corner, seed, grid)
-                   for name, plan in plans.items()}
-        return {name: future.result() for name, future in futures.items()}
+    Returns {channel: [(codes, dBm, shift, beat amplitude)]} in the order of the plan.
+    """
+    runs = Runs(pathlib.Path(folder) / name, corner, seed, grid)
+    runs.need([(codes, tone, conditions) for codes, level in plan for tone in (level, None)])
+    readings = [runs.reading(codes, level, conditions) for codes, level in plan]
+    return {channel: [(tuple(codes), level, *found[channel]) for (codes, level), found in zip(plan, readings)]
+            for channel in CHANNELS}
 
 
 def iip2_of(shift, amplitude, level=LEVEL):
@@ -137,6 +197,9 @@ def check_resolution(channel, floor_shift, low, high):
     problems = []
     if not floor < 0.1:
         problems.append(f"{channel}: a -60 dBm tone shifts the output by {floor:.2f} of the +35 dBm shift (limit 0.1)")
+    if not abs(low[0]) >= LEAST_END_SHIFT:
+        problems.append(f"{channel}: the shift at the far end is {low[0] * 1e6:.2f} uV, under the "
+                        f"{LEAST_END_SHIFT * 1e6:g} uV that a slope reading needs")
     if not 5.5 <= slope <= 6.5:
         problems.append(f"{channel}: the shift grows by {slope:.2f} dB from -30 to -27 dBm (6 +- 0.5 dB expected)")
     return problems
@@ -150,24 +213,35 @@ def conditions_of_corner(corner):
             "vddl": float(os.environ.get("SIGNOFF_VDDL", entry["params"]["vddl"]))}
 
 
-def confirm(folder, chosen, shifts, conditions, corner, seed, grid):
-    """Try the neighbour of each channel whose shift at the placed code misses; returns the better codes."""
+def pair_of(chosen):
+    return chosen["i"], chosen["q"]
+
+
+def confirm(runs, chosen):
+    """Read the placed codes at 27 C and 2.5 V, try the neighbour of each channel that misses, keep the better."""
+    placed = runs.reading(pair_of(chosen), LEVEL, NOMINAL)
     trial = dict(chosen)
-    for channel in ("i", "q"):
-        if abs(shifts[channel][0]) > MISS * abs(STEP_UV[channel]) * 1e-6:
-            other = neighbour(chosen[channel], shifts[channel][0], STEP_UV[channel])
+    for channel in CHANNELS:
+        shift = placed[channel][0]
+        print(f"shift_27c_placed_{channel}_uv = {shift * 1e6:.3f}")
+        if abs(shift) > MISS * abs(STEP_UV[channel]) * 1e-6:
+            other = neighbour(chosen[channel], shift, STEP_UV[channel])
             if other is not None:
                 trial[channel] = other
     if trial == chosen:
-        return chosen, shifts
-    print(f"iip2: the placed codes {chosen['i']}/{chosen['q']} miss, trying {trial['i']}/{trial['q']}", flush=True)
-    found = run_pair(folder, "neighbour", [((trial["i"], trial["q"]), LEVEL)], conditions, corner, seed, grid)
-    better, kept = dict(chosen), dict(shifts)
-    for channel in ("i", "q"):
-        _, _, shift, amplitude = found[channel][0]
-        if trial[channel] != chosen[channel] and abs(shift) < abs(shifts[channel][0]):
-            better[channel], kept[channel] = trial[channel], (shift, amplitude)
-    return better, kept
+        return chosen
+    print(f"iip2: the placed codes {chosen['i']}/{chosen['q']} miss by more than {MISS:g} of a step, "
+          f"trying {trial['i']}/{trial['q']}", flush=True)
+    other = runs.reading(pair_of(trial), LEVEL, NOMINAL)
+    better = dict(chosen)
+    for channel in CHANNELS:
+        if trial[channel] == chosen[channel]:
+            continue
+        print(f"neighbour_code_{channel} = {trial[channel]}")
+        print(f"shift_27c_neighbour_{channel}_uv = {other[channel][0] * 1e6:.3f}")
+        if abs(other[channel][0]) < abs(placed[channel][0]):
+            better[channel] = trial[channel]
+    return better
 
 
 def bench(folder, corner="tt", seed=None):
@@ -175,73 +249,80 @@ def bench(folder, corner="tt", seed=None):
     if grid is None:
         raise ValueError(f"no time grid is recorded for corner {corner}")
     at_corner = conditions_of_corner(corner)
-    same = at_corner == {key: float(value) for key, value in NOMINAL.items()}
+    first_sample = seed in (None, 1)
+    runs = Runs(folder, corner, seed, grid)
+    before = cpu_seconds()
 
-    # Place the code from the untrimmed shift at 27 C and 2.5 V
-    placed = run_pair(folder, "place", [((4, 4), LEVEL)], NOMINAL, corner, seed, grid)
+    # Place the code from the code-4 pair at 27 C and 2.5 V, beside the corner's code-4 pair
+    runs.need([(MIDDLE, level, conditions) for conditions in (NOMINAL, at_corner) for level in (LEVEL, None)])
+    nominal = runs.reading(MIDDLE, LEVEL, NOMINAL)
     chosen = {}
-    for channel in ("i", "q"):
-        shift = placed[channel][0][2]
+    for channel in CHANNELS:
+        shift = nominal[channel][0]
         chosen[channel] = place_code(shift * 1e6, STEP_UV[channel])
         print(f"shift_nominal_code4_{channel}_uv = {shift * 1e6:.3f}")
         print(f"placed_code_{channel} = {chosen[channel]}")
 
-    # Run the floor, the held code, code 4 and the far end at the corner, every reading in a pair from t = 0
-    # At -40 C the shift takes well over 20 ns to follow a step of the code or of the tone level, so no run
-    # steps either. At 27 C and 2.5 V the placing run already holds code 4, and the held code's run is the
-    # confirmation.
-    held = (chosen["i"], chosen["q"])
+    # Confirm the placed codes at 27 C and 2.5 V
+    chosen = confirm(runs, chosen)
+    held = pair_of(chosen)
     end = (far_end(chosen["i"]), far_end(chosen["q"]))
-    plans = {"floor": [(held, -60.0)], "held": [(held, LEVEL)], "end": [(end, LEVEL)],
-             "end_3db": [(end, LEVEL + 3)]}
-    if not same:
-        plans["mid"] = [((4, 4), LEVEL)]
-    found = run_pairs(folder, plans, at_corner, corner, seed, grid)
-    if same:
-        found["mid"] = placed
-    rows = {channel: [found[name][channel][0][2:] for name in ("floor", "held", "mid", "end", "end_3db")]
-            for channel in ("i", "q")}
-    trimmed = {channel: rows[channel][1] for channel in ("i", "q")}
-    if same:
-        chosen, trimmed = confirm(folder, chosen, trimmed, at_corner, corner, seed, grid)
+
+    # Read the held code and code 4 at the corner, with the floor and the slope on the first sample
+    wanted = [(held, LEVEL, at_corner), (held, None, at_corner), (MIDDLE, LEVEL, at_corner), (MIDDLE, None, at_corner)]
+    if first_sample:
+        wanted += [(held, FLOOR_LEVEL, at_corner), (end, None, at_corner), (end, LEVEL, at_corner),
+                   (end, SLOPE_LEVEL, at_corner)]
+    runs.need(wanted)
+    trimmed = runs.reading(held, LEVEL, at_corner)
+    untrimmed = runs.reading(MIDDLE, LEVEL, at_corner)
 
     # Report each channel
     problems = []
-    for channel in ("i", "q"):
+    for channel in CHANNELS:
         shift, amplitude = trimmed[channel]
-        untrimmed = rows[channel][2]
-        step = (rows[channel][3][0] - untrimmed[0]) / (end[("i", "q").index(channel)] - 4)
         print(f"code_{channel} = {chosen[channel]}")
         print(f"shift_{channel}_uv = {shift * 1e6:.3f}")
-        print(f"shift_untrimmed_{channel}_uv = {untrimmed[0] * 1e6:.3f}")
-        print(f"step_{channel}_uv = {step * 1e6:.3f}")
+        print(f"shift_untrimmed_{channel}_uv = {untrimmed[channel][0] * 1e6:.3f}")
         print(f"beat_{channel}_mv = {amplitude * 1e3:.3f}")
         print(f"iip2_dbm = {iip2_of(shift, amplitude):.3f}")
         print(f"iip2_{channel}_dbm = {iip2_of(shift, amplitude):.3f}")
-        print(f"iip2_untrimmed_dbm = {iip2_of(*untrimmed):.3f}")
-        print(f"iip2_untrimmed_{channel}_dbm = {iip2_of(*untrimmed):.3f}")
-        problems += check_resolution(channel, rows[channel][0][0], rows[channel][3], rows[channel][4])
+        print(f"iip2_untrimmed_dbm = {iip2_of(*untrimmed[channel]):.3f}")
+        print(f"iip2_untrimmed_{channel}_dbm = {iip2_of(*untrimmed[channel]):.3f}")
+    if first_sample:
+        floor = runs.reading(held, FLOOR_LEVEL, at_corner)
+        low = runs.reading(end, LEVEL, at_corner)
+        high = runs.reading(end, SLOPE_LEVEL, at_corner)
+        for index, channel in enumerate(CHANNELS):
+            step = (low[channel][0] - untrimmed[channel][0]) / (end[index] - 4)
+            print(f"end_code_{channel} = {end[index]}")
+            print(f"step_{channel}_uv = {step * 1e6:.3f}")
+            problems += check_resolution(channel, floor[channel][0], low[channel], high[channel])
+    else:
+        print(f"iip2: floor and slope skipped on sample {seed}, because they depend on the grid and the corner and "
+              f"not on the mismatch draw, so they run on sample 1 of each corner", flush=True)
+
+    # Report the cost
+    print(f"cpu_s = {cpu_seconds() - before:.1f}")
+    print(f"runs = {runs.count}")
     if problems:
         sys.exit("iip2: the bench cannot resolve the shift it measures: " + "; ".join(problems))
 
 
-def trim(folder, seed, corner="tt", workers=None):
-    """Every code on one mismatch sample at 27 C and 2.5 V, both channels stepped together, a pair a code."""
-    grid = GRIDS[corner]
-    workers = workers or max(1, min(4, (os.cpu_count() or 2) // 2))
-    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = {code: pool.submit(run_pair, folder, f"code_{code}", [((code, code), LEVEL)], NOMINAL, corner,
-                                     seed, grid) for code in range(8)}
-        found = {code: future.result() for code, future in futures.items()}
+def trim(folder, seed, corner="tt", workers=TRIM_WORKERS):
+    """Every code on one mismatch sample at 27 C and 2.5 V, both channels stepped together."""
+    runs = Runs(folder, corner, seed, GRIDS[corner], workers)
+    runs.need([((code, code), level, NOMINAL) for code in range(8) for level in (LEVEL, None)])
+    found = {code: runs.reading((code, code), LEVEL, NOMINAL) for code in range(8)}
     print(f"{'code':>4} {'shift I (uV)':>13} {'IIP2 I (dBm)':>13} {'shift Q (uV)':>13} {'IIP2 Q (dBm)':>13}")
     for code in range(8):
         cells = []
-        for channel in ("i", "q"):
-            _, _, shift, amplitude = found[code][channel][0]
+        for channel in CHANNELS:
+            shift, amplitude = found[code][channel]
             cells += [f"{shift * 1e6:13.2f}", f"{iip2_of(shift, amplitude):13.2f}"]
         print(f"{code:>4} " + " ".join(cells))
-    for channel in ("i", "q"):
-        shifts = np.array([found[code][channel][0][2] for code in range(8)])
+    for channel in CHANNELS:
+        shifts = np.array([found[code][channel][0] for code in range(8)])
         best = int(np.argmin(np.abs(shifts)))
         inside = bool(np.any(np.sign(shifts[:-1]) != np.sign(shifts[1:])))
         print(f"chosen code {channel.upper()} = {best}"
@@ -249,21 +330,19 @@ def trim(folder, seed, corner="tt", workers=None):
 
 
 def halving(folder, corner, seed, grid):
-    """The floor and code 4, and the slope at code 0, a pair each, on a grid and on half of it."""
-    plans = {"floor": [((4, 4), -60.0)], "mid": [((4, 4), LEVEL)], "end": [((0, 0), LEVEL)],
-             "end_3db": [((0, 0), LEVEL + 3)]}
+    """The floor and code 4, and the slope at code 0, on a grid and on half of it."""
+    readings = [(MIDDLE, FLOOR_LEVEL), (MIDDLE, LEVEL), ((0, 0), LEVEL), ((0, 0), SLOPE_LEVEL)]
     conditions = conditions_of_corner(corner)
     results = {}
-    for label, step in (("coarse", grid), ("fine", grid / 2)):
-        named = {f"{name}_{step * 1e12:g}ps": plan for name, plan in plans.items()}
-        found = run_pairs(folder, named, conditions, corner, seed, step)
-        results[label] = {name: found[f"{name}_{step * 1e12:g}ps"] for name in plans}
-    print(f"{'segment':>16} {'channel':>7} {grid * 1e12:>8g} ps (uV) {grid * 0.5e12:>8g} ps (uV) {'difference':>10}")
-    for channel in ("i", "q"):
-        for name, plan in plans.items():
-            (codes, level), = plan
-            coarse = results["coarse"][name][channel][0][2] * 1e6
-            fine = results["fine"][name][channel][0][2] * 1e6
+    for step in (grid, grid / 2):
+        runs = Runs(pathlib.Path(folder) / f"{step * 1e12:g}ps", corner, seed, step)
+        runs.need([(codes, tone, conditions) for codes, level in readings for tone in (level, None)])
+        results[step] = [runs.reading(codes, level, conditions) for codes, level in readings]
+    print(f"{'reading':>16} {'channel':>7} {grid * 1e12:>8g} ps (uV) {grid * 0.5e12:>8g} ps (uV) {'difference':>10}")
+    for channel in CHANNELS:
+        for index, (codes, level) in enumerate(readings):
+            coarse = results[grid][index][channel][0] * 1e6
+            fine = results[grid / 2][index][channel][0] * 1e6
             print(f"{codes[0]}/{codes[1]} {level:>6g} dBm {channel:>7} {coarse:>14.3f} {fine:>14.3f} {coarse - fine:>10.3f}")
 
 

@@ -3,12 +3,23 @@
 import math
 import os
 import pathlib
+import re
 import sys
 
 from hmix import measure
 
 WINDOW = (0.05e-6, 1.05e-6)
 IF_TONES = [1e6, 2e6, 3e6, 4e6, 5e6, 6e6]
+
+# Supply allotment of the specification, in mA, and the blocks that draw each share
+# Each slice holds its core and trim DAC, which the extracted netlist does not separate.
+SHARES = [
+    ("core_i", ["slice_i"], 3.0),
+    ("core_q", ["slice_q"], 3.0),
+    ("lo_path", ["lophase", "limiter1", "limiter2", "limiter3", "limiter4"], 2.4),
+    ("support", ["testbuf", "bias", "logic"], 1.5),
+]
+RAILS = ["vcc_total", "vddl_total"]
 
 
 def folder():
@@ -41,6 +52,56 @@ def top(place, rf_dbm=-30.0, rf_tones=(2.441e9, 2.442e9)):
         print(f"iip3_dbm = {iip3:.3f}")
     print(f"iq_phase_deg = {measure.phase_difference_deg(phases['i'], phases['q']):.3f}")
 
+    block_currents(place)
+    print(f"cpu_s = {analysis_seconds(place / 'run.log'):.1f}")
+
+
+def block_means(time, columns, start, stop):
+    """Mean supply current of every block and rail over the window, in A."""
+    names = [name for _, blocks, _ in SHARES for name in blocks] + RAILS
+    missing = [name for name in names if name not in columns]
+    if missing:
+        raise ValueError(f"no supply current for {', '.join(missing)}")
+    return {name: measure.mean_over_periods(time, columns[name], stop - start, start, stop) for name in names}
+
+
+def shares(means, tolerance=1e-4):
+    """(group, current, share, excess) in mA for each share, after checking the blocks add up to the rails."""
+    total = sum(means[name] for name in RAILS)
+    blocks = sum(means[name] for _, names, _ in SHARES for name in names)
+    if not total > 0 or abs(blocks - total) > tolerance * total:
+        raise ValueError(f"the blocks draw {blocks * 1e3:.4f} mA but the rails deliver {total * 1e3:.4f} mA")
+    found = []
+    for group, names, share in SHARES:
+        current = sum(means[name] for name in names) * 1e3
+        found.append((group, current, share, current - share))
+    return found
+
+
+def block_currents(place):
+    """Print each block's supply current and each share against the allotment."""
+    time, columns = measure.read_wrdata(place / "blocks.dat")
+    means = block_means(time, columns, *WINDOW)
+    for name in [name for _, blocks, _ in SHARES for name in blocks]:
+        print(f"icc_{name}_ma = {means[name] * 1e3:.4f}")
+    for group, current, share, excess in shares(means):
+        print(f"icc_{group}_ma = {current:.4f}")
+        side = "over" if excess > 0 else "under"
+        print(f"share {group}: {current:.3f} mA against {share:.2f} mA, {abs(excess):.3f} mA {side}")
+    print(f"icc_blocks_ma = {sum(means[name] for name in RAILS) * 1e3:.4f}")
+
+
+def analysis_seconds(log):
+    """CPU seconds of the analysis, from the line that rusage prints into the ngspice log."""
+    try:
+        text = pathlib.Path(log).read_text()
+    except OSError as error:
+        raise ValueError(f"{log}: cannot read the ngspice log ({error.strerror})") from None
+    found = re.findall(r"(?m)^Total analysis time \(seconds\) = ([0-9.eE+-]+)", text)
+    if not found:
+        raise ValueError(f"{log}: no analysis time; the deck must run 'rusage time'")
+    return float(found[-1])
+
 
 def noise(place):
     """DSB noise figure from the frozen-LO input noise at 2.44 GHz, as an estimate.
@@ -63,7 +124,10 @@ def main():
     benches = {"top": top, "noise": noise}
     if len(sys.argv) < 2 or sys.argv[1] not in benches:
         sys.exit(f"usage: python3 -m hmix.post {{{'|'.join(benches)}}} [FOLDER]")
-    benches[sys.argv[1]](folder())
+    try:
+        benches[sys.argv[1]](folder())
+    except ValueError as error:
+        sys.exit(f"post {sys.argv[1]}: {error}")
 
 
 if __name__ == "__main__":

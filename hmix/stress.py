@@ -2,6 +2,7 @@
 
 import os
 import pathlib
+import resource
 
 import numpy as np
 
@@ -13,17 +14,42 @@ STEP = 20e-12
 
 
 def circuit_text():
+    """The cells and the levels above, each subcircuit once, as the deck reads them."""
     parts = []
     if os.environ.get("SIGNOFF_NETLIST"):
-        parts.append(pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text())
+        path = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
+        parts.append(spice.inline(path.read_text(), (path.resolve(),)))
     else:
         for name in spice.CELLS:
             path = (spice.ROOT / "cells" / f"{name}.sp").resolve()
             parts.append(spice.inline(path.read_text(), (path,)))
-    for name in ("hmix_top.sp", "wireloads.sp"):
-        parts.append((spice.ROOT / "cells" / name).read_text())
-    parts.append((spice.ROOT / "rtl" / "hmix_seq_analog.inc").read_text())
+
+    # Follow the top level's own includes, the wire loads and the sequencer
+    top = deck.TOP.resolve()
+    parts.append(spice.inline(top.read_text(), (top,)))
     return "\n".join(parts)
+
+
+def peak_vce(columns, hbts, label):
+    """(peak, device) of the highest collector-emitter voltage in one waveform file."""
+    worst = (-1.0, "")
+    length = len(next(iter(columns.values())))
+    for path, collector, emitter in hbts:
+        probes = []
+        for node in (collector, emitter):
+            if node == "0":
+                probes.append(np.zeros(length))
+            elif f"v({node})" in columns:
+                probes.append(columns[f"v({node})"])
+            else:
+                raise ValueError(f"{label}: no probe v({node}) for {path}")
+        vce = probes[0] - probes[1]
+        if not np.all(np.isfinite(vce)):
+            raise ValueError(f"{label}: {path} has a collector-emitter voltage that is not a number")
+        peak = float(vce.max())
+        if peak > worst[0]:
+            worst = (peak, path)
+    return worst
 
 
 def stimulus():
@@ -68,24 +94,32 @@ def bench(folder, corner="tt", seed=None):
     common = deck.header(None, corner, seed) + deck.netlist() + stimulus() + ".option method=gear\n"
     writing = "set wr_singlescale\nset wr_vecnames\noption numdgt=7\n"
     place = pathlib.Path(folder)
-    spice.execute("* Collector-emitter stress, supply ramp\n" + common
+
+    # Ramp on Sparse, because KLU lost the operating point at VCC = 0 V on the extracted slices
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    spice.execute("* Collector-emitter stress, supply ramp\n" + common + ".option sparse\n"
                   + f".control\nsave {saves}\ndc vcc 0 {vdd:g} 0.02\n{writing}wrdata ramp.dat {names}\n.endc\n",
                   place, name="ramp")
     spice.execute("* Collector-emitter stress, mode changes\n" + common
                   + f".control\nsave {saves} i(vcc) i(vddl) v(atest)\n"
                   + f"tran {STEP:.6g} {STOP:.6g} 0 {STEP:.6g}\n{writing}"
                   + f"wrdata transient.dat {names} i(vcc) i(vddl) v(atest)\n.endc\n", place, name="transient")
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+
+    # Check both sweeps ran to their ends
     worst = (-1.0, "", "")
-    for label in ("ramp", "transient"):
+    for label, end in (("ramp", vdd), ("transient", STOP)):
         axis, columns = measure.read_wrdata(place / f"{label}.dat")
-        for path, collector, emitter in hbts:
-            high = columns[f"v({collector})"]
-            low = columns[f"v({emitter})"] if emitter != "0" else 0.0 * high
-            peak = float((high - low).max())
-            if peak > worst[0]:
-                worst = (peak, path, label)
+        if abs(axis[-1] - end) > 1e-3 * end:
+            raise ValueError(f"{label}: the run ends at {axis[-1]:.6g}, not at {end:.6g}")
+        peak, path = peak_vce(columns, hbts, label)
+        if peak > worst[0]:
+            worst = (peak, path, label)
     print(f"worst_vce_device: {worst[1]} in the {worst[2]}")
+    print(f"hbt_count = {len(hbts)}")
     print(f"vce_max_v = {worst[0]:.4f}")
+    cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+    print(f"cpu_s = {cpu:.1f}")
 
     # Read ATEST leakage and supply current with VDDL at 0 V against normal mode
     axis, columns = measure.read_wrdata(place / "transient.dat")

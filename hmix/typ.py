@@ -35,7 +35,7 @@ def commands():
     return {
         "top": sim + ["top", "--corner", "tt", "--samples", "0", "--out", str(OUT / "top")],
         "phase": sim + ["phase", "--corner", "tt", "--samples", "0", "--out", str(OUT / "phase")],
-        "iip2": [sys.executable, "-m", "hmix.iip2", "--corner", "tt", "--seed", str(SEED), "--dir", str(OUT / "iip2")],
+        "iip2": sim + ["iip2", "--corner", "tt", "--samples", str(SEED), "--out", str(OUT / "iip2")],
     }
 
 
@@ -62,7 +62,7 @@ def main():
     OUT.mkdir(parents=True, exist_ok=True)
     start = time.time()
     print(f"typ: top, phase and iip2 at tt, with IIP2 on mismatch sample {SEED}; runs in {OUT}", flush=True)
-    print("typ: the three benches run at once and take about 15 minutes on four free cores", flush=True)
+    print("typ: the three benches run at once on the extracted slices and take about 12 minutes on four free cores", flush=True)
     running, outputs, readers = {}, {}, []
     for name, command in commands().items():
         outputs[name] = []
@@ -76,7 +76,7 @@ def main():
     failed = [name for name, process in running.items() if process.wait() != 0]
 
     figures = {name: figures_of(lines) for name, lines in outputs.items()}
-    print(f"\ntyp: results at tt after {(time.time() - start) / 60:.1f} min (schematic with estimated wire loads)")
+    print(f"\ntyp: results at tt after {(time.time() - start) / 60:.1f} min (extracted slices, schematic LO path and test buffer)")
     for bench, key, label in SUMMARY:
         value = figures[bench].get(key)
         print(f"  {label:<45} {value if value is not None else 'not printed'}")

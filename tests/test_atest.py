@@ -1,5 +1,7 @@
 """ATEST read-back and start-up bench tests"""
 
+import sys
+
 import numpy as np
 import pytest
 
@@ -100,6 +102,35 @@ def test_schedule_reads_each_side_where_the_pin_holds_it():
         assert reading.side == ("low", "high")[index % 2]
 
 
+def test_schedule_steps_each_counter_from_its_reset_code():
+    plan = atest.schedule()
+    order = []
+    for reading in plan.readings:
+        if (reading.channel, reading.code) not in order:
+            order.append((reading.channel, reading.code))
+    assert order == [("i", 0), ("i", 7), ("q", 0), ("q", 7)]
+
+    # Count the strobes before each reading
+    firsts = [next(reading.start for reading in plan.readings if (reading.channel, reading.code) == key)
+              for key in order]
+    counts = [sum(1 for edge in plan.strobes if edge < first) for first in firsts]
+    assert counts == [0, 7, 8, 15]
+    assert len(plan.strobes) == 15
+    assert all(later - earlier >= atest.STROBE_PERIOD - 1e-15
+               for earlier, later in zip(plan.strobes, plan.strobes[1:]))
+
+
+def test_schedule_waits_the_settling_of_each_reading():
+    plan = atest.schedule()
+    settles = {("i", 0): atest.ENTRY_SETTLE, ("i", 7): atest.CODE_SETTLE, ("q", 0): atest.CHANNEL_SETTLE,
+               ("q", 7): atest.CODE_SETTLE}
+    for key, settle in settles.items():
+        first = next(reading for reading in plan.readings if (reading.channel, reading.code) == key)
+        event = max([atest.TEST_RISE] + [edge for edge in plan.strobes if edge < first.start])
+        assert first.stop - atest.HALF - event >= settle - 1e-12
+        assert first.stop - atest.HALF - event < settle + atest.HALF
+
+
 # Garbled or missing input
 
 def test_missing_reading_is_refused():
@@ -131,6 +162,18 @@ def test_window_outside_waveform_is_refused():
     reading = atest.Reading("i", 0, "low", 5e-9, 25e-9)
     with pytest.raises(ValueError, match="outside"):
         atest.window_means(time, {"v(atest)": np.ones_like(time)}, [reading])
+
+
+def test_unknown_corner_names_the_known_ones(monkeypatch, tmp_path):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_CORNER", "SIGNOFF_SEED", "SIGNOFF_VDDL"):
+        monkeypatch.delenv(name, raising=False)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(sys, "argv", ["atest", "nokit"])
+    with pytest.raises(SystemExit) as stop:
+        atest.main()
+    message = str(stop.value.code)
+    assert "unknown corner 'nokit'" in message
+    assert "tt, ss_cold, ff_hot" in message
 
 
 # Start-up bench

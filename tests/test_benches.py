@@ -57,24 +57,6 @@ def test_flattening_refuses_a_wrong_port_count():
         netlist.devices(text, "xdut vcc 0 a b y top")
 
 
-def test_timeline_settles_longer_after_a_code_step():
-    plan = [((4, 4), -30.0), ((4, 4), -60.0), ((0, 7), -30.0), ((0, 7), -27.0)]
-    steps, tone, windows, stop = iip2.timeline(plan)
-    assert steps == [(0.0, (4, 4)), (pytest.approx(windows[1][1]), (0, 7))]
-    assert [level for _, level in tone] == [-30.0, -60.0, -30.0, -27.0]
-    assert [start for start, _ in tone] == pytest.approx([0.0] + [window[1] for window in windows[:-1]])
-    for start, end in windows:
-        assert end - start == pytest.approx(iip2.BEAT)
-    settles = [window[0] - begin for window, (begin, _) in zip(windows, tone)]
-    assert settles == pytest.approx([iip2.FIRST, iip2.TONE_SETTLE, iip2.CODE_SETTLE, iip2.TONE_SETTLE])
-    assert stop == pytest.approx(windows[-1][1])
-
-
-def test_timeline_refuses_an_empty_plan():
-    with pytest.raises(ValueError):
-        iip2.timeline([])
-
-
 @pytest.mark.parametrize("shift, step, code", [
     (0.0, -12.0, 4), (-30.0, -12.0, 2), (28.0, -12.0, 6), (28.0, 12.0, 2), (-5.9, 12.0, 4), (-6.1, 12.0, 5),
     (200.0, -12.0, 7), (-200.0, -12.0, 0),

@@ -1,0 +1,191 @@
+"""Gm null spread of one mixer slice, schematic or extracted."""
+
+import argparse
+import pathlib
+import re
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+
+from core_gm_offset import CODES, lo_common_mode, null_percent, summary  # noqa: E402
+from hmix import netlist, spice  # noqa: E402
+
+TOP_LINE = "xs vcc 0 vddl ibc ibd rfp rfn lo lo lo lo d2 d1 d0 outp outn mixslice"
+
+# Device groups by the nets of their collector, base and emitter
+# The extraction renames every device but keeps these nets, so both netlists are read the same way.
+GROUPS = {
+    "gma": ("xcore_ca", "xcore_ga", "xcore_ea"),
+    "gmb": ("xcore_cb", "xcore_gb", "xcore_eb"),
+    "taila": ("xcore_ea", "ta", None),
+    "tailb": ("xcore_eb", "tb", None),
+}
+SIZES = {"gma": 8, "gmb": 8, "taila": 12, "tailb": 12}
+
+
+def slice_text(extracted):
+    if extracted:
+        return pathlib.Path(extracted).read_text()
+    path = (ROOT / "cells" / "mixslice.sp").resolve()
+    return spice.inline(path.read_text(), (path,))
+
+
+def local(net):
+    """A net of the slice named as the extraction names it (xcore_ca for xs.xcore.ca)."""
+    if net == "0":
+        return "gnd"
+    return net.removeprefix("xs.").replace(".", "_")
+
+
+def inventory(text):
+    """HBTs of the slice as (path, collector, base, emitter, Nx), nets named as the extraction names them."""
+    devices = netlist.terminals(text, TOP_LINE)
+    sizes = {}
+    for line in netlist.logical_lines(text):
+        match = re.match(r"(?i)^(x\S+)\s.*\bnpn13g2\b.*\bnx\s*=\s*(\d+)", line)
+        if match:
+            sizes.setdefault(match[1].lower(), []).append(int(match[2]))
+    found = []
+    for path, nodes in devices:
+        name = path.split(".")[-1]
+        if len(sizes.get(name, [])) != 1:
+            raise ValueError(f"{path}: no single Nx for the instance name {name}")
+        found.append((path, local(nodes[0]), local(nodes[1]), local(nodes[2]), sizes[name][0]))
+    return found
+
+
+def groups(found):
+    """Instance paths of each device group, checked against the schematic's sizes."""
+    chosen = {}
+    for group, (collector, base, emitter) in GROUPS.items():
+        chosen[group] = [path for path, c, b, e, _ in found
+                         if c == collector and b == base and (emitter is None or e == emitter)]
+        if len(chosen[group]) != SIZES[group]:
+            raise ValueError(f"{len(chosen[group])} devices in group {group}, not {SIZES[group]}")
+    return chosen
+
+
+def deck(text, chosen, lo_cm, vdd, vddl, solver=""):
+    """One slice at DC, every LO line at lo_cm, stepped through CODES."""
+    lines = [
+        "* Gm offset of one slice",
+        text,
+        "vvcc vcc 0 {vdd}",
+        "vvddl vddl 0 {vddl}",
+        "iibc vcc ibc 20u",
+        "iibd vcc ibd 20u",
+        f"vlo lo 0 {lo_cm:.6f}",
+        "rrfp rfp 0 50",
+        "rrfn rfn 0 50",
+        "vd2 d2 0 0",
+        "vd1 d1 0 0",
+        "vd0 d0 0 0",
+        TOP_LINE,
+        "rload outp outn 10k",
+        # Step gmin by ngspice's default factor, with which every seed from 1 to 98 converged on KLU
+        f".option reltol=1e-4 abstol=1e-12 gminfactor=10 {solver}".rstrip(),
+        ".control",
+        "save v(vcc) v(d2) v(d1) v(d0) " + " ".join(f"@q.{path}.qnpn13g2[ic]" for paths in chosen.values()
+                                                    for path in paths),
+    ]
+    for code in CODES:
+        bits = [(code >> bit) & 1 for bit in (2, 1, 0)]
+        lines += [f"alter vd{bit} dc = {value * vddl:g}" for bit, value in zip((2, 1, 0), bits)]
+
+        # Ramp the supply from zero and keep the last point, as the core bench does
+        lines.append(f"dc vvcc 0 {vdd:g} {vdd / 100:g}")
+        for group, paths in chosen.items():
+            lines.append(f"let {group} = " + " + ".join(f"@q.{path}.qnpn13g2[ic]" for path in paths))
+            lines.append(f"let {group}_c{code} = {group}[length({group}) - 1]")
+        lines += [f"let vcc_c{code} = v(vcc)[length(v(vcc)) - 1]",
+                  f"let code_c{code} = 4*v(d2)[length(v(d2)) - 1] + 2*v(d1)[length(v(d1)) - 1] + v(d0)[length(v(d0)) - 1]",
+                  f"print gma_c{code} gmb_c{code} taila_c{code} tailb_c{code} vcc_c{code} code_c{code}"]
+    lines += [".endc", ""]
+    return "\n".join(lines)
+
+
+def measure_seed(folder, corner, seed, text, chosen, lo_cm):
+    """Gm and tail imbalance at each code, in % of the tail current, for one mismatch sample."""
+    levels = spice.corners()[corner]
+    place = folder / f"seed{seed}"
+
+    # Retry on Sparse where KLU loses the operating point at VCC = 0 V
+    # Each solver fails on a few other samples at tt (KLU on schematic seed 99, Sparse on 49), and both reach
+    # the same DC point once converged, so the retry does not change the figure.
+    try:
+        body = deck(text, chosen, lo_cm, levels["vdd"], levels["params"]["vddl"])
+        log = spice.run(body, place, corner, seed, name="gm_offset")
+    except RuntimeError as error:
+        print(f"seed {seed}: KLU failed ({error}), run again on Sparse", flush=True)
+        body = deck(text, chosen, lo_cm, levels["vdd"], levels["params"]["vddl"], solver="sparse")
+        log = spice.run(body, place, corner, seed, name="gm_offset")
+    if re.search(r"(?i)transient op|optran", log):
+        raise RuntimeError(f"seed {seed}: an operating point fell back to a transient in {place}")
+    values = spice.values(log)
+    found = {}
+    for code in CODES:
+        names = [f"{name}_c{code}" for name in ("gma", "gmb", "taila", "tailb")]
+        missing = [name for name in names if name not in values]
+        if missing:
+            raise RuntimeError(f"seed {seed}: {', '.join(missing)} missing in {place}")
+        gm_a, gm_b, tail_a, tail_b = (values[name] for name in names)
+        if abs(values.get(f"vcc_c{code}", 0) - levels["vdd"]) > 1e-6:
+            raise RuntimeError(f"seed {seed}, code {code}: the supply ramp did not end at vdd in {place}")
+        if abs(values.get(f"code_c{code}", -1) - levels["params"]["vddl"] * code) > 1e-6:
+            raise RuntimeError(f"seed {seed}, code {code}: the code pins do not show code {code} in {place}")
+        tail = tail_a + tail_b
+        if not 2.6e-3 < tail < 3.4e-3 or abs(gm_a + gm_b - tail) > 0.02 * tail:
+            raise RuntimeError(f"seed {seed}, code {code}: tails {tail * 1e3:.3f} mA, Gm collectors "
+                               f"{(gm_a + gm_b) * 1e3:.3f} mA in {place}")
+        found[code] = (100 * (gm_a - gm_b) / tail, 100 * (tail_a - tail_b) / tail)
+    moved = found[7][1] - found[0][1]
+    if not 10 < moved < 18:
+        raise RuntimeError(f"seed {seed}: the tails moved {moved:.2f}% from code 0 to code 7 in {place}")
+    return found
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--extracted", help="the extracted mixslice netlist; the schematic without it")
+    parser.add_argument("--seeds", type=int, default=30)
+    parser.add_argument("--first", type=int, default=1)
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--dir", default=str(ROOT / "build" / "work" / "budget" / "slice_gm_offset"))
+    arguments = parser.parse_args()
+    folder = pathlib.Path(arguments.dir)
+    try:
+        text = slice_text(arguments.extracted)
+        found = inventory(text)
+        counts = {}
+        for *_, nx in found:
+            counts[nx] = counts.get(nx, 0) + 1
+        print("npn13G2 by Nx: " + ", ".join(f"Nx {nx}: {count}" for nx, count in sorted(counts.items())))
+        idle = [path for path, c, b, e, _ in found if c == b == e == "gnd"]
+        print(f"npn13G2 with every terminal on GND: {len(idle)}")
+        chosen = groups(found)
+        print("groups: " + ", ".join(f"{group} {len(paths)}" for group, paths in chosen.items()), flush=True)
+
+        lo_cm = lo_common_mode(folder, arguments.corner)
+        print(f"lo_cm = {lo_cm:.4f}", flush=True)
+        print(f"{'seed':>4} {'Gm code 0 (%)':>14} {'Gm code 4 (%)':>14} {'Gm code 7 (%)':>14} "
+              f"{'tail code 4 (%)':>16} {'null (%)':>9}", flush=True)
+        nulls = []
+        for seed in range(arguments.first, arguments.first + arguments.seeds):
+            result = measure_seed(folder, arguments.corner, seed, text, chosen, lo_cm)
+            null = null_percent(result[0][0], result[7][0])
+            nulls.append(null)
+            print(f"{seed:>4} {result[0][0]:14.3f} {result[4][0]:14.3f} {result[7][0]:14.3f} "
+                  f"{result[4][1]:16.3f} {null:9.2f}", flush=True)
+        inside, mean, sigma = summary(nulls)
+        print(f"null_inside = {inside}")
+        print(f"null_count = {len(nulls)}")
+        print(f"null_mean_percent = {mean:.3f}")
+        print(f"null_sigma_percent = {sigma:.3f}")
+    except (RuntimeError, ValueError) as error:
+        sys.exit(f"slice_gm_offset: {error}")
+
+
+if __name__ == "__main__":
+    main()

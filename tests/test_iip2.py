@@ -1,0 +1,206 @@
+"""IIP2 bench on shared untoned runs"""
+
+import math
+
+import numpy as np
+import pytest
+
+from hmix import iip2
+
+STEP = 0.05e-9
+BEAT_VOLTS = 0.08
+
+
+class Circuit:
+    """A mixer whose shift is linear in the code and square-law in the tone, for fake runs."""
+
+    def __init__(self, middle, step):
+        self.middle, self.step = middle, step
+        self.asked = []
+
+    def shift(self, channel, code, level):
+        return (self.middle[channel] + self.step[channel] * (code - 4)) * 10 ** ((level - iip2.LEVEL) / 10)
+
+    def simulate(self, runs, codes, level, conditions):
+        self.asked.append((tuple(codes), level, runs.key(codes, level, conditions)[2]))
+        time = np.arange(0.0, iip2.window()[1] + 5 * STEP, STEP)
+        drift = 3e-3 * np.exp(-time / 5e-9) + 50e-6 * np.exp(-time / 100e-9) + 1.9
+        traces = {}
+        for index, channel in enumerate(iip2.CHANNELS):
+            trace = drift.copy()
+            if level is not None:
+                beat = BEAT_VOLTS * 10 ** ((level - iip2.LEVEL) / 20)
+                trace += beat * np.cos(2 * math.pi * time / iip2.BEAT) + self.shift(channel, codes[index], level)
+            traces[f"out_{channel}"] = trace
+        return time, traces
+
+
+@pytest.fixture
+def circuit(monkeypatch):
+    made = Circuit({"i": 20.5e-6, "q": -13e-6}, {"i": 10e-6, "q": -6.9e-6})
+    monkeypatch.setattr(iip2.Runs, "simulate", lambda runs, *settings: made.simulate(runs, *settings))
+    return made
+
+
+def printed(capsys):
+    found = {}
+    for line in capsys.readouterr().out.splitlines():
+        if " = " in line and not line.startswith("iip2:"):
+            name, value = line.split(" = ")
+            found[name] = float(value)
+    return found
+
+
+def test_bench_places_confirms_and_reads_at_tt(circuit, tmp_path, capsys):
+    iip2.bench(tmp_path, "tt", None)
+    found = printed(capsys)
+    assert found["placed_code_i"] == 1 and found["placed_code_q"] == 2
+    assert found["neighbour_code_i"] == 2 and "neighbour_code_q" not in found
+    assert found["code_i"] == 2 and found["code_q"] == 2
+    assert found["shift_27c_placed_i_uv"] == pytest.approx(-9.5, abs=1e-3)
+    assert found["shift_27c_neighbour_i_uv"] == pytest.approx(0.5, abs=1e-3)
+    assert found["iip2_i_dbm"] == pytest.approx(-30 + 20 * math.log10(BEAT_VOLTS / 1e-6), abs=0.01)
+    assert found["iip2_q_dbm"] == pytest.approx(-30 + 20 * math.log10(BEAT_VOLTS / 1.6e-6), abs=0.01)
+    assert found["iip2_untrimmed_i_dbm"] == pytest.approx(-30 + 20 * math.log10(BEAT_VOLTS / 41e-6), abs=0.01)
+    assert found["iip2_untrimmed_q_dbm"] == pytest.approx(-30 + 20 * math.log10(BEAT_VOLTS / 26e-6), abs=0.01)
+    assert found["end_code_i"] == 7 and found["end_code_q"] == 7
+    assert found["step_i_uv"] == pytest.approx(10.0, abs=1e-3)
+    assert found["step_q_uv"] == pytest.approx(-6.9, abs=1e-3)
+    assert found["slope_i_db"] == pytest.approx(6.0, abs=0.01)
+    assert found["floor_ratio_q"] < 0.01
+
+    # Check the sharing: code 4, placed, neighbour, floor and slope on 10 runs
+    assert found["runs"] == 10 and len(circuit.asked) == 10
+    assert len(set(circuit.asked)) == 10
+
+
+def test_bench_runs_the_placing_and_confirming_pairs_at_27c_away_from_tt(circuit, tmp_path, capsys):
+    iip2.bench(tmp_path, "ss_cold", 1)
+    found = printed(capsys)
+    assert found["code_i"] == 2 and found["code_q"] == 2
+    assert found["runs"] == 14
+    nominal = iip2.Runs(tmp_path, "tt", None, 1e-11).key((4, 4), None, iip2.NOMINAL)[2]
+    assert sum(conditions == nominal for _, _, conditions in circuit.asked) == 6
+
+
+def test_bench_skips_floor_and_slope_after_the_first_sample(circuit, tmp_path, capsys):
+    iip2.bench(tmp_path, "tt", 2)
+    output = capsys.readouterr().out
+    assert "floor and slope skipped on sample 2" in output
+    assert "floor_ratio" not in output and "slope_i_db" not in output
+    assert "runs = 6" in output
+    assert all(level in (None, iip2.LEVEL) for _, level, _ in circuit.asked)
+
+
+def test_bench_refuses_a_small_shift_at_the_far_end(monkeypatch, tmp_path, capsys):
+    made = Circuit({"i": 20.5e-6, "q": -3e-6}, {"i": 10e-6, "q": -1.5e-6})
+    monkeypatch.setattr(iip2.Runs, "simulate", lambda runs, *settings: made.simulate(runs, *settings))
+    with pytest.raises(SystemExit) as stopped:
+        iip2.bench(tmp_path, "tt", None)
+    assert "q: the shift at the far end is 3.00 uV, under the 20 uV" in str(stopped.value)
+    assert "i:" not in str(stopped.value)
+
+
+@pytest.mark.parametrize("shifts, kept", [((-9.5e-6, 0.5e-6), 2), ((-4.5e-6, 12e-6), 1), ((9.5e-6, -0.5e-6), 0)])
+def test_confirm_keeps_the_better_code(shifts, kept):
+    class Fake:
+        def reading(self, codes, level, conditions):
+            code = codes[0]
+            shift = {1: shifts[0], 2: shifts[1], 0: shifts[1]}[code]
+            return {"i": (shift, 0.08), "q": (0.1e-6, 0.08)}
+
+    assert iip2.confirm(Fake(), {"i": 1, "q": 5}) == {"i": kept, "q": 5}
+
+
+def test_confirm_holds_a_code_that_is_inside_the_miss():
+    class Fake:
+        def reading(self, codes, level, conditions):
+            assert codes == (3, 5)
+            return {"i": (4.0e-6, 0.08), "q": (-4.0e-6, 0.08)}
+
+    assert iip2.confirm(Fake(), {"i": 3, "q": 5}) == {"i": 3, "q": 5}
+
+
+def test_far_end_shift_under_20_uv_fails_the_slope():
+    low = (15e-6, 0.085)
+    high = (15e-6 * 10 ** (6 / 20), 0.085 * 10 ** (3 / 20))
+    problems = iip2.check_resolution("i", 1e-9, low, high)
+    assert len(problems) == 1 and "under the 20 uV" in problems[0]
+    assert iip2.check_resolution("i", 1e-9, (-21e-6, 0.085), (-21e-6 * 10 ** (6 / 20), 0.12)) == []
+
+
+def test_reading_refuses_runs_on_different_grids(tmp_path):
+    runs = iip2.Runs(tmp_path, "tt", None, 1e-11)
+    time = np.arange(0.0, 140e-9, STEP)
+    flat = {"out_i": np.ones_like(time), "out_q": np.ones_like(time)}
+    runs.done[runs.key((4, 4), iip2.LEVEL, iip2.NOMINAL)] = (time, flat)
+    runs.done[runs.key((4, 4), None, iip2.NOMINAL)] = (time[:-1], {name: trace[:-1] for name, trace in flat.items()})
+    with pytest.raises(ValueError, match="not one grid"):
+        runs.reading((4, 4), iip2.LEVEL, iip2.NOMINAL)
+
+
+def test_reading_refuses_a_missing_output(tmp_path):
+    runs = iip2.Runs(tmp_path, "tt", None, 1e-11)
+    time = np.arange(0.0, 140e-9, STEP)
+    runs.done[runs.key((4, 4), iip2.LEVEL, iip2.NOMINAL)] = (time, {"out_i": np.ones_like(time)})
+    runs.done[runs.key((4, 4), None, iip2.NOMINAL)] = (time, {"out_i": np.ones_like(time)})
+    with pytest.raises(ValueError, match="no out_q"):
+        runs.reading((4, 4), iip2.LEVEL, iip2.NOMINAL)
+
+
+def test_run_refuses_another_solver_and_a_garbled_file(monkeypatch, tmp_path):
+    def execute(log, data):
+        def run(text, folder, *rest):
+            folder.mkdir(parents=True, exist_ok=True)
+            (folder / "shift.dat").write_text(data)
+            return log
+        return run
+
+    good = " time out_i out_q\n 0 1 2\n 1e-11 1 2\n"
+    runs = iip2.Runs(tmp_path, "tt", None, 1e-11)
+    monkeypatch.setattr(iip2.spice, "execute", execute("Using SPARSE 1.3 as Direct Linear Solver\n", good))
+    with pytest.raises(RuntimeError, match="not KLU"):
+        runs.simulate((4, 4), None, iip2.NOMINAL)
+    monkeypatch.setattr(iip2.spice, "execute", execute("No. of Data Rows : 2\n", good))
+    with pytest.raises(RuntimeError, match="does not name"):
+        runs.simulate((4, 4), None, iip2.NOMINAL)
+    monkeypatch.setattr(iip2.spice, "execute", execute("Using KLU as Direct Linear Solver\n", good))
+    time, traces = runs.simulate((4, 4), None, iip2.NOMINAL)
+    assert time.size == 2 and set(traces) == {"out_i", "out_q"}
+    monkeypatch.setattr(iip2.spice, "execute", execute("Using KLU as Direct Linear Solver\n", " time out_i\n 0 x\n"))
+    with pytest.raises(ValueError):
+        runs.simulate((4, 4), None, iip2.NOMINAL)
+
+
+def test_every_run_shares_one_window():
+    start, stop = iip2.window()
+    assert start == iip2.FIRST and stop - start == pytest.approx(iip2.BEAT)
+    text = iip2.deck_text("t", (2, 6), None, stop, iip2.NOMINAL, "tt", None, 1e-11)
+    assert "klu" in text.lower().split(".option method=trap")[-1].split("\n")[0]
+    assert f".tran 1e-11 {stop:.6g} 0 1e-11" in text
+
+
+def test_trim_steps_every_code_and_picks_the_smallest_shift(circuit, tmp_path, capsys):
+    iip2.trim(tmp_path, 7)
+    output = capsys.readouterr().out
+    assert "chosen code I = 2\n" in output and "chosen code Q = 2\n" in output
+    assert len(circuit.asked) == 16
+    assert all(conditions == circuit.asked[0][2] for _, _, conditions in circuit.asked)
+
+
+def test_halving_reads_each_grid_from_runs_of_its_own(circuit, tmp_path, capsys):
+    iip2.halving(tmp_path, "tt", None, 10e-12)
+    lines = [line.split() for line in capsys.readouterr().out.splitlines() if line.startswith("0/0    -27")]
+    assert len(lines) == 2 and len(circuit.asked) == 12
+    assert float(lines[0][4]) == pytest.approx((20.5 - 40) * 10 ** 0.3, abs=1e-3)
+    assert float(lines[0][6]) == pytest.approx(0.0, abs=1e-6)
+
+
+def test_run_pair_reads_each_level_of_a_plan_on_one_untoned_run(circuit, tmp_path):
+    found = iip2.run_pair(tmp_path, "s1_code0", [((0, 0), -30.0), ((0, 0), -27.0), ((0, 0), -60.0)], iip2.NOMINAL,
+                          "tt", 7, 10e-12)
+    assert len(circuit.asked) == 4
+    assert [row[1] for row in found["q"]] == [-30.0, -27.0, -60.0]
+    assert found["i"][0][2] == pytest.approx(-19.5e-6, abs=1e-9)
+    assert found["q"][1][2] == pytest.approx(14.6e-6 * 10 ** 0.3, abs=1e-9)
+    assert found["i"][0][3] == pytest.approx(BEAT_VOLTS, rel=1e-3)

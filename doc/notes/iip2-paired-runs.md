@@ -8,31 +8,39 @@ steps differ between segments, so their integration errors do not cancel.
 
 ## How the bench measures now
 
-Every figure comes from a pair of runs: one with the tone and one without it, with identical decks except
-for the tone's amplitude, on one fixed time grid. The grid is fixed by `.tran 10p STOP 0 10p` with
-`trtol=1e6`, which keeps truncation-error control from cutting the step, at reltol 1e-3, where no step is cut
-for convergence. `measure.paired_shift` refuses a pair whose runs took different time points, and takes the
-mean of the toned minus the untoned output over one whole 50 ns beat period. The LO, the code pins and the
-tone start at t = 0, and every reading has a pair of its own: the window runs from 80 to 130 ns, and no run
-steps its code or its tone level. At -40 C the shift takes well over 20 ns to follow either step (see the
-third attempt below).
+Every figure comes from a toned run and an untoned run with identical decks except for the tone's amplitude,
+on one fixed time grid. The grid is fixed by `.tran 10p STOP 0 10p` with `trtol=1e6`, which keeps
+truncation-error control from cutting the step, at reltol 1e-3, where no step is cut for convergence, and
+every run uses the KLU solver (the bench stops if a run's log names another). `measure.paired_shift` refuses
+a pair whose runs took different time points, and takes the mean of the toned minus the untoned output over
+one whole 50 ns beat period. The LO, the code pins and the tone start at t = 0, and no run steps its code or
+its tone level, because at -40 C the shift takes well over 20 ns to follow either step (see the third attempt
+below). Every run is 90 ns long and its window runs from 40 to 90 ns.
 
-At each corner and sample the bench runs these pairs, the corner's pairs all at once:
+A reading pairs a toned run with the untoned run of the same code, conditions and grid, so readings at one
+code share that untoned run. Each run's folder is named after its conditions (`nominal` for 27 C and 2.5 V,
+`corner` for the corner's own), its codes I and Q and its tone, for example `nominal_44_off` and
+`corner_70_m27dbm`. At each corner and sample the bench makes these runs:
 
-| Pair | Conditions | Code and tone |
-|---|---|---|
-| `place` | 27 C, 2.5 V, the sample's process | code 4 at -30 dBm |
-| `floor` | the corner | held code at -60 dBm |
-| `held` | the corner | held code at -30 dBm |
-| `mid` | the corner, not at tt, where `place` serves | code 4 at -30 dBm |
-| `end`, `end_3db` | the corner | far end of the code range at -30 and -27 dBm |
+| Runs | Conditions | Code | Tone (dBm) | Used for |
+|---|---|---|---|---|
+| `nominal_44_*` | 27 C, 2.5 V, the sample's process | 4 / 4 | -30, none | placing the code |
+| `nominal_<placed>_*` | 27 C, 2.5 V | placed | -30, none | confirming the code |
+| `nominal_<neighbour>_*` | 27 C, 2.5 V | neighbour | -30, none | only where the placed code misses |
+| `corner_44_*` | the corner | 4 / 4 | -30, none | IIP2 before trim |
+| `corner_<held>_*` | the corner | held | -30, -60 (first sample), none | IIP2 after trim, floor |
+| `corner_<far end>_*` | the corner, first sample | far end | -30, -27, none | slope |
 
-The code is placed from the shift at code 4 and the designed step per code (`STEP_UV` in `hmix/iip2.py`,
-from the one-core record in `trim-lever.md`). At tt the held code's run is the confirmation, and where its
-shift exceeds 0.6 of a step the neighbour toward which the shift points is run and the better code kept.
-At ss_cold and ff_hot the placed code is held without a confirming run, to save its CPU time. The bench
-fails when a -60 dBm tone shifts the output by 10% or more of the +35 dBm shift (the floor), or when the
-shift at the far end of the code range grows by other than 6 +- 0.5 dB from -30 to -27 dBm (the slope).
+At tt the corner is 27 C and 2.5 V, so the runs at the corner and at 27 C are the same runs and are named
+`nominal`. The code is placed from the shift at code 4 and the designed step per code (`STEP_UV` in
+`hmix/iip2.py`, from the one-core record of the note on the trim lever). Where the placed code's shift at
+27 C exceeds 0.6 of a step, the neighbour toward which the shift points is run and the better code kept,
+at every process. The far end is the end of the code range farther from the held code. The bench fails when
+a -60 dBm tone shifts the output by 10% or more of the +35 dBm shift (the floor), when the shift at the far
+end is under 20 uV, or when it grows by other than 6 +- 0.5 dB from -30 to -27 dBm (the slope). The floor and
+the slope depend on the grid and the corner, not on the mismatch draw, so they run on the first sample of
+each corner (sample 1 under sign-off, or no sample outside it), and the other samples print that they skipped
+them. The bench prints the CPU seconds of all its ngspice runs (`cpu_s`) and their number (`runs`).
 
 ## Records
 
@@ -120,3 +128,45 @@ extracted slices had not settled"). With four-unit pull-ups in the level shifter
 no mismatch, read +4.6 / -5.5 uV (I / Q) from 50 ns, +3.6 / -3.3 uV from 80 ns and +3.9 / -3.5 uV from 150 ns
 on. At ss_cold the schematic itself read +4.1 / -4.7 uV from 50 ns and +3.9 / -3.6 uV from 80 ns. The first
 window therefore opens at 80 ns, and each pair takes 130 ns.
+
+## Shared runs
+
+With the code lines defined from the operating point, the window opens at 40 ns and every run is 90 ns long
+(see the note "The IM2 shift on the extracted slices had not settled"). Readings now share their untoned
+runs, as the table under "How the bench measures now" lists. At tt on sample 1 the bench ran `nominal_44_off`
+and `nominal_44_m30dbm` to place the codes, `nominal_34_off` and `nominal_34_m30dbm` to confirm them (the
+held code's reading), then `nominal_34_m60dbm` for the floor and `nominal_70_off`, `nominal_70_m30dbm` and
+`nominal_70_m27dbm` for the slope, 8 runs in all. On ff_hot sample 2 the placed code 5 on I missed, and its
+neighbour was code 4, whose runs `nominal_44_*` had already placed the code, so no run was added.
+
+The bench was run on the extracted slices with `signoff sim signoff/hmix.toml iip2 -j 1`, at tt and then at
+ss_cold and ff_hot, on commit a55f8fc with the shared runs in the working tree (folders
+`/tmp/iip2/bench_tt` and `/tmp/iip2/bench_ss_ff`, outside the repository). Every run took 9,016 time
+points and its log named KLU.
+
+| Point | Codes I / Q | IIP2 after trim, I / Q (dBm) | At code 4, I / Q (dBm) | Slope, I / Q (dB) | Floor, worse channel | Runs | CPU-s |
+|---|---|---|---|---|---|---|---|
+| tt, sample 1 | 3 / 4 | 66.5 / 65.3 | 45.7 / 65.4 | 6.10 / 6.03 | 0.0001 | 8 | 825 |
+| tt, sample 2 | 5 / 5 | 52.9 / 50.4 | 47.5 / 47.8 | | | 4 | 340 |
+| tt, sample 3 | 4 / 7 | 50.8 / 53.1 | 50.6 / 34.0 | | | 4 | 352 |
+| ss_cold, sample 1 | 3 / 4 | 61.4 / 64.0 | 47.7 / 64.0 | 6.11 / 6.06 | 0.0016 | 12 | 1,135 |
+| ss_cold, sample 2 | 5 / 5 | 49.9 / 49.8 | 54.3 / 52.2 | | | 8 | 713 |
+| ss_cold, sample 3 | 4 / 7 | 50.1 / 45.6 | 49.8 / 37.8 | | | 8 | 709 |
+| ff_hot, sample 1 | 3 / 4 | 90.2 / 53.8 | 43.4 / 53.9 | 6.07 / 6.03 | 0.0002 | 12 | 1,068 |
+| ff_hot, sample 2 | 4 / 4 | 44.6 / 45.7 | 44.6 / 45.7 | | | 6 | 521 |
+| ff_hot, sample 3 | | | | | | | failed |
+
+Each group of runs started together took 76 to 108 CPU-seconds a run on average, about 1 CPU-second a
+simulated nanosecond, on a machine shared with other simulations. Runs at 27 C on the ss process were the
+cheapest (76 to 81) and runs at -40 C cost 92 to 98. The eight points took 5,663 CPU-seconds (94
+CPU-minutes). With ff_hot sample 3 at the cost of the other samples after the first (about 700
+CPU-seconds), the nine points need about 106 CPU-minutes, and each neighbour pair that adds runs costs
+about 3 more.
+
+On ff_hot sample 3 both runs of `corner_44` stopped at the operating point (dynamic and true gmin stepping
+and source stepping failed, then "Transient op failed, timestep too small"). The same deck with the
+operating point alone (a 50 ps transient, folder `/tmp/iip2/opfail`) failed again with KLU and converged with
+Sparse 1.3, with KLU at 27 C and 2.7 V, with KLU at 85 C and 2.5 V, with KLU on the schematic slices, and with
+KLU at `gmin=1e-10`. `rshunt=1e12`, `itl1=1000 itl6=1000`, `pivrel=0.1`, `pivtol=1e-8` and looser
+`vntol` and `abstol` did not help. The cause is therefore the KLU operating point on the extracted slices at
+85 C and 2.7 V on this mismatch draw. It is not fixed, and the point fails.

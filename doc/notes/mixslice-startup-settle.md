@@ -45,3 +45,16 @@ At ss_cold (2.3 V, -40 C, no mismatch, code 4, runs `ss_sch` and `ss_ext2`) the 
 A 130 ns run at ss_cold took about 11 CPU-minutes on the extracted slices against 3.6 on the schematic, on the same fixed grid. A whole sign-off on the extracted slices (`.ci/run` on a clean clone of commit 59df485, which was not kept) ran its `iip2` runs at tt at more than 4.7 CPU-minutes each, against about 1.3 on the schematic. Estimated from those rates, the whole run would need about 1,300 CPU-minutes, nearly three hours on eight cores, and it was stopped after 40 minutes. The extra time goes into the coupling capacitors, about 700 in each slice, which join many nets in the circuit matrix. This was not measured further. The models configuration therefore still simulates the schematic slices with estimated wire loads, and the four-unit pull-ups and the 80 ns window are kept there.
 
 The remaining transient comes from the wiring's coupling between the DAC's shifted nets and the core's bias nets (PREF to the unit bias 12.8 fF, IBCORE to a shifted net 4.7 fF). A layout that screens them would let the window open earlier. It was not drawn.
+
+## Code lines defined from the operating point
+
+The sequencer's code lines now sit at the pin code from the operating point on, so the DAC's level shifters no longer switch in the first nanoseconds. One 200 ns pair was run on the extracted slices at tt and at ss_cold, code 4 on both channels, no mismatch, -30 dBm against no tone, on the 10 ps grid with KLU (20,016 time points a run, commit a55f8fc, runs in `/tmp/iip2/settle`, outside the repository). Each figure is the paired shift over the 50 ns window that starts at the given time, and the settled value is the mean of the windows that start from 100 to 150 ns.
+
+| Window start (ns) | 10 | 20 | 30 | 40 | 50 | 60 | 80 | 100 to 150 (settled) |
+|---|---|---|---|---|---|---|---|---|
+| tt, I / Q (uV) | -68.3 / -26.6 | -0.81 / -4.34 | +3.62 / -3.87 | +4.08 / -3.48 | +3.94 / -3.39 | +3.87 / -3.46 | +3.95 / -3.52 | +3.945 / -3.497 |
+| ss_cold, I / Q (uV) | -122.5 / -95.9 | -7.23 / -11.11 | +3.42 / -4.34 | +4.21 / -3.41 | +3.95 / -3.31 | +3.93 / -3.39 | +3.98 / -3.45 | +3.968 / -3.435 |
+
+From 40 ns on, every window lies within 0.24 uV of the settled value on both channels at both corners (the largest is I at ss_cold, +0.24 uV at 40 ns). At 30 ns, I at ss_cold is 0.55 uV and Q 0.91 uV short. The `iip2` bench therefore opens its window at 40 ns, and each run takes 90 ns instead of 130 ns. What remains before 30 ns is the start of the LO and the tone at t = 0, which every run has. The record holds code 4 without mismatch only.
+
+The bench no longer steps its code or its tone level inside a run, because every reading has runs of its own from t = 0. The settling times after a code step (40 ns) and a tone step (20 ns) therefore serve no run, and they were removed with the plan of segments that used them.
