@@ -167,6 +167,58 @@ until that run exists.
      - medium
      - The ``phase`` bench's gain mismatch is printed on each mismatch sample beside the nominal row.
      - The stretch row ``gain_mismatch_samples`` at every corner on samples 1 to 3.
+   * - R19
+     - With the default Sparse solver the extracted slices' coupling capacitors made a whole-IP step cost
+       3.5 times the schematic's at ss_cold, so the binding rows stayed on the schematic slices.
+     - high
+     - Every transient runs on KLU (``[spice] options`` of ``signoff/hmix.toml``, with a gmin stepping factor
+       of 3, because one operating point at ff_hot failed at the default 10). The noise deck and the
+       ``stress`` bench's DC supply ramp select Sparse again, because ``.noise`` refuses KLU and KLU lost the
+       operating point at VCC = 0 V.
+     - The CPU table of each bench in ``doc/notes/bench-cpu-budget.md``. The NF estimate at tt on the
+       extracted slice read 5.791 dB with the noise deck's Sparse line under the KLU header, and the same
+       noise record to the last digit with a header that never selects KLU (``signoff sim`` of ``noise`` at
+       tt on commit a55f8fc, and that deck rerun without both lines).
+   * - R20
+     - Reading the slope at code 4 reads it where the shift may be a few microvolts, so a fixed grid error of
+       about 1 uV passes both correct and wrong numerics.
+     - high
+     - The slope is read at the end of the code range farther from the null, from one untoned and two toned
+       runs, and the check fails if the shift there is under 20 uV. The floor shares the held code's untoned
+       run. Floor and slope run on the first sample of each corner, and the bench says so on the others.
+     - The ``iip2`` bench's printed floor and slope at each corner (README).
+   * - R21
+     - At ss and ff the code was placed from one code-4 pair and held without a confirming run.
+     - medium
+     - At every process the placed code is read at 27 C and 2.5 V, and where its shift exceeds 0.6 of a step
+       the neighbour toward which it points is run and the better code kept. This costs two runs a point at
+       ss_cold and ff_hot more than the plan counted.
+     - The ``iip2`` bench's printed 27 C shifts of the placed and neighbour codes (README).
+   * - R22
+     - The 180 CPU-minute ceiling could not close: the benches other than ``iip2`` alone took about 260.
+     - high
+     - The ceiling is 360 CPU-minutes with an aim of 240, and each bench has its budget (``iip2`` 110,
+       ``phase`` 50, ``top`` 35, ``atest`` 20, the rest 25). IIP2 readings share their untoned runs and open
+       their window at 40 ns, the circuit faults rerun ``phase`` at tt instead of the 1 us ``top``, ``phase``
+       takes a 25 ps largest step and 20 ns of settling, and ``atest`` reads each code once in a shorter
+       schedule on the trapezoidal rule.
+     - The table of runs and CPU-seconds of one whole ``signoff run`` in ``doc/notes/bench-cpu-budget.md``.
+   * - R23
+     - If the simulated extraction merged parallel instances or lost their mismatch, the Gm offset would return
+       to 7.7 mV or every sample would be the nominal die, and LVS would still match.
+     - medium
+     - The extracted slice keeps one device for each drawn active instance, and its Gm null spread is compared
+       with the schematic's. The fixed samples on the extracted slices are new dies and are recorded afresh.
+     - ``doc/notes/mixslice-extraction-matching.md``: 81 active npn13G2 one for one by Nx; the ten drawn
+       dummies appear as six Nx 5 devices with every terminal on GND; null sigma 1.67% on both over seeds 1
+       to 30, 1.63% against 1.72% over 100 (``benches/blocks/slice_gm_offset.py``).
+   * - R24
+     - The IP draws 13.1 mA at tt against the specification's allotment of about 10 mA, and only the 20 mA
+       row judges it.
+     - medium
+     - The ``top`` bench prints each block's current against its share from a bench copy of the top level
+       with split supplies.
+     - ``doc/notes/block-currents.md`` and the README: the LO path takes @LO_MA@ mA against 2.4 mA.
 
 Two cases came from outside the project with the second review. The first, that no bench reads ATEST, is R16.
 The second, that minimum instance counts let the trim cover only about 2 sigma of mismatch, is part of R13.

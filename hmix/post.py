@@ -53,7 +53,7 @@ def top(place, rf_dbm=-30.0, rf_tones=(2.441e9, 2.442e9)):
     print(f"iq_phase_deg = {measure.phase_difference_deg(phases['i'], phases['q']):.3f}")
 
     block_currents(place)
-    print(f"cpu_s = {analysis_seconds(place / 'run.log'):.1f}")
+    print(f"analysis_s = {analysis_seconds(place / 'run.log'):.1f}")
 
 
 def block_means(time, columns, start, stop):
@@ -92,7 +92,11 @@ def block_currents(place):
 
 
 def analysis_seconds(log):
-    """CPU seconds of the analysis, from the line that rusage prints into the ngspice log."""
+    """Seconds of the analysis, from the line that rusage prints into the ngspice log.
+
+    Alone on the machine this equals the run's CPU time, but in a whole sign-off it read twice the CPU time
+    that the run's share of the total implies, so it follows the wall clock on a loaded machine.
+    """
     try:
         text = pathlib.Path(log).read_text()
     except OSError as error:

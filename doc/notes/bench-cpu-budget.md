@@ -74,3 +74,42 @@ The behavioural model can carry the long records, but the row itself is a transi
 The CI run of commit 61aa8d1, with these cuts and the paired `iip2` bench, took 427 CPU-minutes (user
 25,492 s, sys 129 s) and 73.8 minutes on eight cores for `signoff run signoff/hmix.toml`, faults included,
 against 473 CPU-minutes in the CI run of 4156f0a. The row stays out of reach.
+
+## Fourth attempt: the extracted slices on KLU
+
+The architecture now sets the ceiling at 360 CPU-minutes for one whole `signoff run` with its faults, aims
+at 240 (30 minutes on CI's eight cores), and gives each bench a budget. The models configuration simulates
+both slices extracted, on the KLU solver. The cuts were:
+
+- `iip2`: readings share their untoned runs, the code lines hold their code from the operating point, and
+  the window opens at 40 ns, so a run is 90 ns (see `iip2-paired-runs.md`).
+- `phase`: 25 ps largest step and 20 ns of settling (`phase-bench-cut.md`). The two circuit faults rerun
+  `phase` at tt (the row `quadrature_tt`) instead of the 1 us `top`.
+- `atest`: each code is read once in a shorter schedule, on the trapezoidal rule (`atest-bench.md`).
+- `top`, `stress`, `startup` and `noise` are unchanged; the `stress` bench's DC supply ramp runs on Sparse.
+
+`.ci/run` on a clean clone of commit fc91600 (HOME empty, 2026-12-23) gave SIGNOFF OPEN with every planted
+fault caught. `signoff run signoff/hmix.toml` took 40.0 minutes and 257 CPU-minutes (user 15,336 s, sys
+73 s). Each command bench prints its CPU time (`cpu_s`, from the resource use of its ngspice children) and the
+table below adds them up from `build/signoff/hmix`. The `top` deck's own figure is ngspice's analysis time,
+which follows the wall clock on a loaded machine (1,061 to 1,275 s a run here), so its row is the run's total
+less every other bench, and it includes the three `noise` runs and the sign-off's own work.
+
+| Bench | Runs in the sign-off | ngspice runs | CPU-seconds | CPU-minutes | Budget |
+|---|---|---|---|---|---|
+| `iip2` | 9 points | 72 | 7,619 | 127.0 | 110 |
+| `phase` | 12, and 2 fault reruns at tt | 42 | 2,776 | 46.3 | 50 |
+| `top` (with `noise` and overhead, by difference) | 3 (and 3) | 6 | about 2,190 | about 36.5 | 35 |
+| `atest` | 3, and 1 fault rerun | 4 | 1,477 | 24.6 | 20 |
+| `stress` | 3 | 6 | 983 | 16.4 | |
+| `startup` | 3 | 6 | 365 | 6.1 | |
+| `stress`, `startup` and `noise` together | | | about 1,360 | about 22.6 | 25 |
+| Whole run | | | 15,409 | 256.8 | 240 aim, 360 ceiling |
+
+The `iip2` points took 402 to 1,370 CPU-seconds: 4 runs at tt and 8 at ss_cold and ff_hot on samples 2 and 3,
+8 at tt and 12 at the other corners on sample 1 with the floor and slope, and 2 more on ff_hot sample 3,
+whose placed codes missed at 27 C. The plan counted 6 runs at the other corners. The 27 C confirmation of the
+placed code at every process (review R21) adds 2 a point there, about 19 CPU-minutes in all, and that is what
+puts the bench over its 110. The `atest` bench is over because its readings end 30 ns after a SIDE edge, and
+20 ns dropped the ATEST gain from about 0.82 to 0.71. The whole run is within the ceiling and 17 CPU-minutes
+over the aim. A machine with two cores would need about two hours for it, which is CI's whole limit.

@@ -46,4 +46,10 @@ Each slice is 0.24 mA over 3 mA, and that includes its trim DAC. The DAC's own p
 
 ## Cost of the bench
 
-The run gave `cpu_s = 539.0` (ngspice's analysis time, 539.3 s of user time under `/usr/bin/time`) for 53,085 time points on the extracted slices with KLU. That is within the 700 CPU-seconds a run that the bench's share of the sign-off allows, so the step (20 ps) and the window were left as they were.
+The run gave an analysis time of 539.0 s (now printed as `analysis_s`, 539.3 s of user time under `/usr/bin/time`) for 53,085 time points on the extracted slices with KLU. That is within the 700 CPU-seconds a run that the bench's share of the sign-off allows, so the step (20 ps) and the window were left as they were.
+
+In the whole sign-off of commit fc91600 (a clean clone, eight cores shared by every bench) the three `top` runs
+printed analysis times of 1,061 to 1,275 s, while the run's total CPU time less that of every other bench left
+about 2,190 CPU-seconds for the three `top` runs and the three `noise` runs together, about 720 a `top` run.
+ngspice's analysis time therefore follows the wall clock on a loaded machine, and the bench prints it as
+`analysis_s`, not as CPU time.

@@ -154,7 +154,7 @@ points and its log named KLU.
 | ss_cold, sample 3 | 4 / 7 | 50.1 / 45.6 | 49.8 / 37.8 | | | 8 | 709 |
 | ff_hot, sample 1 | 3 / 4 | 90.2 / 53.8 | 43.4 / 53.9 | 6.07 / 6.03 | 0.0002 | 12 | 1,068 |
 | ff_hot, sample 2 | 4 / 4 | 44.6 / 45.7 | 44.6 / 45.7 | | | 6 | 521 |
-| ff_hot, sample 3 | | | | | | | failed |
+| ff_hot, sample 3 | 4 / 6 | 48.8 / 40.8 | 48.8 / 31.1 | | | 10 | 1,041 |
 
 Each group of runs started together took 76 to 108 CPU-seconds a run on average, about 1 CPU-second a
 simulated nanosecond, on a machine shared with other simulations. Runs at 27 C on the ss process were the
@@ -169,4 +169,9 @@ operating point alone (a 50 ps transient, folder `/tmp/iip2/opfail`) failed agai
 Sparse 1.3, with KLU at 27 C and 2.7 V, with KLU at 85 C and 2.5 V, with KLU on the schematic slices, and with
 KLU at `gmin=1e-10`. `rshunt=1e12`, `itl1=1000 itl6=1000`, `pivrel=0.1`, `pivtol=1e-8` and looser
 `vntol` and `abstol` did not help. The cause is therefore the KLU operating point on the extracted slices at
-85 C and 2.7 V on this mismatch draw. It is not fixed, and the point fails.
+85 C and 2.7 V on this mismatch draw. A gmin stepping factor of 3 instead of ngspice's 10 (`gminfactor=3`)
+let the same operating point converge without changing the circuit, so the sign-off options and the bench's
+own options line now set it. The bench then ran ff_hot sample 3 on the same extracted netlist and header
+(folder `/tmp/lead_ff3`): codes 3 / 7 were placed, both missed at 27 C (-7.1 and -8.2 uV), the neighbours
+4 / 6 read +5.7 and +2.2 uV and were kept, and the point gave 48.8 / 40.8 dBm after trim and 48.8 / 31.1 dBm
+at code 4, in 10 runs and 1,041 CPU-seconds.
