@@ -186,14 +186,16 @@ until that run exists.
      - The slope is read at the end of the code range farther from the null, from one untoned and two toned
        runs, and the check fails if the shift there is under 20 uV. The floor shares the held code's untoned
        run. Floor and slope run on the first sample of each corner, and the bench says so on the others.
-     - The ``iip2`` bench's printed floor and slope at each corner (README).
+     - The ``iip2`` bench's printed floor and slope at each corner: 6.03 to 6.11 dB, floor 0.0016 at most,
+       in the CI run of commit fc91600 (README).
    * - R21
      - At ss and ff the code was placed from one code-4 pair and held without a confirming run.
      - medium
      - At every process the placed code is read at 27 C and 2.5 V, and where its shift exceeds 0.6 of a step
        the neighbour toward which it points is run and the better code kept. This costs two runs a point at
        ss_cold and ff_hot more than the plan counted.
-     - The ``iip2`` bench's printed 27 C shifts of the placed and neighbour codes (README).
+     - The ``iip2`` bench's printed 27 C shifts of the placed and neighbour codes (README): in the CI run of
+       commit fc91600 the placed codes missed on ff_hot samples 2 and 3, and the neighbours were kept.
    * - R22
      - The 180 CPU-minute ceiling could not close: the benches other than ``iip2`` alone took about 260.
      - high
@@ -202,7 +204,9 @@ until that run exists.
        their window at 40 ns, the circuit faults rerun ``phase`` at tt instead of the 1 us ``top``, ``phase``
        takes a 25 ps largest step and 20 ns of settling, and ``atest`` reads each code once in a shorter
        schedule on the trapezoidal rule.
-     - The table of runs and CPU-seconds of one whole ``signoff run`` in ``doc/notes/bench-cpu-budget.md``.
+     - The table of runs and CPU-seconds of one whole ``signoff run`` in ``doc/notes/bench-cpu-budget.md``:
+       257 CPU-minutes in the CI run of commit fc91600, within the ceiling and over the aim, with ``iip2`` (127)
+       and ``atest`` (24.6) over their budgets. Listed in ``signoff/pending``.
    * - R23
      - If the simulated extraction merged parallel instances or lost their mismatch, the Gm offset would return
        to 7.7 mV or every sample would be the nominal die, and LVS would still match.
@@ -218,7 +222,7 @@ until that run exists.
      - medium
      - The ``top`` bench prints each block's current against its share from a bench copy of the top level
        with split supplies.
-     - ``doc/notes/block-currents.md`` and the README: the LO path takes @LO_MA@ mA against 2.4 mA.
+     - ``doc/notes/block-currents.md`` and the README: the LO path takes 6.39 mA against 2.4 mA at tt (CI run of fc91600).
 
 Two cases came from outside the project with the second review. The first, that no bench reads ATEST, is R16.
 The second, that minimum instance counts let the trim cover only about 2 sigma of mismatch, is part of R13.

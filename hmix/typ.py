@@ -35,7 +35,7 @@ def commands():
     return {
         "top": sim + ["top", "--corner", "tt", "--samples", "0", "--out", str(OUT / "top")],
         "phase": sim + ["phase", "--corner", "tt", "--samples", "0", "--out", str(OUT / "phase")],
-        "iip2": sim + ["iip2", "--corner", "tt", "--samples", str(SEED), "--out", str(OUT / "iip2")],
+        "iip2": sim + ["iip2", "--corner", "tt", "--samples", "2", "--out", str(OUT / "iip2")],
     }
 
 
@@ -58,10 +58,26 @@ def figures_of(lines):
     return found
 
 
+def run_logs(name):
+    """ngspice logs that a bench's runs have written so far."""
+    return sum(1 for log in (OUT / name / "spec").rglob("*.log") if log.name not in ("command.log", "post.log"))
+
+
+def report_progress(running, start, period=60.0):
+    """Print every minute how many run logs each bench has written, because signoff sim is quiet until its
+    bench ends."""
+    while any(process.poll() is None for process in running.values()):
+        time.sleep(period)
+        states = [f"{name} {'done' if process.poll() is not None else 'running'}, {run_logs(name)} run logs"
+                  for name, process in running.items()]
+        print(f"[{(time.time() - start) / 60:4.1f} min] typ: " + "; ".join(states), flush=True)
+
+
 def main():
     OUT.mkdir(parents=True, exist_ok=True)
     start = time.time()
-    print(f"typ: top, phase and iip2 at tt, with IIP2 on mismatch sample {SEED}; runs in {OUT}", flush=True)
+    print(f"typ: top, phase and iip2 at tt, with IIP2 on mismatch samples 1 and 2 (sample {SEED} summarised); "
+          f"runs in {OUT}", flush=True)
     print("typ: the three benches run at once on the extracted slices and take about 12 minutes on four free cores", flush=True)
     running, outputs, readers = {}, {}, []
     for name, command in commands().items():
@@ -71,11 +87,18 @@ def main():
         reader = threading.Thread(target=follow, args=(name, running[name], outputs[name], start))
         reader.start()
         readers.append(reader)
+    watcher = threading.Thread(target=report_progress, args=(running, start), daemon=True)
+    watcher.start()
     for reader in readers:
         reader.join()
     failed = [name for name, process in running.items() if process.wait() != 0]
 
     figures = {name: figures_of(lines) for name, lines in outputs.items()}
+
+    # Read IIP2 from the first sample's own log, because signoff sim takes at least two samples and prints
+    # only their ranges
+    first = OUT / "iip2" / "spec" / "iip2" / f"tt_sample_{SEED}" / "command.log"
+    figures["iip2"] = figures_of(first.read_text().split("\n")) if first.exists() else {}
     print(f"\ntyp: results at tt after {(time.time() - start) / 60:.1f} min (extracted slices, schematic LO path and test buffer)")
     for bench, key, label in SUMMARY:
         value = figures[bench].get(key)

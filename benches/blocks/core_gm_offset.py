@@ -93,6 +93,11 @@ def measure_seed(folder, corner, seed, lo_cm):
     deck = text[0] + "\n" + spice.cell_includes() + "\n".join(text[1:])
     place = folder / f"seed{seed}"
     log = spice.run(deck, place, corner, seed, name="gm_offset")
+    return imbalances(log, levels, place, seed)
+
+
+def imbalances(log, levels, place, seed):
+    """Gm and tail imbalance at each code from the printed collector sums of one run, checked."""
     if re.search(r"(?i)transient op|optran", log):
         raise RuntimeError(f"seed {seed}: an operating point fell back to a transient in {place}")
     values = spice.values(log)

@@ -9,7 +9,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
-from core_gm_offset import CODES, lo_common_mode, null_percent, summary  # noqa: E402
+from core_gm_offset import CODES, imbalances, lo_common_mode, null_percent, summary  # noqa: E402
 from hmix import netlist, spice  # noqa: E402
 
 TOP_LINE = "xs vcc 0 vddl ibc ibd rfp rfn lo lo lo lo d2 d1 d0 outp outn mixslice"
@@ -121,29 +121,7 @@ def measure_seed(folder, corner, seed, text, chosen, lo_cm):
         print(f"seed {seed}: KLU failed ({error}), run again on Sparse", flush=True)
         body = deck(text, chosen, lo_cm, levels["vdd"], levels["params"]["vddl"], solver="sparse")
         log = spice.run(body, place, corner, seed, name="gm_offset")
-    if re.search(r"(?i)transient op|optran", log):
-        raise RuntimeError(f"seed {seed}: an operating point fell back to a transient in {place}")
-    values = spice.values(log)
-    found = {}
-    for code in CODES:
-        names = [f"{name}_c{code}" for name in ("gma", "gmb", "taila", "tailb")]
-        missing = [name for name in names if name not in values]
-        if missing:
-            raise RuntimeError(f"seed {seed}: {', '.join(missing)} missing in {place}")
-        gm_a, gm_b, tail_a, tail_b = (values[name] for name in names)
-        if abs(values.get(f"vcc_c{code}", 0) - levels["vdd"]) > 1e-6:
-            raise RuntimeError(f"seed {seed}, code {code}: the supply ramp did not end at vdd in {place}")
-        if abs(values.get(f"code_c{code}", -1) - levels["params"]["vddl"] * code) > 1e-6:
-            raise RuntimeError(f"seed {seed}, code {code}: the code pins do not show code {code} in {place}")
-        tail = tail_a + tail_b
-        if not 2.6e-3 < tail < 3.4e-3 or abs(gm_a + gm_b - tail) > 0.02 * tail:
-            raise RuntimeError(f"seed {seed}, code {code}: tails {tail * 1e3:.3f} mA, Gm collectors "
-                               f"{(gm_a + gm_b) * 1e3:.3f} mA in {place}")
-        found[code] = (100 * (gm_a - gm_b) / tail, 100 * (tail_a - tail_b) / tail)
-    moved = found[7][1] - found[0][1]
-    if not 10 < moved < 18:
-        raise RuntimeError(f"seed {seed}: the tails moved {moved:.2f}% from code 0 to code 7 in {place}")
-    return found
+    return imbalances(log, levels, place, seed)
 
 
 def main():

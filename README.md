@@ -32,59 +32,68 @@ Shifter", paper SP 23.3.
 
 ## Results
 
-Every figure below comes from the transistor schematics with estimated wire loads. The drawn slice of one
-core and its trim DAC is signed off on its own (below), but the whole-IP benches do not simulate its
-extraction yet (see the last paragraph of this section). The figures were made by the CI script `.ci/run`
-on a clean clone of commit 47001b2 on 2026-12-22 (report in `build/signoff/hmix/report.json`, table in
-`build/signoff/hmix/spec/table.md`). The corners are tt (2.5 V, 27 C), ss_cold (ss, 2.3 V, -40 C,
-passives and HBTs at their worst) and ff_hot (ff, 2.7 V, 85 C, passives and HBTs at their best), and the
-mismatch rows use the fixed samples 1 to 3 at each corner.
+Every figure below comes from the whole IP with both mixer slices (each core with its trim DAC) drawn and
+extracted with their wiring capacitance. The LO phase network, the limiters, the test buffer and the top-level
+wiring are still schematics with estimated wire loads, which is why `signoff` labels each row "on the
+schematic". Every transient runs on the KLU solver. The figures were made by the CI script `.ci/run` on a
+clean clone of commit fc91600 on 2026-12-23 (report in `build/signoff/hmix/report.json`, table in
+`build/signoff/hmix/spec/table.md`). The corners are tt (2.5 V, 27 C), ss_cold (ss, 2.3 V, -40 C, passives
+and HBTs at their worst) and ff_hot (ff, 2.7 V, 85 C, passives and HBTs at their best), and the mismatch
+rows use the fixed samples 1 to 3 at each corner. A seed draws other devices on the extracted netlist than on
+the schematic, so these samples are new dies against the results of earlier commits.
 
 | Figure | Specification | Worst | Where | Best | Status |
 |---|---|---|---|---|---|
-| I minus Q phase at 1 MHz, whole IP at its pins | 86 to 94 deg | 92.36 deg | ff_hot | 90.12 deg | met |
-| Conversion gain, 2.441 GHz to 1 MHz, I and Q | at least 6 dB | 8.03 dB | ff_hot | 10.82 dB | met |
-| IIP3, I and Q | at least -10 dBm | -4.38 dBm | ff_hot | -3.42 dBm | met |
-| IIP2 after trim, every sample | at least +35 dBm | 41.0 dBm | ff_hot sample 3 | 81.2 dBm | met |
-| IIP2 after trim (stretch) | at least +45 dBm | 41.0 dBm | ff_hot sample 3 | | printed, two points under |
-| IIP2 at code 4, before trim (stretch) | none | 34.9 dBm | ff_hot sample 3 | 58.0 dBm | printed |
-| I/Q phase error, 2.40 to 2.48 GHz, with mismatch | at most 4 deg | 3.46 deg | ff_hot sample 3 | 0.94 deg | met |
-| I/Q gain mismatch | at most 0.3 dB | 0.073 dB | ss_cold | 0.026 dB | met |
-| I/Q gain mismatch on each mismatch sample (stretch) | at most 0.3 dB | 0.55 dB | tt sample 3 | 0.005 dB | printed, over |
+| I minus Q phase at 1 MHz, whole IP at its pins | 86 to 94 deg | 92.05 deg | ff_hot | 90.18 deg | met |
+| I minus Q phase at 2.44 GHz, tt without mismatch (row of the circuit faults) | 86 to 94 deg | 90.22 deg | tt | | met |
+| Conversion gain, 2.441 GHz to 1 MHz, I and Q | at least 6 dB | 7.15 dB | ff_hot | 10.09 dB | met |
+| IIP3, I and Q | at least -10 dBm | -3.73 dBm | ff_hot | -2.46 dBm | met |
+| IIP2 after trim, every sample | at least +35 dBm | 40.8 dBm | ff_hot sample 3 | 90.2 dBm | met |
+| IIP2 after trim (stretch) | at least +45 dBm | 40.8 dBm | ff_hot sample 3 | | printed, two points under |
+| IIP2 at code 4, before trim (stretch) | none | 31.1 dBm | ff_hot sample 3 | 65.4 dBm | printed |
+| I/Q phase error, 2.40 to 2.48 GHz, with mismatch | at most 4 deg | 2.57 deg | ff_hot sample 3 | 0.33 deg | met |
+| I/Q gain mismatch | at most 0.3 dB | 0.057 dB | ss_cold | 0.031 dB | met |
+| I/Q gain mismatch on each mismatch sample (stretch) | at most 0.3 dB | 0.52 dB | ss_cold sample 3 | 0.009 dB | printed, over |
 | Supply current, both rails, tt | at most 20 mA | 13.1 mA | tt | | met |
-| Highest HBT collector-emitter voltage | at most 1.5 V | 1.354 V | ss_cold | 1.168 V | met |
-| Quartet collector-base forward bias, stress bench (headroom table of the architecture, no row) | at most 0.35 V | 0.47 V | ss_cold | 0.38 V in the steady window | over, listed |
+| Highest HBT collector-emitter voltage | at most 1.5 V | 1.354 V | ss_cold | 1.175 V | met |
+| Quartet collector-base forward bias, stress bench (headroom table of the architecture, no row) | at most 0.35 V | 0.45 V | ss_cold | 0.31 V in the steady window | over, listed |
 | Start-up of the limiters' common-mode references | at most 20 mV | 0.103 mV | ss_cold | 0.007 mV | met |
-| ATEST read-back through the sequencer (own row) | no failed check | 0 failed, ATEST gain 0.79 to 0.85 | every corner | | met |
-| DSB noise figure, estimate from .noise (stretch) | at most 15 dB | 5.92 dB | ss_cold | 5.55 dB | met |
+| ATEST read-back through the sequencer (own row) | no failed check | 0 failed, ATEST gain 0.80 to 0.84 | every corner | | met |
+| DSB noise figure, estimate from .noise (stretch) | at most 15 dB | 6.00 dB | ss_cold | 5.64 dB | met |
 | Model against transistors, conversion gain | within 0.5 dB | | | | model not built |
 | Sequencer bench, unknown outputs, setup and hold slack, routing | see the specification | | | | not built |
 
-The `iip2` bench gives every reading a pair of runs of its own, one with the tone and one without, on one
-fixed 10 ps time grid from t = 0, because at -40 C the shift takes far longer than 20 ns to follow a step of
-the code or the tone level. It checks in every run that a -60 dBm tone leaves no shift (floor, as a
-fraction of the +35 dBm shift) and that the shift at the far end of the code range grows by 6 +- 0.5 dB
-from -30 to -27 dBm (slope). The code is placed at 27 C and 2.5 V from the untrimmed shift and the designed
-step of 6.9 uV per code, and held at the corner. `doc/notes/iip2-paired-runs.md` has the method, the
-settling records and the grid halving at every corner.
+The drawn wiring costs conversion gain: at ff_hot the extracted slices give 7.15 dB where the schematic
+slices gave 8.03 dB (CI run of 47001b2), which leaves 1.15 dB over the row.
 
-| Point | Codes I / Q | IIP2 after trim, I / Q (dBm) | At code 4, I / Q (dBm) | Slope, I / Q (dB) | Floor, worse channel |
-|---|---|---|---|---|---|
-| tt, sample 1 | 2 / 6 | 53.1 / 62.7 | 41.7 / 38.7 | 6.07 / 6.06 | 0.0001 |
-| tt, sample 2 | 3 / 2 | 52.4 / 71.1 | 48.5 / 38.9 | 6.07 / 6.05 | 0.0010 |
-| tt, sample 3 | 3 / 6 | 52.9 / 81.2 | 42.8 / 37.3 | 6.07 / 6.05 | 0.0001 |
-| ss_cold, sample 1 | 2 / 7 | 51.5 / 47.4 | 44.2 / 41.8 | 6.12 / 6.06 | 0.0027 |
-| ss_cold, sample 2 | 3 / 2 | 69.9 / 70.9 | 46.9 / 41.0 | 6.22 / 6.10 | 0.0009 |
-| ss_cold, sample 3 | 3 / 7 | 58.2 / 43.1 | 43.6 / 40.5 | 6.05 / 6.12 | 0.0008 |
-| ff_hot, sample 1 | 2 / 6 | 54.3 / 67.2 | 39.8 / 36.9 | 6.05 / 6.04 | 0.0002 |
-| ff_hot, sample 2 | 4 / 2 | 57.5 / 63.7 | 58.0 / 37.6 | 6.06 / 6.03 | 0.0002 |
-| ff_hot, sample 3 | 3 / 7 | 45.9 / 41.0 | 43.3 / 34.9 | 6.06 / 6.03 | 0.0008 |
+The `iip2` bench reads each figure from a toned run and an untoned run on one fixed 10 ps grid from t = 0,
+and readings at one code, corner and sample share the untoned run. The code lines hold their code from the
+operating point, so each run is 90 ns and its window opens at 40 ns, where both channels are within 0.3 uV of
+their settled shift on the extracted slices at tt and ss_cold (`doc/notes/mixslice-startup-settle.md`). The
+code is placed at 27 C and 2.5 V, at the sample's process, from the code-4 shift and the designed step of
+6.9 uV per code, and confirmed there: where the placed code's shift exceeds 0.6 of a step, the neighbour is
+run and the better code kept. The code is then held at the corner. On the first sample of each corner the
+bench checks that a -60 dBm tone leaves no shift (floor, as a fraction of the +35 dBm shift) and that the
+shift at the far end of the code range, at least 20 uV, grows by 6 +- 0.5 dB from -30 to -27 dBm (slope).
+These depend on the grid and the corner, not on the draw, and the other samples say that they skip them
+(`doc/notes/iip2-paired-runs.md`).
 
-`make trim SEED=7` (run on 2026-12-22 on commit f12bbe7, before the level shifters had four-unit pull-ups
-and the IIP2 window opened at 80 ns, and not rerun since) printed the
-shift at all eight codes. On I it rises from +13.0 uV at code 0 to +67.5 uV at code 7 and on Q it falls
-from -2.2 to -74.2 uV, so the best codes are 0 and 0 (39.9 and 54.6 dBm). This sample's untrimmed shifts
-(+43.9 and -43.3 uV at code 4) lie beyond the reach of the 40 mV offset, and both nulls fall below code 0.
+| Point | Codes I / Q | 27 C shift at the placed codes, I / Q (uV) | IIP2 after trim, I / Q (dBm) | At code 4, I / Q (dBm) | Slope, I / Q (dB) | Floor, worse channel |
+|---|---|---|---|---|---|---|
+| tt, sample 1 | 3 / 4 | -0.56 / +0.63 | 66.5 / 65.3 | 45.7 / 65.4 | 6.10 / 6.03 | 0.0001 |
+| tt, sample 2 | 5 / 5 | +2.61 / -3.44 | 52.9 / 50.4 | 47.5 / 47.8 | | |
+| tt, sample 3 | 4 / 7 | +3.08 / -2.50 | 50.8 / 53.1 | 50.6 / 34.0 | | |
+| ss_cold, sample 1 | 3 / 4 | -1.31 / +1.61 | 61.4 / 64.0 | 47.7 / 64.0 | 6.11 / 6.06 | 0.0016 |
+| ss_cold, sample 2 | 5 / 5 | +0.05 / -0.13 | 49.9 / 49.8 | 54.3 / 52.2 | | |
+| ss_cold, sample 3 | 4 / 7 | +0.38 / +3.57 | 50.1 / 45.6 | 49.8 / 37.8 | | |
+| ff_hot, sample 1 | 3 / 4 | +0.22 / -0.30 | 90.2 / 53.8 | 43.4 / 53.9 | 6.07 / 6.03 | 0.0002 |
+| ff_hot, sample 2 | 4 / 4 | +5.66 / +3.27 at 5 / 4, I moved to 4 | 44.6 / 45.7 | 44.6 / 45.7 | | |
+| ff_hot, sample 3 | 4 / 6 | -7.11 / -8.15 at 3 / 7, both moved | 48.8 / 40.8 | 48.8 / 31.1 | | |
+
+`make trim SEED=7` (run on 2026-12-23 on the working tree of fc91600, on the schematic slices, because the
+command runs outside sign-off) printed the shift at all eight codes. On I it rises from +13.2 uV at code 0 to
++67.9 uV at code 7, so the null lies below code 0 and code 0 gives 39.8 dBm. On Q it falls from +26.3 to
+-41.4 uV, and code 3 gives 53.0 dBm.
 
 The trim budget asks that the code's reach cover 3 sigma of the untrimmed spread. It covers about 2.1
 sigma at the 40 mV offset, and three attempts have not closed it: a 70 mV offset (29 of 30 one-core seeds
@@ -93,31 +102,41 @@ trimmed to +35 dBm, but 2.1 dB of gain and 4.4 degrees of phase error lost at ff
 Gm pair's own offset as fast as it raises K (at most 2.5 sigma, `doc/notes/trim-gm-lever.md`). The row
 stays in `signoff/pending` with its best figure.
 
+The `top` bench prints each block's supply current at tt against the specification's allotment of about
+10 mA (`doc/notes/block-currents.md`, same CI run):
+
+| Share | Current at tt | Allotment | Over or under |
+|---|---|---|---|
+| Core I, slice with its trim DAC | 3.24 mA | 3.0 mA | 0.24 mA over |
+| Core Q, slice with its trim DAC | 3.24 mA | 3.0 mA | 0.24 mA over |
+| LO path: buffer 1.52 mA, limiters 1.19, 1.19, 1.24 and 1.24 mA | 6.39 mA | 2.4 mA | 3.99 mA over |
+| Test buffer (off outside test mode), bias mirrors and IREF | 0.24 mA | 1.5 mA | 1.26 mA under |
+| Whole IP | 13.12 mA | about 10 mA | 3.2 mA over |
+
+The LO path takes the overrun. The plan already gave it 4.3 mA, because four soft limiters with input
+followers cannot run on 2.4 mA, and each limiter draws 1.19 to 1.24 mA instead of the planned 0.7 mA, most of
+it in the VBE multiplier that sets its load common mode. The IP stays well inside the 20 mA row.
+
 The drawn slice (`make core`, `signoff run signoff/core.toml` in the same CI run) passes DRC with no error,
-LVS, capacitance extraction and its trim reach row (3.91 to 4.50% of Gm imbalance between codes 0 and 7
-at the three corners), and its planted strap fault fails LVS. It measures 267.8 by 292.2 um. Its first
-layout lost 1.15 dB of gain to its wiring at tt. The members of each differential pair now run a track
-apart and their trunks stop just outside the rows they serve, which gives 0.5 dB of it back
-(`doc/notes/mixslice-gain-wiring.md`). On two extracted slices the whole IP keeps the gain rows (8.79 dB
-at tt, 7.33 dB at ff_hot). Their untrimmed Q IM2 first read 17 to 41 uV low, which was a start-up
-transient and not IM2. The DAC's level shifters charged their drawn wiring through 2 uA pull-ups for about
-60 ns, and the swing moved the core's bias. With four-unit pull-ups and the IIP2 window from 80 ns, the
-extracted slices read within 0.4 uV of the schematic at tt and ss_cold without mismatch
-(`doc/notes/mixslice-startup-settle.md`). A run on the extracted slices takes about four times the CPU
-time of one on the schematic, so a whole sign-off on them would need about 1,300 CPU-minutes by estimate.
-The models configuration therefore still simulates the schematic slices, and the item stays in
-`signoff/pending`.
+LVS, capacitance extraction and its trim reach row, and its planted strap fault fails LVS. It measures 267.8
+by 292.2 um. The extraction that the whole-IP benches simulate keeps each of the 81 active npn13G2 instances
+as a device of its own, in the same groups as the schematic (25 of Nx 1, 32 of Nx 2, 24 of Nx 5), and holds
+the ten drawn dummies as six Nx 5 devices with every terminal on GND. The Gm null spreads by 1.67% over
+seeds 1 to 30 on both the extracted slice and the schematic, and by 1.63% against 1.72% over 100 seeds
+(`doc/notes/mixslice-extraction-matching.md`).
 
 ![Drawn slice of one core and its trim DAC](doc/img/mixslice.png)
 
-The planted faults (the exchanged bridge resistors, the exchanged Q quartet inputs and the inverted ATEST
-channel select) each failed their row. The last whole `signoff run signoff/hmix.toml`, faults included (CI run of
-commit 47001b2), took 82.8 minutes on eight cores
-and 494 CPU-minutes (user 29,459 s, sys 156 s), against the 180 CPU-minute ceiling that the
-architecture sets. The paired IIP2 bench alone needed about 25 CPU-minutes a point and 210 for its nine
-points with 100 ns pairs (CI of 61aa8d1, 427 CPU-minutes in all), and its pairs now take 130 ns, so the
-ceiling is out of reach while the row is read from whole-IP pairs (`doc/notes/bench-cpu-budget.md`).
-Its verdict was SIGNOFF OPEN: every row that failed is listed in `signoff/pending`.
+The planted faults each failed their row in the same CI run. The exchanged bridge resistors and the
+exchanged Q quartet inputs rerun the `phase` bench at tt and fail the quadrature row (65.9 and -89.2
+degrees), and the inverted ATEST channel select fails `atest_readback_tt` (ATEST gain -0.04 and -0.01, two
+failed checks).
+The whole `signoff run signoff/hmix.toml`, faults included, took 40.0 minutes on eight cores and 257
+CPU-minutes (user 15,336 s, sys 73 s), within the architecture's ceiling of 360 and over its aim of 240. The
+`iip2` bench took 127 CPU-minutes of its budget of 110 and `atest` 24.6 of 20, so the CPU budget stays
+listed with the table of every bench (`doc/notes/bench-cpu-budget.md`). A machine with two cores would need
+about two hours for the same run. The verdict was SIGNOFF OPEN: every row that failed is listed in
+`signoff/pending`.
 
 ## Getting started
 
@@ -125,12 +144,13 @@ Build the sequencer image and run the whole mixer at typical:
 
     make typ
 
-It runs the `top`, `phase` and `iip2` benches at tt at once, echoes each bench's progress with the minutes
-since the start, and ends with a summary of gain, IIP3, I/Q phase and gain error, the trim codes and IIP2
-after and before trim on mismatch sample 1. On commit 61aa8d1 it took 12.4 minutes and 36 CPU-minutes on
-eight cores, shared with the last minutes of a CI run, most of it the 1.05 us transient of `top`, and
-printed the figures of the CI run's tt point and sample 1. It was not timed again after the IIP2 pairs
-grew from 100 to 130 ns.
+It runs the `top`, `phase` and `iip2` benches at tt at once through `signoff sim`, on the extracted slices,
+prints each bench's figures as it ends and, every minute, how many ngspice run logs each bench has written, and
+ends with a summary of gain, IIP3, I/Q phase and gain error, the trim codes and IIP2 after and before trim on
+mismatch sample 1. The `iip2` bench runs samples 1 and 2, because `signoff sim` takes no fewer than two, and
+the summary reads sample 1 from its own log. On the working tree of commit fc91600, alone on eight cores, it
+took 11.5 minutes and 36 CPU-minutes, most of it the 1.05 us transient of `top`, and printed the figures of
+the CI run's tt point and sample 1 (gain 8.68 / 8.71 dB, codes 3 / 4, IIP2 66.5 / 65.3 dBm after trim).
 
 Run the tests and the whole sign-off, as CI does:
 
@@ -140,7 +160,8 @@ Run the tests and the whole sign-off, as CI does:
 `make crossings` runs the shortest bench of each block at the four crossings of supply, temperature and
 process that sign-off leaves out (`doc/notes/crossings.md`).
 `make trim SEED=7` steps both trim codes through all eight values on one mismatch sample at 27 C and 2.5 V and
-prints the IM2 shift and IIP2 at each code with the chosen code. `make core` draws the slice of one core and
+prints the IM2 shift and IIP2 at each code with the chosen code. It runs outside sign-off, on the schematic
+slices. `make core` draws the slice of one core and
 its trim DAC with `layout/mixslice.py` and runs its own sign-off, `signoff run signoff/core.toml` (DRC, LVS,
 capacitance extraction and the trim reach row). `make model` and `make testmode` stop with a message,
 because the behavioural model and the sequencer's own testbench are not built yet.
@@ -149,7 +170,7 @@ because the behavioural model and the sequencer's own testbench are not built ye
 
 | Tool | Used for |
 |---|---|
-| ngspice 45 with the XSPICE code models and `ivlng` | every bench, with the sequencer in Icarus through `d_cosim` |
+| ngspice 45 with the XSPICE code models and `ivlng` | every bench, with the sequencer in Icarus through `d_cosim`, every transient on the KLU solver |
 | Icarus Verilog 13 | the sequencer image for `d_cosim` |
 | IHP SG13G2 PDK under `$PDK_ROOT` | device models, the `sg13g2_stdcell` netlists and the SG13_dev PCells |
 | KLayout 0.30 | the layout script of the drawn slice, run with `klayout -zz` |
