@@ -178,10 +178,7 @@ def compare(levels, codes=CODES, gain_window=GAIN_WINDOW, min_step=MIN_STEP):
 
 def bench(folder, corner="tt", seed=None):
     folder = pathlib.Path(folder)
-    known = spice.corners()
-    if corner not in known and not os.environ.get("SIGNOFF_HEADER"):
-        raise ValueError(f"unknown corner {corner!r}, the known corners are {', '.join(known)}")
-    vddl = float(os.environ.get("SIGNOFF_VDDL") or known[corner]["params"]["vddl"])
+    vddl = float(os.environ.get("SIGNOFF_VDDL") or spice.corners()[corner]["params"]["vddl"])
     plan = schedule()
     print(f"atest: {len(plan.readings)} readings over {plan.stop * 1e9:.0f} ns, codes {CODES[0]} and {CODES[1]}",
           flush=True)

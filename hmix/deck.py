@@ -123,6 +123,11 @@ def run_command(name, bench):
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR") or spice.ROOT / "build" / name)
     corner = os.environ.get("SIGNOFF_CORNER", sys.argv[1] if len(sys.argv) > 1 else "tt")
     seed = int(os.environ["SIGNOFF_SEED"]) if os.environ.get("SIGNOFF_SEED") else None
+
+    # Refuse a corner that the limits do not define, unless sign-off hands over its own header
+    known = spice.corners()
+    if corner not in known and not os.environ.get("SIGNOFF_HEADER"):
+        sys.exit(f"{name}: unknown corner {corner!r}, the known corners are {', '.join(known)}")
     try:
         bench(folder, corner, seed)
     except (RuntimeError, ValueError, KeyError) as error:

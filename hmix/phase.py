@@ -1,6 +1,5 @@
 """I/Q phase error and gain mismatch across the band, one ngspice run a frequency."""
 
-import os
 import pathlib
 import resource
 
@@ -13,13 +12,6 @@ BANDS = (2.40e9, 2.44e9, 2.48e9)
 SETTLE = 20e-9
 WINDOW = 100e-9
 STEP = 25e-12
-
-
-def check_corner(corner):
-    """Refuse a corner that the limits do not define, unless sign-off hands over its own header."""
-    known = spice.corners()
-    if corner not in known and not os.environ.get("SIGNOFF_HEADER"):
-        raise ValueError(f"unknown corner {corner!r}, the known corners are {', '.join(known)}")
 
 
 def channel_fits(time, columns, start=SETTLE, stop=SETTLE + WINDOW):
@@ -67,7 +59,6 @@ def run(folder, rf_hz, corner="tt", seed=None):
 
 
 def bench(folder, corner="tt", seed=None):
-    check_corner(corner)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     balances, points = [], 0
     for rf_hz in BANDS:

@@ -1,7 +1,5 @@
 """ATEST read-back and start-up bench tests"""
 
-import sys
-
 import numpy as np
 import pytest
 
@@ -162,18 +160,6 @@ def test_window_outside_waveform_is_refused():
     reading = atest.Reading("i", 0, "low", 5e-9, 25e-9)
     with pytest.raises(ValueError, match="outside"):
         atest.window_means(time, {"v(atest)": np.ones_like(time)}, [reading])
-
-
-def test_unknown_corner_names_the_known_ones(monkeypatch, tmp_path):
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_CORNER", "SIGNOFF_SEED", "SIGNOFF_VDDL"):
-        monkeypatch.delenv(name, raising=False)
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setattr(sys, "argv", ["atest", "nokit"])
-    with pytest.raises(SystemExit) as stop:
-        atest.main()
-    message = str(stop.value.code)
-    assert "unknown corner 'nokit'" in message
-    assert "tt, ss_cold, ff_hot" in message
 
 
 # Start-up bench

@@ -6,7 +6,7 @@ import sys
 import numpy as np
 import pytest
 
-from hmix import phase
+from hmix import atest, phase
 
 TIME = np.arange(0, 140e-9, 20e-12)
 
@@ -101,13 +101,14 @@ def test_no_band_is_refused():
 
 # Unknown corner
 
-def test_unknown_corner_names_the_known_ones(monkeypatch, tmp_path):
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_CORNER", "SIGNOFF_SEED"):
+@pytest.mark.parametrize("bench", [phase, atest])
+def test_unknown_corner_names_the_known_ones(monkeypatch, tmp_path, bench):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_CORNER", "SIGNOFF_SEED", "SIGNOFF_VDDL"):
         monkeypatch.delenv(name, raising=False)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setattr(sys, "argv", ["phase", "nokit"])
+    monkeypatch.setattr(sys, "argv", [bench.__name__, "nokit"])
     with pytest.raises(SystemExit) as stop:
-        phase.main()
+        bench.main()
     message = str(stop.value.code)
     assert "unknown corner 'nokit'" in message
     assert "tt, ss_cold, ff_hot" in message

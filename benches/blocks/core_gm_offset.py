@@ -137,6 +137,24 @@ def summary(nulls):
     return inside, mean, sigma
 
 
+def print_nulls(seeds, measure):
+    """Print the imbalances and the null of each seed, then the null's spread; measure(seed) runs one seed."""
+    print(f"{'seed':>4} {'Gm code 0 (%)':>14} {'Gm code 4 (%)':>14} {'Gm code 7 (%)':>14} "
+          f"{'tail code 4 (%)':>16} {'null (%)':>9}", flush=True)
+    nulls = []
+    for seed in seeds:
+        found = measure(seed)
+        null = null_percent(found[0][0], found[7][0])
+        nulls.append(null)
+        print(f"{seed:>4} {found[0][0]:14.3f} {found[4][0]:14.3f} {found[7][0]:14.3f} "
+              f"{found[4][1]:16.3f} {null:9.2f}", flush=True)
+    inside, mean, sigma = summary(nulls)
+    print(f"null_inside = {inside}")
+    print(f"null_count = {len(nulls)}")
+    print(f"null_mean_percent = {mean:.3f}")
+    print(f"null_sigma_percent = {sigma:.3f}")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--seeds", type=int, default=30)
@@ -148,20 +166,8 @@ def main():
     try:
         lo_cm = lo_common_mode(folder, arguments.corner)
         print(f"lo_cm = {lo_cm:.4f}", flush=True)
-        print(f"{'seed':>4} {'Gm code 0 (%)':>14} {'Gm code 4 (%)':>14} {'Gm code 7 (%)':>14} "
-              f"{'tail code 4 (%)':>16} {'null (%)':>9}", flush=True)
-        nulls = []
-        for seed in range(arguments.first, arguments.first + arguments.seeds):
-            found = measure_seed(folder, arguments.corner, seed, lo_cm)
-            null = null_percent(found[0][0], found[7][0])
-            nulls.append(null)
-            print(f"{seed:>4} {found[0][0]:14.3f} {found[4][0]:14.3f} {found[7][0]:14.3f} "
-                  f"{found[4][1]:16.3f} {null:9.2f}", flush=True)
-        inside, mean, sigma = summary(nulls)
-        print(f"null_inside = {inside}")
-        print(f"null_count = {len(nulls)}")
-        print(f"null_mean_percent = {mean:.3f}")
-        print(f"null_sigma_percent = {sigma:.3f}")
+        seeds = range(arguments.first, arguments.first + arguments.seeds)
+        print_nulls(seeds, lambda seed: measure_seed(folder, arguments.corner, seed, lo_cm))
     except (RuntimeError, ValueError) as error:
         sys.exit(f"core_gm_offset: {error}")
 

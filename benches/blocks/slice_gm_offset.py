@@ -9,7 +9,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
-from core_gm_offset import CODES, imbalances, lo_common_mode, null_percent, summary  # noqa: E402
+from core_gm_offset import CODES, imbalances, lo_common_mode, print_nulls  # noqa: E402
 from hmix import netlist, spice  # noqa: E402
 
 TOP_LINE = "xs vcc 0 vddl ibc ibd rfp rfn lo lo lo lo d2 d1 d0 outp outn mixslice"
@@ -147,20 +147,8 @@ def main():
 
         lo_cm = lo_common_mode(folder, arguments.corner)
         print(f"lo_cm = {lo_cm:.4f}", flush=True)
-        print(f"{'seed':>4} {'Gm code 0 (%)':>14} {'Gm code 4 (%)':>14} {'Gm code 7 (%)':>14} "
-              f"{'tail code 4 (%)':>16} {'null (%)':>9}", flush=True)
-        nulls = []
-        for seed in range(arguments.first, arguments.first + arguments.seeds):
-            result = measure_seed(folder, arguments.corner, seed, text, chosen, lo_cm)
-            null = null_percent(result[0][0], result[7][0])
-            nulls.append(null)
-            print(f"{seed:>4} {result[0][0]:14.3f} {result[4][0]:14.3f} {result[7][0]:14.3f} "
-                  f"{result[4][1]:16.3f} {null:9.2f}", flush=True)
-        inside, mean, sigma = summary(nulls)
-        print(f"null_inside = {inside}")
-        print(f"null_count = {len(nulls)}")
-        print(f"null_mean_percent = {mean:.3f}")
-        print(f"null_sigma_percent = {sigma:.3f}")
+        seeds = range(arguments.first, arguments.first + arguments.seeds)
+        print_nulls(seeds, lambda seed: measure_seed(folder, arguments.corner, seed, text, chosen, lo_cm))
     except (RuntimeError, ValueError) as error:
         sys.exit(f"slice_gm_offset: {error}")
 

@@ -40,7 +40,7 @@ The runs are in `/tmp/stresstop/gm_sch100k` and `/tmp/stresstop/gm_ext100k` (tt,
 
 ## Operating point at 0 V
 
-Each run ramps the supply from 0 V, and the operating point at 0 V does not always converge. With the kit mismatch models on KLU it failed on schematic seed 99 at ngspice's default gmin factor, and with a gmin factor of 3 on seeds 3 and 5 as well. Sparse with a gmin factor of 3 failed on schematic seed 49 and extracted seed 16. The script therefore sets the default gmin factor for its own deck and repeats a failed seed on Sparse, saying so in its output. Both solvers reach the same DC point once converged. In the runs above only schematic seed 99 was repeated.
+Each run ramps the supply from 0 V, and the operating point at 0 V does not always converge. With the kit mismatch models on KLU it failed on schematic seed 99 at ngspice's default gmin factor, and with a gmin factor of 3 on seeds 3 and 5 as well. Sparse with a gmin factor of 3 failed on schematic seed 49 and extracted seed 16. The script therefore sets the default gmin factor for its own deck and repeats a failed seed on Sparse, saying so in its output. Both solvers reach the same DC point once converged. In the runs above only schematic seed 99 was repeated. The older `core_gm_offset.py` has no such retry and takes the sign-off options (KLU with a gmin factor of 3), so it stops on schematic seeds 3 and 5. `slice_gm_offset.py` reproduces its figures on the schematic and serves both netlists, and the two share the reading of the imbalances and the printing of the nulls.
 
 ## Stress bench on the extracted names
 
