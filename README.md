@@ -134,8 +134,9 @@ failed checks).
 The whole `signoff run signoff/hmix.toml`, faults included, took 40.0 minutes on eight cores and 257
 CPU-minutes (user 15,336 s, sys 73 s), within the architecture's ceiling of 360 and over its aim of 240. The
 `iip2` bench took 127 CPU-minutes of its budget of 110 and `atest` 24.6 of 20, so the CPU budget stays
-listed with the table of every bench (`doc/notes/bench-cpu-budget.md`). A machine with two cores would need
-about two hours for the same run. The verdict was SIGNOFF OPEN: every row that failed is listed in
+listed with the table of every bench (`doc/notes/bench-cpu-budget.md`). A second `.ci/run` on a clean clone of commit
+177a639, whose changes after fc91600 touch no bench figure, gave the same table in 38.4 minutes and 247
+CPU-minutes. A machine with two cores would need about two hours for the same run. The verdict was SIGNOFF OPEN: every row that failed is listed in
 `signoff/pending`.
 
 ## Getting started

@@ -113,3 +113,6 @@ placed code at every process (review R21) adds 2 a point there, about 19 CPU-min
 puts the bench over its 110. The `atest` bench is over because its readings end 30 ns after a SIDE edge, and
 20 ns dropped the ATEST gain from about 0.82 to 0.71. The whole run is within the ceiling and 17 CPU-minutes
 over the aim. A machine with two cores would need about two hours for it, which is CI's whole limit.
+
+A second `.ci/run` on a clean clone of commit 177a639 gave the same figures table and took 38.4 minutes and
+247 CPU-minutes (user 14,777 s, sys 70 s), so the CPU time of one run varies by a few percent with the machine.
