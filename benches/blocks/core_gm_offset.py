@@ -36,20 +36,17 @@ def collector_sum(names):
     return " + ".join(f"@q.xcore.{name}.qnpn13g2[ic]" for name in names)
 
 
+def sources(lo_cm):
+    """Supplies, bias currents, the quiet LO at lo_cm, the RF terminations and the code pins of one slice."""
+    return ["vvcc vcc 0 {vdd}", "vvddl vddl 0 {vddl}", "iibc vcc ibc 20u", "iibd vcc ibd 20u",
+            f"vlo lo 0 {lo_cm:.6f}", "rrfp rfp 0 50", "rrfn rfn 0 50", "vd2 d2 0 0", "vd1 d1 0 0", "vd0 d0 0 0"]
+
+
 def core_deck(lo_cm, vdd, vddl):
     """One core and its DAC at DC, every LO line at lo_cm, stepped through CODES."""
     lines = [
         "* Gm offset of one core",
-        "vvcc vcc 0 {vdd}",
-        "vvddl vddl 0 {vddl}",
-        "iibc vcc ibc 20u",
-        "iibd vcc ibd 20u",
-        f"vlo lo 0 {lo_cm:.6f}",
-        "rrfp rfp 0 50",
-        "rrfn rfn 0 50",
-        "vd2 d2 0 0",
-        "vd1 d1 0 0",
-        "vd0 d0 0 0",
+        *sources(lo_cm),
         "xcore vcc 0 ibc rfp rfn lo lo lo lo ta tb outp outn mixcore",
         "xdac vcc 0 vddl ibd d2 d1 d0 ta tb trimdac",
         "rload outp outn 10k",

@@ -9,7 +9,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
-from core_gm_offset import CODES, imbalances, lo_common_mode, print_nulls  # noqa: E402
+from core_gm_offset import CODES, imbalances, lo_common_mode, print_nulls, sources  # noqa: E402
 from hmix import netlist, spice  # noqa: E402
 
 TOP_LINE = "xs vcc 0 vddl ibc ibd rfp rfn lo lo lo lo d2 d1 d0 outp outn mixslice"
@@ -72,16 +72,7 @@ def deck(text, chosen, lo_cm, vdd, vddl, solver=""):
     lines = [
         "* Gm offset of one slice",
         text,
-        "vvcc vcc 0 {vdd}",
-        "vvddl vddl 0 {vddl}",
-        "iibc vcc ibc 20u",
-        "iibd vcc ibd 20u",
-        f"vlo lo 0 {lo_cm:.6f}",
-        "rrfp rfp 0 50",
-        "rrfn rfn 0 50",
-        "vd2 d2 0 0",
-        "vd1 d1 0 0",
-        "vd0 d0 0 0",
+        *sources(lo_cm),
         TOP_LINE,
         "rload outp outn 10k",
         # Step gmin by ngspice's default factor, with which every seed from 1 to 98 converged on KLU
