@@ -205,8 +205,8 @@ until that run exists.
        takes a 25 ps largest step and 20 ns of settling, and ``atest`` reads each code once in a shorter
        schedule on the trapezoidal rule.
      - The table of runs and CPU-seconds of one whole ``signoff run`` in ``doc/notes/bench-cpu-budget.md``:
-       257 CPU-minutes in the CI run of commit fc91600, within the ceiling and over the aim, with ``iip2`` (127)
-       and ``atest`` (24.6) over their budgets. Listed in ``signoff/pending``.
+       247 CPU-minutes in the CI run of commit 177a639 (257 in that of fc91600), within the ceiling and over
+       the aim, with ``iip2`` (122) and ``atest`` (23.3) over their budgets. Listed in ``signoff/pending``.
    * - R23
      - If the simulated extraction merged parallel instances or lost their mismatch, the Gm offset would return
        to 7.7 mV or every sample would be the nominal die, and LVS would still match.

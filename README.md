@@ -131,12 +131,13 @@ The planted faults each failed their row in the same CI run. The exchanged bridg
 exchanged Q quartet inputs rerun the `phase` bench at tt and fail the quadrature row (65.9 and -89.2
 degrees), and the inverted ATEST channel select fails `atest_readback_tt` (ATEST gain -0.04 and -0.01, two
 failed checks).
-The whole `signoff run signoff/hmix.toml`, faults included, took 40.0 minutes on eight cores and 257
-CPU-minutes (user 15,336 s, sys 73 s), within the architecture's ceiling of 360 and over its aim of 240. The
-`iip2` bench took 127 CPU-minutes of its budget of 110 and `atest` 24.6 of 20, so the CPU budget stays
-listed with the table of every bench (`doc/notes/bench-cpu-budget.md`). A second `.ci/run` on a clean clone of commit
-177a639, whose changes after fc91600 touch no bench figure, gave the same table in 38.4 minutes and 247
-CPU-minutes. A machine with two cores would need about two hours for the same run. The verdict was SIGNOFF OPEN: every row that failed is listed in
+The last whole `signoff run signoff/hmix.toml`, faults included, was the one of `.ci/run` on a clean clone of
+commit 177a639 (2026-12-23), whose changes after fc91600 touch no bench figure and which gave the same table.
+It took 38.4 minutes on eight cores and 247 CPU-minutes (user 14,777 s, sys 70 s), within the architecture's
+ceiling of 360 and 7 over its aim of 240; the run of fc91600 took 40.0 minutes and 257 CPU-minutes. The `iip2`
+bench took 122 CPU-minutes of its budget of 110 and `atest` 23.3 of 20, so the CPU budget stays listed with
+the table of every bench (`doc/notes/bench-cpu-budget.md`). A machine with two cores would need about two
+hours for the same run. The verdict was SIGNOFF OPEN: every row that failed is listed in
 `signoff/pending`.
 
 ## Getting started

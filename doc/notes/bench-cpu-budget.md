@@ -95,16 +95,16 @@ table below adds them up from `build/signoff/hmix`. The `top` deck's own figure 
 which follows the wall clock on a loaded machine (1,061 to 1,275 s a run here), so its row is the run's total
 less every other bench, and it includes the three `noise` runs and the sign-off's own work.
 
-| Bench | Runs in the sign-off | ngspice runs | CPU-seconds | CPU-minutes | Budget |
+| Bench | Runs in the sign-off | ngspice runs | CPU-minutes, fc91600 | CPU-minutes, 177a639 | Budget |
 |---|---|---|---|---|---|
-| `iip2` | 9 points | 72 | 7,619 | 127.0 | 110 |
-| `phase` | 12, and 2 fault reruns at tt | 42 | 2,776 | 46.3 | 50 |
-| `top` (with `noise` and overhead, by difference) | 3 (and 3) | 6 | about 2,190 | about 36.5 | 35 |
-| `atest` | 3, and 1 fault rerun | 4 | 1,477 | 24.6 | 20 |
-| `stress` | 3 | 6 | 983 | 16.4 | |
-| `startup` | 3 | 6 | 365 | 6.1 | |
-| `stress`, `startup` and `noise` together | | | about 1,360 | about 22.6 | 25 |
-| Whole run | | | 15,409 | 256.8 | 240 aim, 360 ceiling |
+| `iip2` | 9 points | 72 | 127.0 | 122.3 | 110 |
+| `phase` | 12, and 2 fault reruns at tt | 42 | 46.3 | 44.9 | 50 |
+| `top` (with `noise` and overhead, by difference) | 3 (and 3) | 6 | about 36.5 | about 34.6 | 35 |
+| `atest` | 3, and 1 fault rerun | 4 | 24.6 | 23.3 | 20 |
+| `stress` | 3 | 6 | 16.4 | 16.2 | |
+| `startup` | 3 | 6 | 6.1 | 6.1 | |
+| `stress`, `startup` and `noise` together | | | about 22.6 | about 22.4 | 25 |
+| Whole run | | | 256.8 | 247.4 | 240 aim, 360 ceiling |
 
 The `iip2` points took 402 to 1,370 CPU-seconds: 4 runs at tt and 8 at ss_cold and ff_hot on samples 2 and 3,
 8 at tt and 12 at the other corners on sample 1 with the floor and slope, and 2 more on ff_hot sample 3,
@@ -114,5 +114,6 @@ puts the bench over its 110. The `atest` bench is over because its readings end 
 20 ns dropped the ATEST gain from about 0.82 to 0.71. The whole run is within the ceiling and 17 CPU-minutes
 over the aim. A machine with two cores would need about two hours for it, which is CI's whole limit.
 
-A second `.ci/run` on a clean clone of commit 177a639 gave the same figures table and took 38.4 minutes and
-247 CPU-minutes (user 14,777 s, sys 70 s), so the CPU time of one run varies by a few percent with the machine.
+The second column is a later `.ci/run` on a clean clone of commit 177a639, whose changes touch no bench
+figure. It gave the same table of figures and took 38.4 minutes and 247 CPU-minutes (user 14,777 s, sys
+70 s), so the CPU time of one run varies by a few percent with the machine.
