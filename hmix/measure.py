@@ -121,6 +121,21 @@ def tone_fit(t, y, freqs):
     return ToneFit(offset, amplitudes, phases)
 
 
+def window_fit(t, y, freqs, start, stop):
+    """tone_fit on the waveform's own points from start to stop, for tones too fast to resample.
+
+    Linear interpolation onto a finer grid takes 0.8% off a 2.44 GHz tone sampled every 20 ps.
+    """
+    t = np.asarray(t, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if t.shape != y.shape or t.ndim != 1:
+        raise ValueError("window_fit needs two arrays of equal length")
+    if not (t.size and start >= t[0] and stop <= t[-1] and stop > start):
+        raise ValueError(f"window_fit: window {start:g} to {stop:g} outside the waveform")
+    inside = (t >= start) & (t <= stop)
+    return tone_fit(t[inside], y[inside], freqs)
+
+
 def dbm_from_emf(v_emf_peak, r_source=100.0):
     """Available power in dBm of a source with peak emf v_emf_peak and total resistance r_source."""
     if not v_emf_peak > 0 or not r_source > 0:

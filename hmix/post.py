@@ -33,8 +33,7 @@ def top(place, rf_dbm=-30.0, rf_tones=(2.441e9, 2.442e9)):
     start, stop = WINDOW
 
     # Fit the RF at the pins
-    grid, rf = measure.resample(time, columns["rf_in"], 5e-12, start, stop)
-    _, rf_amplitudes, _ = measure.tone_fit(grid, rf, list(rf_tones))
+    _, rf_amplitudes, _ = measure.window_fit(time, columns["rf_in"], list(rf_tones), start, stop)
     rf_pins = rf_amplitudes[0]
     print(f"rf_pins_mv = {rf_pins * 1e3:.6g}")
 

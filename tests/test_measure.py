@@ -252,3 +252,18 @@ def test_paired_shift_takes_breakpoints_a_few_femtoseconds_apart():
     other[16037] += 2e-15
     shift = measure.paired_shift(time, time * 0 + 5e-6, other, time * 0, 50e-9, 50e-9, 100e-9)
     assert shift == pytest.approx(5e-6)
+
+
+def test_window_fit_keeps_the_amplitude_of_a_fast_tone():
+    time = np.arange(0, 20e-9, 20e-12)
+    wave = 0.02 * np.cos(2 * np.pi * 2.441e9 * time + 0.4)
+    found = measure.window_fit(time, wave, [2.441e9], 2e-9, 18e-9)
+    assert found.amplitudes[0] == pytest.approx(0.02, rel=1e-6)
+    grid, resampled = measure.resample(time, wave, 5e-12, 2e-9, 18e-9)
+    assert measure.tone_fit(grid, resampled, [2.441e9]).amplitudes[0] < 0.0199
+
+
+def test_window_fit_refuses_window_outside_the_waveform():
+    time = np.arange(0, 20e-9, 20e-12)
+    with pytest.raises(ValueError):
+        measure.window_fit(time, np.zeros_like(time), [2.441e9], 2e-9, 30e-9)
