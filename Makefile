@@ -6,7 +6,7 @@ SEED ?= 7
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export TMPDIR ?= /tmp
 
-.PHONY: all rtl layout test unit signoff typ corners crossings trim core model testmode clean
+.PHONY: all rtl layout test unit signoff typ corners crossings trim core model records testmode flow tester clean
 
 all: rtl layout
 
@@ -55,9 +55,27 @@ core: layout
 	signoff run signoff/core.toml
 	@echo "make core: done, report in build/signoff/core/report.json"
 
-model testmode:
-	@echo "make $@: not built yet; it comes with the next step of the design (see signoff/pending)"
-	@exit 2
+# Behavioural model fitted from block runs at typical and compared with the transistors on the gain record
+model: rtl
+	signoff sim signoff/hmix.toml model --corner tt --out build/model
+	@echo "make model: fitted parameters, each with the block run it came from"
+	@grep '^model:' build/model/spec/model/tt/command.log
+
+# Long records on the model fitted by make model: linearity, trim search, two-tone IIP2 and the trim yield
+records:
+	$(PYTHON) -m hmix.records model --params build/model/spec/model/tt/parameters.json --dir build/records
+
+# Icarus testbench of the test sequencer, reset test included
+testmode:
+	$(PYTHON) -m hmix.seq
+
+# Kit's stock OpenROAD flow on the sequencer, slow and fast corners
+flow:
+	$(PYTHON) -m hmix.flow
+
+# Tester procedure through ATEST on the transistors at typical, one mismatch sample
+tester: rtl
+	$(PYTHON) -m hmix.tester
 
 clean:
 	rm -rf build
