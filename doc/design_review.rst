@@ -63,8 +63,9 @@ until that run exists.
      - high
      - RC low-pass and a follower on each of the four outputs, a 4:1 mux with a SIDE pin, and a tester
        procedure that takes the shift of P minus N.
-     - The ``testbuf`` block bench now; the tester procedure through ATEST with the sequencer follows with the
-       datasheet.
+     - The ``testbuf`` block bench, the ``atest`` bench at every corner, and one run of the tester procedure
+       through ATEST on the transistors at tt with the sequencer in ``d_cosim`` (``make tester``,
+       ``doc/notes/tester-procedure.md``). VCC and temperature were not stepped between its readings.
    * - R7
      - Two planted faults of the plan would not fail their rows (a wide tail reference lowers the current, and
        the 33.75 and 56.25 degree capacitors are equal).
@@ -72,7 +73,9 @@ until that run exists.
      - Plant the exchange of the 33.75 and 56.25 degree bridge resistors and the exchange of P2 and P4 at the Q
        quartet.
      - The faults check of ``signoff run``: ``tests/faults/bridge_resistors_swapped.patch`` and
-       ``tests/faults/q_quartet_p2_p4.patch`` each fail ``function_tt``.
+       ``tests/faults/q_quartet_p2_p4.patch`` each fail the quadrature row of ``phase`` at tt, and the bridge
+       fault also moves the model's fitted I/Q phase and fails ``model_quadrature_tt`` (65.5 deg in
+       ``signoff sim`` on a patched copy of the working tree of commit 977284c).
    * - R8
      - With VCC up and VDDL at 0 V the level shifter latches keep whatever the ramp left, so the test buffer
        can come up on and the DAC codes are undefined.
@@ -86,7 +89,9 @@ until that run exists.
      - A lost or extra strobe latches a code 2% away from the intended one without any check.
      - medium
      - The TCODE output shows the code under test, and the tester checks it before it latches.
-     - The ``seq`` bench in Icarus, in the next step.
+     - The ``seq`` bench in Icarus (``doc/notes/seq-bench.md``): a strobe inside the rising edge of TEST and
+       one extra strobe edge, each found through TCODE by the testbench's tester model, which still latches
+       the intended code; the planted fault ``tests/faults/seq_i_not_held.patch`` fails ``logic_bench``.
    * - R10
      - The quartet VCE peaks 30 to 40 mV under 1.5 V at 2.7 V, 85 C, rppd at -10% and two -20 dBm tones.
      - medium
