@@ -6,7 +6,7 @@ SEED ?= 7
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export TMPDIR ?= /tmp
 
-.PHONY: all rtl layout test unit signoff typ corners crossings trim core model records testmode flow tester clean
+.PHONY: all rtl layout test unit signoff typ corners crossings trim core model records twotone testmode flow tester clean
 
 all: rtl layout
 
@@ -64,6 +64,14 @@ model: rtl
 # Long records on the model fitted by make model: linearity, trim search, two-tone IIP2 and the trim yield
 records:
 	$(PYTHON) -m hmix.records model --params build/model/spec/model/tt/parameters.json --dir build/records
+
+# Two-tone IIP2 on the transistors at tt, sample 1 of make typ's iip2 run, at the codes given
+SAMPLE1 := build/typ/iip2/spec/iip2/tt_sample_1
+TWOTONE_CODES ?= 4,4
+twotone:
+	@test -f $(SAMPLE1)/header.spice || { echo "make twotone: run make typ first, for $(SAMPLE1)"; exit 2; }
+	SIGNOFF_HEADER=$(abspath $(SAMPLE1))/header.spice SIGNOFF_NETLIST=$(abspath $(SAMPLE1))/cells.spice \
+	  $(PYTHON) -m hmix.records transistor --codes $(TWOTONE_CODES) --dir build/records
 
 # Icarus testbench of the test sequencer, reset test included
 testmode:

@@ -80,7 +80,7 @@ def compile_model(folder):
     if shutil.which("openvaf") is None:
         raise RuntimeError("openvaf is not on the PATH")
     folder.mkdir(parents=True, exist_ok=True)
-    target = folder / "hmix_model.osdi"
+    target = folder.resolve() / "hmix_model.osdi"
     done = subprocess.run(["openvaf", str(SOURCE), "-o", str(target)], capture_output=True, text=True)
     if done.returncode != 0 or not target.exists():
         raise RuntimeError(f"openvaf failed on {SOURCE.name}: {(done.stdout + done.stderr)[-400:]}")

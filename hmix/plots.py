@@ -62,7 +62,7 @@ def plot_codes(records, path, transistor_points):
                   label=f"model of sample 1, {channel.upper()}")
     for channel, points in transistor_points.items():
         axis.plot([code for code, _ in points], [shift for _, shift in points], "k^", linestyle="none",
-                  label=f"transistors, sample 1, {channel.upper()}" if channel == "i" else None)
+                  label="transistors, sample 1, iip2 bench" if channel == "i" else None)
     axis.axhline(0, color="grey", linewidth=0.8)
     axis.set_xlabel("trim code")
     axis.set_ylabel("DC shift under -30 dBm at 2.46 GHz (uV)")

@@ -1,0 +1,188 @@
+# HMIX24: I/Q active balanced harmonic mixer, IHP SG13G2
+
+HMIX24 is hard IP for the 2.4 GHz direct-conversion receiver of a radio microcontroller. It converts RF from
+2.40 to 2.48 GHz to baseband I and Q with an LO at half the RF frequency. Each mixer core switches at twice the
+LO, so LO leakage into the RF port mixes to the LO frequency and its odd harmonics and never to DC. Quadrature
+comes from four 45 degree phases of the LO, taken from all-pass RC bridges whose I/Q difference is flat to
+first order against RC spread and frequency. A 3-bit trim per core, set once in production through the test
+pad, cancels the second-order distortion of the die, so the receiver needs no offset loop against LO
+self-mixing. The circuit follows T. Yamaji, H. Tanimoto and H. Kokatsu, "An I/Q Active Balanced Harmonic
+Mixer with IM2 Cancelers and a 45° Phase Shifter", paper SP 23.3.
+
+## Block diagram
+
+```
+          LOP/LON (100 ohm on-chip termination, AC-coupled)
+             |
+        [lophase]  emitter-follower buffer, four all-pass bridges, wRC = tan 11.25, 33.75, 56.25, 78.75 deg
+             |  P1 (-22.5)   P2 (-67.5)   P3 (-112.5)   P4 (-157.5), each differential
+        [limiter] x4   input emitter followers, soft-limiting degenerated pair; 1 and 2 sit 40 mV above 3 and 4
+             |  I pair = P1, P3          Q pair = P2, P4
+  RFP/RFN ---+--------------+----------------------+
+             |              |                      |
+        [mixslice I]   [mixslice Q]   degenerated Gm, split tails, two cross-coupled quartets, rppd loads,
+             |              |         3-bit offset-binary tail trim with level shifters from VDDL
+   BBIP/BBIN |              |  BBQP/BBQN
+             |   +--- CODEI[2:0], CODEQ[2:0] from [hmix_seq] (pins, or the sequencer in test mode)
+        [testbuf]  50 ns RC low-pass and source follower on each output, 4:1 mux to ATEST (test mode only)
+```
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| VCC | supply | analog supply, 2.5 V nominal |
+| VDDL | supply | logic rail for the code pins, level shifters and sequencer, 1.2 V nominal |
+| GND | ground | substrate and both rails' return |
+| IREF | input | 20 uA reference current sunk into the IP |
+| LOP, LON | input | LO, differential, 100 ohm source, terminated in 100 ohm on chip |
+| RFP, RFN | input | RF, differential, 100 ohm source, AC-coupled on chip |
+| BBIP, BBIN | output | I baseband |
+| BBQP, BBQN | output | Q baseband, lagging I by 90 degrees for RF above twice the LO |
+| CODEI[2:0], CODEQ[2:0] | input (VDDL) | IM2 trim codes outside test mode, offset binary |
+| TEST | input (VDDL) | test mode, active high; low resets the sequencer |
+| STROBE | input (VDDL) | tester strobe, rising edge, at most 50 MHz |
+| LATCH | input (VDDL) | sampled at STROBE; high holds the present code and moves to the next channel |
+| SIDE | input (VDDL) | in test mode, selects the positive (low) or negative (high) output of the channel on ATEST |
+| TCODE[2:0] | output (VDDL) | the code under test |
+| ATEST | analog output | test pad, high impedance outside test mode |
+
+## Operating conditions
+
+| Parameter | Minimum | Typical | Maximum | Unit |
+|---|---|---|---|---|
+| VCC | 2.3 | 2.5 | 2.7 | V |
+| VDDL | 1.08 | 1.2 | 1.32 | V |
+| Junction temperature | -40 | 27 | 85 | C |
+| LO frequency | 1.20 | 1.22 | 1.24 | GHz |
+| LO level, available from 100 ohm | -9 | -6 | -3 | dBm |
+| RF frequency | 2.40 | | 2.48 | GHz |
+| IREF | | 20 | | uA |
+| Baseband load, each pair | | 10 kohm parallel 2 pF | | |
+
+## Results
+
+Every transistor figure below comes from the whole IP at its pins with both mixer slices (each core with its
+trim DAC) drawn and extracted with their wiring capacitance. The LO phase network, the limiters, the test
+buffer and the top-level wiring are schematics with estimated wire loads. The corners are tt (tt, 2.5 V, 27 C),
+ss_cold (ss, 2.3 V, -40 C, passives and HBTs at their worst) and ff_hot (ff, 2.7 V, 85 C, at their best), and
+the mismatch rows use the fixed samples 1 to 3 at each corner. The figures were made by the sign-off run of
+the CI script `.ci/run` named in the README's results section (report `build/signoff/hmix/report.json`).
+
+| Figure | Specification | Worst | Where | Best | From |
+|---|---|---|---|---|---|
+| I minus Q phase at 1 MHz | 86 to 94 deg | 92.05 deg | ff_hot | 90.18 deg | extracted slices |
+| Conversion gain, 2.441 GHz to 1 MHz, I and Q | at least 6 dB | 7.15 dB | ff_hot | 10.09 dB | extracted slices |
+| IIP3, I and Q | at least -10 dBm | -3.73 dBm | ff_hot | -2.46 dBm | extracted slices |
+| IIP2 after trim, every sample | at least +35 dBm | 40.8 dBm | ff_hot sample 3 | 90.2 dBm | extracted slices |
+| IIP2 at code 4, before trim | printed | 31.1 dBm | ff_hot sample 3 | 65.4 dBm | extracted slices |
+| I/Q phase error, 2.40 to 2.48 GHz, with mismatch | at most 4 deg | 2.57 deg | ff_hot sample 3 | 0.33 deg | extracted slices |
+| I/Q gain mismatch, 2.40 to 2.48 GHz | at most 0.3 dB | 0.057 dB | ss_cold | 0.031 dB | extracted slices |
+| I/Q gain mismatch on each mismatch sample | printed (0.3 dB) | 0.52 dB | ss_cold sample 3 | 0.009 dB | extracted slices |
+| Supply current, both rails | at most 20 mA | 13.1 mA | tt | | extracted slices |
+| Highest HBT collector-emitter voltage | at most 1.5 V | 1.354 V | ss_cold | 1.175 V | extracted slices |
+| Start-up of the limiters' common-mode references | at most 20 mV | 0.103 mV | ss_cold | 0.007 mV | extracted slices |
+| ATEST read-back through the sequencer | no failed check | 0 failed, ATEST gain 0.80 to 0.84 | every corner | | extracted slices |
+| DSB noise figure, estimate from .noise | at most 15 dB | 6.00 dB | ss_cold | 5.64 dB | extracted slices |
+| Model against transistors, conversion gain | within 0.5 dB | 0.015 dB | tt | | model and extracted slices |
+| Sequencer testbench, failed checks and unknown outputs | none | 0 and 0 | | | Icarus |
+| Sequencer, worst setup and hold slack, slow and fast | at least 0 ns | 10.29 and 0.097 ns | | | stock OpenROAD flow |
+| Sequencer, routing violations | none | 0 | | | stock OpenROAD flow |
+
+The IIP2 figures come from the baseband DC shift under one -30 dBm tone at 2.46 GHz against a run without
+it, IIP2 = P_in + 20 log10(A_fund / (2 |dV_dc|)), with the code chosen at 27 C and 2.5 V for each sample and
+held at the corner. The noise figure is an estimate: ngspice has no periodic noise analysis, so `.noise` runs
+with the LO frozen in one switching state, scaled by the switching factor.
+
+![I/Q phase and gain balance across the band](img/iq_band.png)
+
+## Supply current
+
+The specification allots about 10 mA. The IP draws 13.1 mA at tt, inside the 20 mA row. The LO path takes the
+overrun: four soft limiters with input followers cannot run on 2.4 mA, and each limiter draws 1.19 to 1.24 mA
+instead of the planned 0.7 mA, most of it in the VBE multiplier that sets its load common mode.
+
+| Share | Current at tt | Allotment | Over or under |
+|---|---|---|---|
+| Core I, slice with its trim DAC | 3.24 mA | 3.0 mA | 0.24 mA over |
+| Core Q, slice with its trim DAC | 3.24 mA | 3.0 mA | 0.24 mA over |
+| LO path: buffer 1.52 mA, limiters 1.19, 1.19, 1.24 and 1.24 mA | 6.39 mA | 2.4 mA | 3.99 mA over |
+| Test buffer (off outside test mode), bias mirrors and IREF | 0.24 mA | 1.5 mA | 1.26 mA under |
+| Whole IP | 13.12 mA | about 10 mA | 3.2 mA over |
+
+## IM2 trim
+
+Each trim DAC steers three binary currents between the two tail references of its core, so code n gives one
+tail n units of 1% of its current and the other 7 - n units. Code 0 to 7 gives -7% to +7% in 2% steps, and
+IIP2 before trim is stated at code 4. Both quartets of a core carry a designed switching offset (the 0/180 LO
+lines sit about 40 mV above the 90/270 lines), through which the tail code moves the IM2 shift by a known step,
+about 6.6 to 8.0 uV a code at -30 dBm, positive on I and negative on Q, whose outputs are crossed.
+
+![IM2 shift against the trim code](img/im2_code.png)
+
+The same offset carries the tail imbalance to the untoned DC output. Without mismatch at tt the model gives
+the offsets below (fit of `make model`, with the code-4 level from its LO block run), and the `atest` bench
+measured the step from code 0 to code 7 on the transistors: -19.90 mV on I and +18.70 mV on Q at tt, -20.36
+and +19.50 mV at ss_cold, -19.31 and +18.44 mV at ff_hot. Mismatch adds a random part, about 7.6 mV rms at
+code 4 in a 30-seed record of one core.
+
+| Code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
+|---|---|---|---|---|---|---|---|---|
+| I offset, BBIP - BBIN (mV) | +9.3 | +6.6 | +3.9 | +1.2 | -1.4 | -4.1 | -6.8 | -9.5 |
+| Q offset, BBQP - BBQN (mV) | -8.7 | -6.2 | -3.7 | -1.2 | +1.4 | +3.9 | +6.4 | +8.9 |
+
+## Tester procedure
+
+The trim is set once per die at 27 C and 2.5 V through ATEST, with the sequencer in test mode. Apply the LO at
+-6 dBm and IREF, hold the code pins at 0, and load ATEST lightly (1 Mohm, 10 pF were simulated).
+
+1. Raise TEST. The sequencer enters STEP_I at code 0, connects the I channel to ATEST and opens the test
+   buffer. Wait about 150 ns before the first reading, because entering test mode injects a common-mode
+   transient into the 50 ns low-pass.
+2. At each code read ATEST with SIDE low and with SIDE high, each over whole 50 ns periods of the beat,
+   once without RF and once with one tone of -30 dBm at 2.46 GHz (20 MHz above twice the LO). The reading of the
+   code is the tone's shift of the difference, (SIDE low - SIDE high) with the tone minus the same without it.
+   Reading one side alone trims to the wrong code, because the tail sinks' output resistance moves the output
+   common mode by about as much as the differential IM2 at +35 dBm.
+3. Strobe (LATCH low) to the next code, wait about 110 ns, and read again, for all eight codes.
+4. Strobe on, with wrap, until TCODE shows the code with the smallest shift, check TCODE, and strobe once
+   more with LATCH high. The sequencer holds the I code and moves to STEP_Q at code 0 with Q on ATEST.
+5. Repeat steps 2 to 4 for Q. After the second latch the sequencer stays in DONE with both codes held.
+6. Keep TEST high in the application, or store the two codes and drive them on the code pins with TEST low.
+
+At +35 dBm the shift is about 23 uV on an 80 mV beat at the pins, and ATEST passes it with a gain of about 0.8,
+so each reading needs a resolution of about 1 uV. TCODE must be checked before every latch: a strobe lost at
+the rising edge of TEST, or one extra edge, would otherwise hold a code 2% away from the intended one.
+
+## Behavioural model
+
+`model/hmix_model.va` describes the IP at its pins in continuous time for long records: the RF
+transconductance with its cubic term, the 2LO switching of each channel at its fitted phase and gain, the IM2
+term with its offset and step per code, the DC output offset per code, and the output resistance and
+capacitance. Its parameters come from block runs on the extracted slices at the same corner (`make model`,
+`doc/notes/model.md`). It covers normal operation; test mode is not modelled.
+
+At tt it agrees with the transistors on the conversion gain within 0.06 dB, and runs the 1.05 us gain record
+about 200 times faster. It places the trim codes of mismatch sample 1 where the `iip2` bench placed them
+(3 and 4).
+
+![IM2 against tone level on the model](img/im2_level.png)
+
+![Gain and IIP3 against tone level on the model](img/linearity.png)
+
+## Layout
+
+![Drawn slice of one core and its trim DAC](img/mixslice.png)
+
+The drawn slice (one core and its trim DAC) measures 267.8 by 292.2 um and passes DRC, LVS and its own trim
+reach row in `signoff run signoff/core.toml`.
+
+## Limits of this release
+
+| Item | State |
+|---|---|
+| Trim budget | The code's reach covers about 2.1 sigma of the untrimmed spread where the architecture asks for 3 sigma, out of reach after three attempts. Every fixed sample meets +35 dBm after trim. |
+| I/Q gain balance with mismatch | 0.52 dB on sample 3 at ss_cold against 0.3 dB; the nominal gain mismatch row is met. |
+| Quartet collector-base forward bias | 0.45 V at ss_cold under -3 dBm LO and two -20 dBm tones, over the 0.35 V of the headroom budget; no row judges it. |
+| Test buffer turn-off | ATEST takes 0.027 to 0.035 uA 55 ns after test mode ends; the time the buffer takes to open is not measured. |
+| Sub-GHz variant | not designed yet |
