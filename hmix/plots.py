@@ -16,6 +16,14 @@ BAND = (2400, 2440, 2480)
 SIZE = (5.0, 3.4)
 
 
+def finish(figure, axes, path):
+    for axis in axes:
+        axis.grid(True, which="both", alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(path, dpi=100)
+    plt.close(figure)
+
+
 def phase_figures(folder):
     """{corner: {frequency: (phase, balance)}} from each nominal phase run's log."""
     found = {}
@@ -45,11 +53,7 @@ def plot_band(values, path, label):
     bottom.set_xlabel("RF (MHz)")
     top.legend(fontsize=8)
     top.set_title(label, fontsize=9)
-    for axis in (top, bottom):
-        axis.grid(True, alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(path, dpi=100)
-    plt.close(figure)
+    finish(figure, (top, bottom), path)
 
 
 def plot_codes(records, path, transistor_points):
@@ -67,10 +71,7 @@ def plot_codes(records, path, transistor_points):
     axis.set_xlabel("trim code")
     axis.set_ylabel("DC shift under -30 dBm at 2.46 GHz (uV)")
     axis.legend(fontsize=7)
-    axis.grid(True, alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(path, dpi=100)
-    plt.close(figure)
+    finish(figure, (axis,), path)
 
 
 def plot_levels(records, path):
@@ -85,10 +86,7 @@ def plot_levels(records, path):
     axis.set_xlabel("tone at 2.46 GHz (dBm available)")
     axis.set_ylabel("output amplitude (V)")
     axis.legend(fontsize=7)
-    axis.grid(True, which="both", alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(path, dpi=100)
-    plt.close(figure)
+    finish(figure, (axis,), path)
 
 
 def plot_linearity(records, path):
@@ -98,10 +96,7 @@ def plot_linearity(records, path):
     axis.plot(levels, [row[2] for row in records["linearity"]], marker="s", label="IIP3 (dBm)")
     axis.set_xlabel("each of two tones at 2.441 and 2.442 GHz (dBm available)")
     axis.legend(fontsize=8)
-    axis.grid(True, alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(path, dpi=100)
-    plt.close(figure)
+    finish(figure, (axis,), path)
 
 
 def main():

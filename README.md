@@ -36,8 +36,9 @@ Every figure below comes from the whole IP with both mixer slices (each core wit
 extracted with their wiring capacitance. The LO phase network, the limiters, the test buffer and the top-level
 wiring are still schematics with estimated wire loads, which is why `signoff` labels each row "on the
 schematic". Every transient runs on the KLU solver. The figures were made by the CI script `.ci/run` on a
-clean clone of commit fc91600 on 2026-12-23 (report in `build/signoff/hmix/report.json`, table in
-`build/signoff/hmix/spec/table.md`). The corners are tt (2.5 V, 27 C), ss_cold (ss, 2.3 V, -40 C, passives
+clean clone of commit 8d1b084 on 2026-12-23 (report in `build/signoff/hmix/report.json`, table in
+`build/signoff/hmix/spec/table.md`). The model rows compare the behavioural model with the transistors, and the
+logic rows come from the sequencer's Icarus testbench and from the kit's stock OpenROAD flow. The corners are tt (2.5 V, 27 C), ss_cold (ss, 2.3 V, -40 C, passives
 and HBTs at their worst) and ff_hot (ff, 2.7 V, 85 C, passives and HBTs at their best), and the mismatch
 rows use the fixed samples 1 to 3 at each corner. A seed draws other devices on the extracted netlist than on
 the schematic, so these samples are new dies against the results of earlier commits.
@@ -46,7 +47,7 @@ the schematic, so these samples are new dies against the results of earlier comm
 |---|---|---|---|---|---|
 | I minus Q phase at 1 MHz, whole IP at its pins | 86 to 94 deg | 92.05 deg | ff_hot | 90.18 deg | met |
 | I minus Q phase at 2.44 GHz, tt without mismatch (row of the circuit faults) | 86 to 94 deg | 90.22 deg | tt | | met |
-| Conversion gain, 2.441 GHz to 1 MHz, I and Q | at least 6 dB | 7.15 dB | ff_hot | 10.09 dB | met |
+| Conversion gain, 2.441 GHz to 1 MHz, I and Q | at least 6 dB | 7.09 dB | ff_hot | 10.03 dB | met |
 | IIP3, I and Q | at least -10 dBm | -3.73 dBm | ff_hot | -2.46 dBm | met |
 | IIP2 after trim, every sample | at least +35 dBm | 40.8 dBm | ff_hot sample 3 | 90.2 dBm | met |
 | IIP2 after trim (stretch) | at least +45 dBm | 40.8 dBm | ff_hot sample 3 | | printed, two points under |
@@ -60,11 +61,26 @@ the schematic, so these samples are new dies against the results of earlier comm
 | Start-up of the limiters' common-mode references | at most 20 mV | 0.103 mV | ss_cold | 0.007 mV | met |
 | ATEST read-back through the sequencer (own row) | no failed check | 0 failed, ATEST gain 0.80 to 0.84 | every corner | | met |
 | DSB noise figure, estimate from .noise (stretch) | at most 15 dB | 6.00 dB | ss_cold | 5.64 dB | met |
-| Model against transistors, conversion gain | within 0.5 dB | | | | model not built |
-| Sequencer bench, unknown outputs, setup and hold slack, routing | see the specification | | | | not built |
+| Model against transistors, conversion gain at tt | within 0.5 dB | 0.015 dB | tt | | met |
+| Model's I minus Q phase at tt, phases fitted from the LO block run (row of the bridge fault) | 86 to 94 deg | 89.95 deg | tt | | met |
+| Sequencer testbench: failed checks, unknown outputs after reset | none | 0, 0 | Icarus | | met |
+| Routed sequencer: worst setup and hold slack, slow and fast corners, 5% derate | at least 0 ns | 10.29 / 0.097 ns | stock flow | | met |
+| Routed sequencer: routing violations | none | 0 | stock flow | | met |
 
-The drawn wiring costs conversion gain: at ff_hot the extracted slices give 7.15 dB where the schematic
-slices gave 8.03 dB (CI run of 47001b2), which leaves 1.15 dB over the row.
+The drawn wiring costs conversion gain: at ff_hot the extracted slices give 7.09 dB where the schematic
+slices gave 8.03 dB (CI run of 47001b2), which leaves 1.09 dB over the row. The gain benches now fit the RF
+at the pins on the simulated points instead of a finer interpolated grid, which had read 0.06 to 0.07 dB too
+much gain (7.15 dB at ff_hot in the CI run of 177a639).
+
+At tt the behavioural model gives 8.663 and 8.680 dB of gain on I and Q where the transistors give 8.648 and
+8.676 dB on the same 1.05 us record, and ran it 217 times faster (`make model`, working tree of commit
+55b780f; the `model` bench in the CI run gave the same 0.015 dB). On the model the trim search of mismatch
+sample 1 chooses the codes that the `iip2` bench chose (3 and 4), the two-tone IIP2 before trim is 45.8 dBm on
+I against 46.3 dBm in a two-tone record on the transistors and 45.7 dBm from the `iip2` bench's single tone,
+and 96.0% of 1,000 drawn dies trim to +35 dBm and 86.1% to +45 dBm (`doc/notes/model-records.md`). The
+sequencer's testbench made 4,049 checks with no failure and no unknown output, and the routed sequencer has
+10.29 ns of setup and 0.097 ns of hold slack at its worst corner and no routing violation (11 flip-flops on a
+100 by 100 um die, flow 73 CPU-seconds).
 
 The `iip2` bench reads each figure from a toned run and an untoned run on one fixed 10 ps grid from t = 0,
 and readings at one code, corner and sample share the untoned run. The code lines hold their code from the
@@ -129,16 +145,19 @@ seeds 1 to 30 on both the extracted slice and the schematic, and by 1.63% agains
 
 The planted faults each failed their row in the same CI run. The exchanged bridge resistors and the
 exchanged Q quartet inputs rerun the `phase` bench at tt and fail the quadrature row (65.9 and -89.2
-degrees), and the inverted ATEST channel select fails `atest_readback_tt` (ATEST gain -0.04 and -0.01, two
-failed checks).
+degrees), the exchanged bridge resistors also move the model's fitted I/Q phase to 65.5 degrees and fail
+`model_quadrature_tt`, the inverted ATEST channel select fails `atest_readback_tt` (ATEST gain -0.04 and -0.01,
+two failed checks), and the I code left unheld in STEP_Q fails `logic_bench` (105 failed checks).
+
 The last whole `signoff run signoff/hmix.toml`, faults included, was the one of `.ci/run` on a clean clone of
-commit 177a639 (2026-12-23), whose changes after fc91600 touch no bench figure and which gave the same table.
-It took 38.4 minutes on eight cores and 247 CPU-minutes (user 14,777 s, sys 70 s), within the architecture's
-ceiling of 360 and 7 over its aim of 240; the run of fc91600 took 40.0 minutes and 257 CPU-minutes. The `iip2`
-bench took 122 CPU-minutes of its budget of 110 and `atest` 23.3 of 20, so the CPU budget stays listed with
-the table of every bench (`doc/notes/bench-cpu-budget.md`). A machine with two cores would need about two
-hours for the same run. The verdict was SIGNOFF OPEN: every row that failed is listed in
-`signoff/pending`.
+commit 8d1b084 (2026-12-23). Its verdict was SIGNOFF PASS, because every sign-off row is now met; the
+project's own open items stay in `signoff/pending`, which CI prints. It took 61.3 minutes and 322 CPU-minutes
+(user 19,223 s, sys 108 s) on eight cores that two ngspice runs of the tester procedure shared for the whole
+run, within the architecture's ceiling of 360 and over its aim of 240. The benches that did not change took 3
+to 32% more CPU than in the CI run of 177a639 (247 CPU-minutes alone), and the new benches took about 19
+(`model` 14.7, `modelphase` with its fault 2.5, `flow` 1.2, `seq` under 0.1), so a run alone would take
+about 266. The CPU budget stays listed with the table of every bench (`doc/notes/bench-cpu-budget.md`). A
+machine with two cores would need about two hours for the same run.
 
 ## Getting started
 
@@ -152,7 +171,9 @@ ends with a summary of gain, IIP3, I/Q phase and gain error, the trim codes and 
 mismatch sample 1. The `iip2` bench runs samples 1 and 2, because `signoff sim` takes no fewer than two, and
 the summary reads sample 1 from its own log. On the working tree of commit fc91600, alone on eight cores, it
 took 11.5 minutes and 36 CPU-minutes, most of it the 1.05 us transient of `top`, and printed the figures of
-the CI run's tt point and sample 1 (gain 8.68 / 8.71 dB, codes 3 / 4, IIP2 66.5 / 65.3 dBm after trim).
+the CI run's tt point and sample 1 (gain 8.68 / 8.71 dB, codes 3 / 4, IIP2 66.5 / 65.3 dBm after trim). The
+gain read there came before the RF at the pins was fitted on the simulated points; the CI run of 8d1b084
+reads 8.61 / 8.64 dB at tt.
 
 Run the tests and the whole sign-off, as CI does:
 
@@ -165,15 +186,30 @@ process that sign-off leaves out (`doc/notes/crossings.md`).
 prints the IM2 shift and IIP2 at each code with the chosen code. It runs outside sign-off, on the schematic
 slices. `make core` draws the slice of one core and
 its trim DAC with `layout/mixslice.py` and runs its own sign-off, `signoff run signoff/core.toml` (DRC, LVS,
-capacitance extraction and the trim reach row). `make model` and `make testmode` stop with a message,
-because the behavioural model and the sequencer's own testbench are not built yet.
+capacitance extraction and the trim reach row).
+
+`make model` fits the behavioural model `model/hmix_model.va` from block runs at tt on the extracted slices,
+compares it with the transistors on the gain record through `signoff sim`, and prints each parameter with the
+block run it came from (`doc/notes/model.md`). `make records` then runs the long records on that model: gain
+and IIP3 against tone level, the trim search at all eight codes of both channels, the two-tone IIP2 before and
+after trim, and the trim yield over 1,000 drawn dies (`doc/notes/model-records.md`).
+
+`make testmode` runs the sequencer's Icarus testbench, with the tester's procedure, a strobe lost at reset
+release, an extra strobe and the reset test (`doc/notes/seq-bench.md`). `make flow` runs the kit's stock
+OpenROAD flow on the sequencer with `flow/run.sh` and prints its worst slack and routing violations.
+`make tester` runs the tester's trim procedure once through ATEST on the transistors at tt, on mismatch sample
+1, with the sequencer in `d_cosim` (`doc/notes/tester-procedure.md`).
+
+The datasheet is `doc/datasheet.md`.
 
 ## Tools
 
 | Tool | Used for |
 |---|---|
 | ngspice 45 with the XSPICE code models and `ivlng` | every bench, with the sequencer in Icarus through `d_cosim`, every transient on the KLU solver |
-| Icarus Verilog 13 | the sequencer image for `d_cosim` |
+| Icarus Verilog 13 | the sequencer image for `d_cosim` and the sequencer's testbench |
+| OpenVAF | the behavioural model, compiled by the `model` bench into each run folder |
+| Yosys and OpenROAD, through the OpenROAD flow scripts in `$FLOW_HOME` | the stock flow on the sequencer |
 | IHP SG13G2 PDK under `$PDK_ROOT` | device models, the `sg13g2_stdcell` netlists and the SG13_dev PCells |
 | KLayout 0.30 | the layout script of the drawn slice, run with `klayout -zz` |
 | Python 3.11 with numpy, scipy and pytest | measurement code, command benches and tests (`.ci/run` installs scipy, matplotlib and pytest) |
@@ -208,9 +244,11 @@ that everything that failed is listed in `signoff/pending`, which CI prints, and
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit a block, the drawn slice `mixslice`, the top level `hmix_top` and its estimated wire loads |
 | `layout/` | the KLayout script that draws `mixslice`, and the one that draws its picture |
-| `rtl/` | the sequencer in SystemVerilog, its `d_cosim` wrapper and the netlist fragment that runs it in ngspice |
+| `rtl/` | the sequencer in SystemVerilog, its `d_cosim` wrapper, the netlist fragment that runs it in ngspice, and its testbench in `rtl/tb/` |
+| `model/` | the behavioural model in Verilog-A |
+| `flow/` | the stock flow's configuration, constraints and scripts for the sequencer |
 | `benches/` | the sign-off decks (`top`, `noise`), the slice's deck in `benches/core/` and the block benches in `benches/blocks/` |
-| `hmix/` | measurement code, the command benches (`phase`, `iip2`, `stress`, `atest`, `startup`), `make typ` (`typ`) and the IM2 budget (`budget`) |
+| `hmix/` | measurement code, the command benches (`phase`, `iip2`, `stress`, `atest`, `startup`, `model`, `seq`, `flow`), `make typ` (`typ`), the model records (`records`), the tester procedure (`tester`), the datasheet plots (`plots`) and the IM2 budget (`budget`) |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | unit tests of the measurement code, their cases, and the planted faults |
-| `doc/` | the design review table, the design notes and the picture of the drawn slice |
+| `doc/` | the datasheet, the design review table, the design notes and the datasheet's pictures |

@@ -66,13 +66,14 @@ Every transistor figure below comes from the whole IP at its pins with both mixe
 trim DAC) drawn and extracted with their wiring capacitance. The LO phase network, the limiters, the test
 buffer and the top-level wiring are schematics with estimated wire loads. The corners are tt (tt, 2.5 V, 27 C),
 ss_cold (ss, 2.3 V, -40 C, passives and HBTs at their worst) and ff_hot (ff, 2.7 V, 85 C, at their best), and
-the mismatch rows use the fixed samples 1 to 3 at each corner. The figures were made by the sign-off run of
-the CI script `.ci/run` named in the README's results section (report `build/signoff/hmix/report.json`).
+the mismatch rows use the fixed samples 1 to 3 at each corner. The figures were made by `signoff run
+signoff/hmix.toml` in the CI script `.ci/run` on a clean clone of commit 8d1b084 (report
+`build/signoff/hmix/report.json`), whose verdict was SIGNOFF PASS.
 
 | Figure | Specification | Worst | Where | Best | From |
 |---|---|---|---|---|---|
 | I minus Q phase at 1 MHz | 86 to 94 deg | 92.05 deg | ff_hot | 90.18 deg | extracted slices |
-| Conversion gain, 2.441 GHz to 1 MHz, I and Q | at least 6 dB | 7.15 dB | ff_hot | 10.09 dB | extracted slices |
+| Conversion gain, 2.441 GHz to 1 MHz, I and Q | at least 6 dB | 7.09 dB | ff_hot | 10.03 dB | extracted slices |
 | IIP3, I and Q | at least -10 dBm | -3.73 dBm | ff_hot | -2.46 dBm | extracted slices |
 | IIP2 after trim, every sample | at least +35 dBm | 40.8 dBm | ff_hot sample 3 | 90.2 dBm | extracted slices |
 | IIP2 at code 4, before trim | printed | 31.1 dBm | ff_hot sample 3 | 65.4 dBm | extracted slices |
@@ -95,6 +96,11 @@ held at the corner. The noise figure is an estimate: ngspice has no periodic noi
 with the LO frozen in one switching state, scaled by the switching factor.
 
 ![I/Q phase and gain balance across the band](img/iq_band.png)
+
+The plots in this datasheet are made by `python3 -m hmix.plots` from the phase bench's logs of that CI run and
+from `build/records/records.json` of `make records`; the transistor points of the IM2 plot are the `iip2`
+bench's readings of sample 1 at tt in `make typ` (codes 3, 4 and 7 on I, 4 and 0 on Q). The picture of the
+drawn slice is made by `layout/mixslice_png.py`.
 
 ## Supply current
 
@@ -162,9 +168,13 @@ term with its offset and step per code, the DC output offset per code, and the o
 capacitance. Its parameters come from block runs on the extracted slices at the same corner (`make model`,
 `doc/notes/model.md`). It covers normal operation; test mode is not modelled.
 
-At tt it agrees with the transistors on the conversion gain within 0.06 dB, and runs the 1.05 us gain record
-about 200 times faster. It places the trim codes of mismatch sample 1 where the `iip2` bench placed them
-(3 and 4).
+At tt it agrees with the transistors on the conversion gain within 0.015 dB (8.663 and 8.680 dB against 8.648
+and 8.676 dB on I and Q), and runs the 1.05 us gain record 217 times faster (`make model`, and the `model`
+bench of the same CI run). It places the trim codes of mismatch sample 1 where the `iip2` bench placed them
+(3 and 4). Its two-tone IIP2 of sample 1 before trim is 45.8 dBm on I, against 46.3 dBm in a two-tone record
+on the transistors and 45.7 dBm from the `iip2` bench's single tone. Over 1,000 drawn dies, 96.0% trim to
++35 dBm and 86.1% to +45 dBm, a figure that no row bounds (`doc/notes/model-records.md`). Its IIP3 at -30 dBm
+is -4.1 dBm, 0.4 to 0.9 dB under the transistors'.
 
 ![IM2 against tone level on the model](img/im2_level.png)
 

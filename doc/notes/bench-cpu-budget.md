@@ -117,3 +117,31 @@ over the aim. A machine with two cores would need about two hours for it, which 
 The second column is a later `.ci/run` on a clean clone of commit 177a639, whose changes touch no bench
 figure. It gave the same table of figures and took 38.4 minutes and 247 CPU-minutes (user 14,777 s, sys
 70 s), so the CPU time of one run varies by a few percent with the machine.
+
+## The model, logic and flow benches
+
+The step that built the model and the logic added four benches and two faults: `model` (block runs, fit and the
+1.05 us gain record on the transistors and on the model, at tt), `modelphase` (the LO block run and a model run,
+at tt, and once more for the bridge fault), `seq` (Icarus) and `flow` (the stock OpenROAD flow), with the
+logic fault rerunning `seq`. `.ci/run` on a clean clone of commit 8d1b084 gave SIGNOFF PASS in 61.3 minutes
+and 322 CPU-minutes (user 19,223 s, sys 108 s). Two ngspice runs of the tester procedure shared the eight cores
+for the whole run, and the benches that did not change took 3 to 32% more CPU than in the CI run of 177a639,
+so the figure is inflated by the sharing.
+
+| Bench | CPU-minutes, 177a639 | CPU-minutes, 8d1b084 (shared machine) | Budget |
+|---|---|---|---|
+| `iip2` | 122.3 | 158.2 | 110 |
+| `phase`, with 2 fault reruns | 44.9 | 52.2 | 50 |
+| `top` (with `noise` and overhead, by difference) | about 34.6 | about 45.7 | 35 |
+| `atest`, with 1 fault rerun | 23.3 | 24.5 | 20 |
+| `stress` | 16.2 | 16.9 | |
+| `startup` | 6.1 | 6.3 | |
+| `model` | | 14.7 | |
+| `modelphase`, with 1 fault rerun | | 2.5 | |
+| `flow` | | 1.2 | |
+| `seq`, with 1 fault rerun | | under 0.1 | |
+| Whole run | 247.4 | 322.2 | 240 aim, 360 ceiling |
+
+The new benches add about 19 CPU-minutes, so the same run alone would take about 266, within the ceiling and
+26 over the aim. The `model` bench spends 702 of its 1,039 CPU-seconds (`make model` alone) on the transistor
+half of the gain record, which must be 1 us long to hold a period of the 1 MHz tone.
