@@ -45,8 +45,8 @@ parameter with its run.
 | `slice_switch_i`, `slice_switch_q` | the same slice with its quartet bases driven by the fitted waveforms of the channel's two limiters and a -30 dBm tone at 2.45 GHz | ksw, the converted current at 10 MHz over what the switching equation predicts |
 | `input` | whole IP, AC at 2.441 GHz at its operating point | rin, cin |
 
-The fit at tt, from `signoff sim signoff/hmix.toml model --corner tt` on the working tree of commit 977284c
-with the model added (run folder outside the repository), gave:
+The fit at tt, from `make model` on the working tree of commit 55b780f (and the same in the `model` bench of
+the CI run of commit 8d1b084), gave:
 
 | Parameter | Value | Parameter | Value |
 |---|---|---|---|
@@ -72,7 +72,13 @@ read 0.33 dB low. The RF at the pins is fitted on the simulated points, because 
 finer grid takes 0.8% off a 2.44 GHz tone sampled every 20 ps, which read as +0.07 dB of gain in the `top`
 bench until it was changed in the same way.
 
-The row model_agreement holds the larger of the two channels' gain differences to 0.5 dB. The `modelphase`
+The row model_agreement holds the larger of the two channels' gain differences to 0.5 dB. In the CI run of
+commit 8d1b084 the transistors gave 8.648 and 8.676 dB on I and Q and the model 8.663 and 8.680 dB, an error of
+0.015 dB, and the model ran the record 217 times faster. The baseband waveforms of that run, read over 0.05 to
+1.05 us, agree in their DC level within 0.11 mV (-1.439 against -1.334 mV on I) and in their swing within
+0.6 mV of 154 mV, but the model's I output lags the transistors' by 8.7 deg at 1 MHz, because the model
+takes the Gm current from the pin voltage without the phase of the RF coupling and of the switching. The I
+minus Q phase agrees (89.95 against 90.18 deg), and no row judges the absolute phase. The `modelphase`
 bench runs the `lo` block run alone and the model with those phases, and prints the model's I minus Q phase,
 which the planted bridge fault moves (row model_quadrature_tt).
 
