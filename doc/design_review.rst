@@ -64,8 +64,10 @@ until that run exists.
      - RC low-pass and a follower on each of the four outputs, a 4:1 mux with a SIDE pin, and a tester
        procedure that takes the shift of P minus N.
      - The ``testbuf`` block bench, the ``atest`` bench at every corner, and one run of the tester procedure
-       through ATEST on the transistors at tt with the sequencer in ``d_cosim`` (``make tester``,
-       ``doc/notes/tester-procedure.md``). VCC and temperature were not stepped between its readings.
+       through ATEST on the transistors at tt, sample 1, with the sequencer in ``d_cosim`` (``make tester``,
+       ``doc/notes/tester-procedure.md``). Its I sweep chose code 4 where the search at the pins chose 3,
+       because the ATEST readings scatter by about a code step; listed in ``signoff/pending``. VCC and
+       temperature were not stepped between its readings.
    * - R7
      - Two planted faults of the plan would not fail their rows (a wide tail reference lowers the current, and
        the 33.75 and 56.25 degree capacitors are equal).

@@ -20,7 +20,10 @@ SEED = 1
 LEVEL = iip2.LEVEL
 TONE_HZ = iip2.TONE_HZ
 BEAT = iip2.BEAT
-GRID = iip2.GRIDS[CORNER]
+# The largest step sits just under the iip2 bench's 10 ps, inside its halving record (10 against 5 ps). On 10 ps the
+# sequencer's bridge delays (50, 100 and 10 ps) put an event within rounding of a grid point, and the step
+# that ngspice then took to reach it stopped both runs of a pair.
+GRID = 9.7e-12
 LOGIC_STEP = atest.STEP
 CODES = range(8)
 CHANNELS = ("i", "q")
@@ -32,14 +35,18 @@ WORKERS = 2
 TEST_RISE = atest.TEST_RISE
 EDGE = 1e-9
 EDGE_WIDTH = 0.18e-9
-STROBE_GAP = 10e-9
+STROBE_GAP = 5e-9
 STROBE_WIDTH = 10e-9
+STROBE_PERIOD = atest.STROBE_PERIOD
 TESTER_PINS = ("test", "strobe", "latch", "side")
 
-# Waits before a reading window, from the trial record in doc/notes/tester-procedure.md
-ENTRY_SETTLE = 450e-9
-CODE_SETTLE = 125e-9
-SIDE_SETTLE = 25e-9
+# Waits before a reading window, from the settling trial of the note "Tester IM2 trim procedure through ATEST".
+# A SIDE edge leaves a transient of tens of microvolts in the toned minus untoned ATEST level, which decays with
+# the low-pass, so each sweep changes SIDE once. 80 ns after a strobe that clears the lowest bit the readings are
+# still 4 to 13 uV off (section "Cause" of that note), so this wait is too short.
+ENTRY_SETTLE = 400e-9
+CODE_SETTLE = 80e-9
+SIDE_SETTLE = 350e-9
 CHECK_SETTLE = 5e-9
 CHECK_LENGTH = 5e-9
 
@@ -101,8 +108,10 @@ class Sequencer:
 class Schedule:
     """Tester pin waveforms and reading windows, built step by step from the entry into test mode."""
 
-    def __init__(self, pins=PINS, entry_settle=ENTRY_SETTLE, code_settle=CODE_SETTLE, side_settle=SIDE_SETTLE):
+    def __init__(self, pins=PINS, entry_settle=ENTRY_SETTLE, code_settle=CODE_SETTLE, side_settle=SIDE_SETTLE,
+                 strobe_gap=STROBE_GAP):
         self.sequencer = Sequencer(pins)
+        self.strobe_gap = strobe_gap
         self.settle = {"entry": entry_settle, "code": code_settle, "side": side_settle}
         self.changed = {"entry": TEST_RISE, "code": TEST_RISE, "side": 0.0}
         self.time = TEST_RISE + EDGE
@@ -110,11 +119,12 @@ class Schedule:
         self.level = "low"
 
     def strobe(self, latch=False):
+        earliest = self.strobes[-1] + STROBE_PERIOD if self.strobes else 0.0
         if latch:
-            self.latch += [(self.time + 1e-9, 1), (self.time + 15e-9, 0)]
-            edge = self.time + 8e-9
+            edge = max(self.time + 8e-9, earliest)
+            self.latch += [(edge - 7e-9, 1), (edge + 7e-9, 0)]
         else:
-            edge = self.time + STROBE_GAP
+            edge = max(self.time + self.strobe_gap, earliest)
         self.strobes.append(edge)
         self.sequencer.strobe(latch)
         self.changed["code"] = edge
@@ -150,12 +160,19 @@ class Schedule:
 
 
 def sweep(schedule, channel):
-    """Every code of one channel from its counter's start, SIDE low then high at each code."""
-    for code in CODES:
-        if code:
+    """Every code of one channel from its counter's start with SIDE low, then again with SIDE high.
+
+    The counter wraps from 7 to 0 between the two passes, so every code of both passes follows its strobe by the
+    same time. A strobe that clears the lowest bit still leaves a transient at 80 ns that differs between the
+    passes, so it does not cancel in P minus N.
+    """
+    for level in SIDES:
+        if level == "high":
             schedule.strobe()
-        for level in (SIDES if code % 2 == 0 else SIDES[::-1]):
             schedule.side(level)
+        for code in CODES:
+            if code:
+                schedule.strobe()
             schedule.read(channel)
 
 
@@ -197,7 +214,7 @@ def last_plan(code_i, code_q):
 
 def trial_plan():
     """Entry and two I codes with long waits, for the settling record."""
-    schedule = Schedule(entry_settle=0.0, code_settle=0.0, side_settle=0.0)
+    schedule = Schedule(entry_settle=0.0, code_settle=0.0, side_settle=0.0, strobe_gap=10e-9)
     schedule.read("i", length=600e-9 - schedule.time)
     schedule.side("high")
     schedule.read("i", length=850e-9 - schedule.time)
@@ -209,6 +226,8 @@ def trial_plan():
 
 
 # Decks and runs
+
+OPTIONS = iip2.OPTIONS
 
 def smooth_wave(changes, width=EDGE_WIDTH):
     """A B-source expression that starts low and takes each (time, 0 or 1) with a tanh edge centred on that time."""
@@ -223,8 +242,8 @@ def smooth_wave(changes, width=EDGE_WIDTH):
 def tester_pins(plan, rf):
     """deck.pins with each tester pin driven by a B source.
 
-    A pwl source sets breakpoints, and on the 10 ps largest step the order-one steps after a pwl breakpoint
-    failed to converge ("Timestep too small" at a tail sink of the I core). A B source sets none.
+    A pwl source sets a breakpoint at every corner, and runs on the fixed grid stopped with "Timestep too small"
+    where one fell on a grid point. A B source sets none.
     """
     text = deck.pins(PINS, rf_text=rf)
     for pin in TESTER_PINS:
@@ -238,15 +257,15 @@ def tester_pins(plan, rf):
 def deck_text(title, plan, level, paired):
     """The IP at its pins in test mode, toned at level dBm or untoned where level is None.
 
-    A paired run takes the iip2 bench's fixed grid. ngspice lowers trtol to 1 in a deck with XSPICE devices,
-    and only the xtrtol variable overrides that, so the control block sets it before the run.
+    A paired run takes the fixed grid. ngspice lowers trtol to 1 in a deck with XSPICE devices, and only the
+    xtrtol variable overrides that, so the control block sets it before the run.
     """
     rf = deck.tone_source("rf", "rfp", "rfn", [(TONE_HZ, [(0.0, level)])])
     step = GRID if paired else LOGIC_STEP
     probes = " ".join(["v(atest)", "v(bbip)", "v(bbin)", "v(bbqp)", "v(bbqn)"] + LOGIC)
     return (f"* {title}\n" + deck.header(None, CORNER, SEED) + deck.netlist()
             + tester_pins(plan, rf)
-            + (iip2.OPTIONS + "\n" if paired else "")
+            + (OPTIONS if paired else OPTIONS.replace(" trtol=1e6", "")) + "\n"
             + f".tran {step:.6g} {plan.stop:.6g} 0 {step:.6g}\n.control\n"
             + ("set xtrtol=1000000\n" if paired else "")
             + f"save {probes}\nrun\nlet out_i = v(bbip) - v(bbin)\nlet out_q = v(bbqp) - v(bbqn)\n"
@@ -616,8 +635,9 @@ def procedure(folder, given, reuse):
     spent, failures, chosen, tables = {}, [], {}, {}
 
     # Read every I code
-    runs, spent["sweep_i"] = run_stage(folder, "sweep_i", first_plan(), True, reuse)
-    found, problems = read_windows(runs, first_plan(), vddl)
+    plan = first_plan()
+    runs, spent["sweep_i"] = run_stage(folder, "sweep_i", plan, True, reuse)
+    found, problems = read_windows(runs, plan, vddl)
     failures += problems
     tables["i"] = (found, code_shifts(found, "i"))
     chosen["i"] = best_code({code: value[0] for code, value in tables["i"][1].items()})

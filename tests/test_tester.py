@@ -123,7 +123,7 @@ def test_toned_and_untoned_decks_differ_in_the_tone_alone(monkeypatch):
     differing = [line for line, other in zip(on, off) if line != other]
     assert len(differing) == 2 and all(line.startswith("brf") for line in differing)
     text = "\n".join(on)
-    assert f".tran 1e-11 {plan.stop:.6g} 0 1e-11" in text
+    assert f".tran 9.7e-12 {plan.stop:.6g} 0 9.7e-12" in text
     assert "set xtrtol=1000000" in text
     assert "seed=1 " in text
     assert str(CASES / "cells_extracted.spice") in text

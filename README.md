@@ -80,7 +80,10 @@ I against 46.3 dBm in a two-tone record on the transistors and 45.7 dBm from the
 and 96.0% of 1,000 drawn dies trim to +35 dBm and 86.1% to +45 dBm (`doc/notes/model-records.md`). The
 sequencer's testbench made 4,049 checks with no failure and no unknown output, and the routed sequencer has
 10.29 ns of setup and 0.097 ns of hold slack at its worst corner and no routing violation (11 flip-flops on a
-100 by 100 um die, flow 73 CPU-seconds).
+100 by 100 um die, flow 73 CPU-seconds). The tester's procedure through ATEST ran once on the transistors
+(`make tester`, tt, sample 1): its I sweep chose code 4 where the search at the pins chose 3, because a strobe
+leaves a transient of up to 30 uV in the ATEST reading, and its Q sweep did not finish; the item stays in
+`signoff/pending` (`doc/notes/tester-procedure.md`).
 
 The `iip2` bench reads each figure from a toned run and an untoned run on one fixed 10 ps grid from t = 0,
 and readings at one code, corner and sample share the untoned run. The code lines hold their code from the

@@ -140,25 +140,38 @@ code 4 in a 30-seed record of one core.
 ## Tester procedure
 
 The trim is set once per die at 27 C and 2.5 V through ATEST, with the sequencer in test mode. Apply the LO at
--6 dBm and IREF, hold the code pins at 0, and load ATEST lightly (1 Mohm, 10 pF were simulated).
+-6 dBm and IREF, hold the code pins at 0, and load ATEST lightly (1 Mohm, 10 pF were simulated). Every reading
+is the mean of ATEST over one 50 ns period of the 20 MHz beat, taken once with one tone of -30 dBm at 2.46 GHz
+(20 MHz above twice the LO) and once without RF, and its value is the tone's shift, the toned mean less the
+untoned one.
 
 1. Raise TEST. The sequencer enters STEP_I at code 0, connects the I channel to ATEST and opens the test
-   buffer. Wait about 150 ns before the first reading, because entering test mode injects a common-mode
-   transient into the 50 ns low-pass.
-2. At each code read ATEST with SIDE low and with SIDE high, each over whole 50 ns periods of the beat,
-   once without RF and once with one tone of -30 dBm at 2.46 GHz (20 MHz above twice the LO). The reading of the
-   code is the tone's shift of the difference, (SIDE low - SIDE high) with the tone minus the same without it.
-   Reading one side alone trims to the wrong code, because the tail sinks' output resistance moves the output
-   common mode by about as much as the differential IM2 at +35 dBm.
-3. Strobe (LATCH low) to the next code, wait about 110 ns, and read again, for all eight codes.
-4. Strobe on, with wrap, until TCODE shows the code with the smallest shift, check TCODE, and strobe once
-   more with LATCH high. The sequencer holds the I code and moves to STEP_Q at code 0 with Q on ATEST.
-5. Repeat steps 2 to 4 for Q. After the second latch the sequencer stays in DONE with both codes held.
-6. Keep TEST high in the application, or store the two codes and drive them on the code pins with TEST low.
+   buffer. Wait 400 ns, because entering test mode injects a transient into the 50 ns low-pass.
+2. With SIDE low, read code 0, then strobe (LATCH low) and read again 80 ns after the strobe, up to code 7.
+3. Strobe once more (7 wraps to 0), raise SIDE, wait 350 ns, and read codes 0 to 7 again with SIDE high in
+   the same way. A SIDE edge restarts a transient of tens of microvolts in the filter, so SIDE changes once a
+   pass and not at every code.
+4. The reading of a code is its SIDE-low shift less its SIDE-high shift (P minus N). Reading one side alone
+   trims to the wrong code, because the tail sinks' output resistance moves the output common mode by about as
+   much as the differential IM2 at +35 dBm.
+5. Strobe on, with wrap, until TCODE shows the code with the smallest absolute reading, check TCODE, and strobe
+   once more with LATCH high. The sequencer holds the I code and moves to STEP_Q at code 0 with Q on ATEST.
+6. Repeat steps 2 to 5 for Q. After the second latch the sequencer stays in DONE with both codes held. Keep
+   TEST high in the application, or drive the two codes on the code pins with TEST low.
 
 At +35 dBm the shift is about 23 uV on an 80 mV beat at the pins, and ATEST passes it with a gain of about 0.8,
-so each reading needs a resolution of about 1 uV. TCODE must be checked before every latch: a strobe lost at
-the rising edge of TEST, or one extra edge, would otherwise hold a code 2% away from the intended one.
+so each reading needs a resolution of about 1 uV, and the supply and temperature must hold still between the
+toned and the untoned reading of a code. A window 80 ns after a strobe still holds about 13% of the last code
+step, which the procedure does not correct. TCODE must be checked before every latch: a strobe lost at the
+rising edge of TEST, or one extra edge, would otherwise hold a code 2% away from the intended one. The waits
+come from a settling record on the transistors at tt (`doc/notes/tester-procedure.md`).
+
+The procedure has run once on the transistors, at tt on mismatch sample 1 (`make tester`). Its I sweep read
+the pins' shift in line with the `iip2` bench (-0.73 uV at code 3 against -0.56 uV there), but the ATEST
+readings scattered by several microvolts about their line, as much as a code step, and the ATEST shift
+followed the pin shift with a gain of 0.66 instead of about 0.8. The procedure therefore chose I code 4
+(46.2 dBm at the pins) where the search at the pins chose code 3 (64.4 dBm). Until the cause is found, this
+procedure reaches the +35 dBm row on that sample but not the +45 dBm stretch figure.
 
 ## Behavioural model
 
@@ -194,5 +207,6 @@ reach row in `signoff run signoff/core.toml`.
 | Trim budget | The code's reach covers about 2.1 sigma of the untrimmed spread where the architecture asks for 3 sigma, out of reach after three attempts. Every fixed sample meets +35 dBm after trim. |
 | I/Q gain balance with mismatch | 0.52 dB on sample 3 at ss_cold against 0.3 dB; the nominal gain mismatch row is met. |
 | Quartet collector-base forward bias | 0.45 V at ss_cold under -3 dBm LO and two -20 dBm tones, over the 0.35 V of the headroom budget; no row judges it. |
+| Tester procedure through ATEST | ATEST readings scatter by about a code step on the transistors; one run at tt chose I code 4 where the search at the pins chose 3 (46.2 against 64.4 dBm). |
 | Test buffer turn-off | ATEST takes 0.027 to 0.035 uA 55 ns after test mode ends; the time the buffer takes to open is not measured. |
 | Sub-GHz variant | not designed yet |

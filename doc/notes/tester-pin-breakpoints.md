@@ -1,10 +1,10 @@
-# Tester pins on pwl sources stopped the 10 ps runs
+# Breakpoints stopped the tester runs on the 10 ps grid
 
-The first trial of the tester procedure (`hmix/tester.py`) drove TEST, STROBE, LATCH and SIDE as the `atest` bench does, from pwl voltage sources with 0.2 ns edges, on the `iip2` bench's 10 ps largest step. Both runs of the pair stopped at the first SIDE edge, 601 ns into the run, with "Timestep too small ... trouble with xdut.xslicei.x173", a tail sink of the I core. The log also reported that the VBIC temperature limiting function had received NaN.
+The tester procedure (`hmix/tester.py`) runs the whole IP in test mode on a fixed grid close to the `iip2` bench's 10 ps. Its first runs stopped twice with "Timestep too small ... trouble with xdut.xslicei.x173", a tail sink of the I core, each time where a breakpoint or an event of the sequencer fell on a point of the 10 ps grid. The logs also reported that the VBIC temperature limiting function had received NaN. The failing step inside the model was not traced.
 
-## Cause
+## Pin sources
 
-A pwl source sets a breakpoint at every corner of its waveform. After a breakpoint ngspice takes an order-one step of a tenth of the previous step, 1 ps on a 10 ps largest step, and from there Newton failed at every smaller step. The cause inside the model was not traced. Short runs of 150 ns (SIDE edge at 61 ns, strobe at 100 ns) on the extracted slices at tt, sample 1, untoned, with the procedure's options, gave the following:
+The first trial drove TEST, STROBE, LATCH and SIDE as the `atest` bench does, from pwl voltage sources with 0.2 ns edges. Both runs of the pair stopped at the first SIDE edge, 601 ns into the run. A pwl source sets a breakpoint at every corner of its waveform, and every corner lay on the grid. With truncation-error control on a 20 or 40 ps largest step the points no longer fall on a fixed grid. Short runs of 150 ns (SIDE edge at 61 ns, strobe at 100 ns) on the extracted slices at tt, sample 1, untoned, gave the following:
 
 | Pin sources | Largest step | Result |
 |---|---|---|
@@ -17,8 +17,12 @@ A pwl source sets a breakpoint at every corner of its waveform. After a breakpoi
 | B source with tanh edges on SIDE alone | 10 ps | passed the SIDE edge, stopped at the strobe |
 | B source with tanh edges on all four pins | 10 ps | ran, 15,117 points |
 
-The `atest` bench runs on a 40 ps largest step, and the `iip2` bench steps no pin after t = 0, so neither met this.
+The procedure therefore drives the four tester pins from B sources whose value is a sum of tanh edges (about 0.4 ns from 10 to 90%). A B source sets no breakpoint, so the grid stays at 10 ps through every pin edge.
 
-## Fix
+## Bridge events on the grid
 
-The procedure drives the four tester pins from B sources whose value is a sum of tanh edges (about 0.4 ns from 10 to 90%). A B source sets no breakpoint, so the grid stays at 10 ps through every pin edge. The only breakpoints left are those of the sequencer's bridges after a strobe or the entry into test mode, which are the same in the toned and the untoned run. The code and tone pins were already constant or B sources.
+The first full pair on the B sources (folders `build/tester/trap_sweep_i/on` and `off`) stopped in both runs at 1,952.16 ns, 0.16 ns after the ninth strobe, with the same message. The seven strobes before it and the wrap from 7 to 0 had passed. The same pair on gear (`build/tester/gear_sweep_i`) stopped at the same time, so the integration method was not the cause. Up to the stop the two methods agreed within 0.07 uV on every ATEST shift and within 0.26 uV on every pin shift.
+
+The last point that both runs accepted, 1,952.1584 ns, lies exactly 150 ps after the first grid point past the strobe's 50% crossing. That is where the sequencer's output event falls (50 ps in the input bridge and 100 ps in `d_cosim`), and 10 ps later the code adder starts the ramp of a code line. Every delay of the sequencer's bridges is a multiple of 10 ps, so on a 10 ps grid each event lands on a grid point to within rounding, and the step that ngspice then takes to reach it can be far below the grid. That is most likely what stopped the runs.
+
+The procedure therefore runs on a largest step of 9.7 ps, inside the range of the `iip2` bench's halving record (10 and 5 ps), so that no delay of the bridges is a whole number of steps.
