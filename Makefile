@@ -6,7 +6,7 @@ SEED ?= 7
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export TMPDIR ?= /tmp
 
-.PHONY: all rtl layout test unit signoff typ corners crossings trim core model records twotone testmode flow tester clean
+.PHONY: all rtl layout test unit signoff typ corners phasecold crossings trim core model records twotone testmode flow tester clean
 
 all: rtl layout
 
@@ -34,6 +34,10 @@ typ: rtl
 # Every bench over process, supply and temperature with the fixed-seed mismatch samples
 corners: rtl
 	signoff sim signoff/hmix.toml top phase iip2 stress startup atest noise --out build/corners
+
+# Phase error on 20 mismatch samples of fast dies at 2.7 V and -40 C, the crossing that sign-off holds on 4
+phasecold: rtl layout
+	signoff sim signoff/hmix.toml phase --corner ff_hot --at temp=-40 --samples 20 --out build/phasecold
 
 # Shortest block benches at the supply, temperature and process crossings that sign-off leaves out
 crossings: rtl

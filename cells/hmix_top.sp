@@ -26,13 +26,13 @@ xpib9 ib_test pbias VCC VCC sg13_hv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.
 
 * LO phases
 xlo VCC GND ib_lo LOP LON p1p p1n p2p p2n p3p p3n p4p p4n lophase
-* Limiters 1 and 2 drive the 0/180 bases and sit about 40 mV above limiters 3 and 4, which drive 90/270.
-* The offset gives every quartet a designed switching offset, which gives the tail code its reach on IM2.
-* 70 mV gave twice the reach but cost 2.1 dB of gain and pushed the I/Q phase error past 4 degrees at ff_hot.
+* Limiter 1 (I, 0/180) and limiter 4 (Q, 90/270) sit about 40 mV above 3 and 2: the designed switching offset.
+* The bridges' RC moves each core's own 90 degrees in opposite senses in I and Q, and the offset turns that into
+* phase, so the two cores take opposite offsets and the shifts cancel in I minus Q. Limiter 4 sits 4 mV higher for its smaller LO.
 xlim1 VCC GND ib_lim1 p1p p1n l1p l1n limiter multiplier_length=29.8u
-xlim2 VCC GND ib_lim2 p2p p2n l2p l2n limiter multiplier_length=29.8u
+xlim2 VCC GND ib_lim2 p2p p2n l2p l2n limiter multiplier_length=24.4u
 xlim3 VCC GND ib_lim3 p3p p3n l3p l3n limiter multiplier_length=24.4u
-xlim4 VCC GND ib_lim4 p4p p4n l4p l4n limiter multiplier_length=24.4u
+xlim4 VCC GND ib_lim4 p4p p4n l4p l4n limiter multiplier_length=30.4u
 
 * Mixer slices, each one core and its IM2 trim DAC as drawn
 * The Q core's outputs are crossed so that Q lags I for RF above twice the LO.

@@ -86,6 +86,9 @@ xc2n3 P2P bridgen cap_cmim w=1.81u l=1.995u
 xc2n4 P2P bridgen cap_cmim w=1.81u l=1.995u
 
 * Bridge 3, 56.25 degrees
+* C3 and C4 lag P3 and P4 by 2 degrees more than the 45 degree steps at the limiter inputs. The slice's
+* 0/180 lines carry about 3.5 fF more than its 90/270 lines, which costs each core 1.3 degrees of its own
+* spacing at the quartet bases, and the rest centres that spacing over the passives' corners.
 xr3p1 bridgep b3p1 GND rppd w=1u l=3.74u b=0
 xr3p2 b3p1 b3p2 GND rppd w=1u l=3.74u b=0
 xr3p3 b3p2 b3p3 GND rppd w=1u l=3.74u b=0
@@ -94,14 +97,14 @@ xr3n1 bridgen b3n1 GND rppd w=1u l=3.74u b=0
 xr3n2 b3n1 b3n2 GND rppd w=1u l=3.74u b=0
 xr3n3 b3n2 b3n3 GND rppd w=1u l=3.74u b=0
 xr3n4 b3n3 P3N GND rppd w=1u l=3.74u b=0
-xc3p1 P3N bridgep cap_cmim w=2.6u l=2.685u
-xc3p2 P3N bridgep cap_cmim w=2.6u l=2.685u
-xc3p3 P3N bridgep cap_cmim w=2.6u l=2.685u
-xc3p4 P3N bridgep cap_cmim w=2.6u l=2.685u
-xc3n1 P3P bridgen cap_cmim w=2.6u l=2.685u
-xc3n2 P3P bridgen cap_cmim w=2.6u l=2.685u
-xc3n3 P3P bridgen cap_cmim w=2.6u l=2.685u
-xc3n4 P3P bridgen cap_cmim w=2.6u l=2.685u
+xc3p1 P3N bridgep cap_cmim w=2.655u l=2.74u
+xc3p2 P3N bridgep cap_cmim w=2.655u l=2.74u
+xc3p3 P3N bridgep cap_cmim w=2.655u l=2.74u
+xc3p4 P3N bridgep cap_cmim w=2.655u l=2.74u
+xc3n1 P3P bridgen cap_cmim w=2.655u l=2.74u
+xc3n2 P3P bridgen cap_cmim w=2.655u l=2.74u
+xc3n3 P3P bridgen cap_cmim w=2.655u l=2.74u
+xc3n4 P3P bridgen cap_cmim w=2.655u l=2.74u
 
 * Bridge 4, 78.75 degrees
 xr4p1 bridgep b4p1 GND rppd w=1u l=9.41u b=0
@@ -112,12 +115,12 @@ xr4n1 bridgen b4n1 GND rppd w=1u l=9.41u b=0
 xr4n2 b4n1 b4n2 GND rppd w=1u l=9.41u b=0
 xr4n3 b4n2 b4n3 GND rppd w=1u l=9.41u b=0
 xr4n4 b4n3 P4N GND rppd w=1u l=9.41u b=0
-xc4p1 P4N bridgep cap_cmim w=3.04u l=3.225u
-xc4p2 P4N bridgep cap_cmim w=3.04u l=3.225u
-xc4p3 P4N bridgep cap_cmim w=3.04u l=3.225u
-xc4p4 P4N bridgep cap_cmim w=3.04u l=3.225u
-xc4n1 P4P bridgen cap_cmim w=3.04u l=3.225u
-xc4n2 P4P bridgen cap_cmim w=3.04u l=3.225u
-xc4n3 P4P bridgen cap_cmim w=3.04u l=3.225u
-xc4n4 P4P bridgen cap_cmim w=3.04u l=3.225u
+xc4p1 P4N bridgep cap_cmim w=3.2u l=3.395u
+xc4p2 P4N bridgep cap_cmim w=3.2u l=3.395u
+xc4p3 P4N bridgep cap_cmim w=3.2u l=3.395u
+xc4p4 P4N bridgep cap_cmim w=3.2u l=3.395u
+xc4n1 P4P bridgen cap_cmim w=3.2u l=3.395u
+xc4n2 P4P bridgen cap_cmim w=3.2u l=3.395u
+xc4n3 P4P bridgen cap_cmim w=3.2u l=3.395u
+xc4n4 P4P bridgen cap_cmim w=3.2u l=3.395u
 .ends lophase

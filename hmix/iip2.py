@@ -33,8 +33,8 @@ TRIM_WORKERS = 4
 GRIDS = {"tt": 10e-12, "ss_cold": 10e-12, "ff_hot": 10e-12}
 
 # Designed shift per code step at 27 C and 2.5 V, from the whole-IP runs in doc/notes/trim-lever.md.
-# The Q core's outputs are crossed, so its shift moves the other way.
-STEP_UV = {"i": 6.9, "q": -6.9}
+# The Q core's outputs are crossed and its switching offset is reversed, so its shift moves the same way as I's.
+STEP_UV = {"i": 6.9, "q": 6.9}
 
 # A confirmation misses when the shift at the placed code exceeds this share of a step
 MISS = 0.6

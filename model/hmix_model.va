@@ -18,9 +18,9 @@ module hmix_model(VCC, VDDL, GND, IREF, LOP, LON, RFP, RFN, BBIP, BBIN, BBQP, BB
     // Quartet base waveforms of the four limiters: fundamental and third harmonic per side (V),
     // phase against the LO pins (deg), common mode (V)
     parameter real a1_1 = 0.21, a3_1 = 0.0, ph_1 = -22.5, cm_1 = 1.70;
-    parameter real a1_2 = 0.21, a3_2 = 0.0, ph_2 = -67.5, cm_2 = 1.70;
+    parameter real a1_2 = 0.21, a3_2 = 0.0, ph_2 = -67.5, cm_2 = 1.66;
     parameter real a1_3 = 0.21, a3_3 = 0.0, ph_3 = -112.5, cm_3 = 1.66;
-    parameter real a1_4 = 0.21, a3_4 = 0.0, ph_4 = -157.5, cm_4 = 1.66;
+    parameter real a1_4 = 0.21, a3_4 = 0.0, ph_4 = -157.5, cm_4 = 1.70;
 
     // Quartet steering voltage, thermal voltage and emitter resistance together, and the switching gain
     // that a slice converting with these waveforms shows against the steering equation

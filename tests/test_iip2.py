@@ -37,7 +37,7 @@ class Circuit:
 
 @pytest.fixture
 def circuit(monkeypatch):
-    made = Circuit({"i": 20.5e-6, "q": -13e-6}, {"i": 10e-6, "q": -6.9e-6})
+    made = Circuit({"i": 20.5e-6, "q": 13e-6}, {"i": 10e-6, "q": 6.9e-6})
     monkeypatch.setattr(iip2.Runs, "simulate", lambda runs, *settings: made.simulate(runs, *settings))
     return made
 
@@ -65,7 +65,7 @@ def test_bench_places_confirms_and_reads_at_tt(circuit, tmp_path, capsys):
     assert found["iip2_untrimmed_q_dbm"] == pytest.approx(-30 + 20 * math.log10(BEAT_VOLTS / 26e-6), abs=0.01)
     assert found["end_code_i"] == 7 and found["end_code_q"] == 7
     assert found["step_i_uv"] == pytest.approx(10.0, abs=1e-3)
-    assert found["step_q_uv"] == pytest.approx(-6.9, abs=1e-3)
+    assert found["step_q_uv"] == pytest.approx(6.9, abs=1e-3)
     assert found["slope_i_db"] == pytest.approx(6.0, abs=0.01)
     assert found["floor_ratio_q"] < 0.01
 
@@ -93,11 +93,11 @@ def test_bench_skips_floor_and_slope_after_the_first_sample(circuit, tmp_path, c
 
 
 def test_bench_refuses_a_small_shift_at_the_far_end(monkeypatch, tmp_path, capsys):
-    made = Circuit({"i": 20.5e-6, "q": -3e-6}, {"i": 10e-6, "q": -1.5e-6})
+    made = Circuit({"i": 20.5e-6, "q": 3e-6}, {"i": 10e-6, "q": 1.5e-6})
     monkeypatch.setattr(iip2.Runs, "simulate", lambda runs, *settings: made.simulate(runs, *settings))
     with pytest.raises(SystemExit) as stopped:
         iip2.bench(tmp_path, "tt", None)
-    assert "q: the shift at the far end is 3.00 uV, under the 20 uV" in str(stopped.value)
+    assert "q: the shift at the far end is -3.00 uV, under the 20 uV" in str(stopped.value)
     assert "i:" not in str(stopped.value)
 
 
@@ -202,5 +202,5 @@ def test_run_pair_reads_each_level_of_a_plan_on_one_untoned_run(circuit, tmp_pat
     assert len(circuit.asked) == 4
     assert [row[1] for row in found["q"]] == [-30.0, -27.0, -60.0]
     assert found["i"][0][2] == pytest.approx(-19.5e-6, abs=1e-9)
-    assert found["q"][1][2] == pytest.approx(14.6e-6 * 10 ** 0.3, abs=1e-9)
+    assert found["q"][1][2] == pytest.approx(-14.6e-6 * 10 ** 0.3, abs=1e-9)
     assert found["i"][0][3] == pytest.approx(BEAT_VOLTS, rel=1e-3)
