@@ -28,11 +28,11 @@ signoff: rtl layout
 	done
 
 # Whole mixer at typical: gain, IIP3, I/Q phase and gain error, and IIP2 on the first mismatch sample
-typ: rtl
+typ: rtl layout
 	$(PYTHON) -m hmix.typ
 
 # Every bench over process, supply and temperature with the fixed-seed mismatch samples
-corners: rtl
+corners: rtl layout
 	signoff sim signoff/hmix.toml top phase iip2 stress startup atest noise --out build/corners
 
 # Phase error on 20 mismatch samples of fast dies at 2.7 V and -40 C, the crossing that sign-off holds on 4
@@ -60,7 +60,7 @@ core: layout
 	@echo "make core: done, report in build/signoff/core/report.json"
 
 # Behavioural model fitted from block runs at typical and compared with the transistors on the gain record
-model: rtl
+model: rtl layout
 	signoff sim signoff/hmix.toml model --corner tt --out build/model
 	@echo "make model: fitted parameters, each with the block run it came from"
 	@grep '^model:' build/model/spec/model/tt/command.log
@@ -86,7 +86,7 @@ flow:
 	$(PYTHON) -m hmix.flow
 
 # Tester procedure through ATEST on the transistors at typical, one mismatch sample
-tester: rtl
+tester: rtl layout
 	$(PYTHON) -m hmix.tester
 
 clean:
