@@ -6,8 +6,9 @@ the LO, so LO leakage into the RF port mixes to the LO frequency and its odd har
 Quadrature comes from four 45 degree phases of the LO, taken from all-pass RC bridges whose I/Q difference is
 flat to first order against RC spread and frequency. Second-order distortion from residual asymmetry is
 cancelled by a 3-bit trim that unbalances the two tail currents of each core. Both quartets of each core
-carry a designed switching offset (the 0/180 LO lines sit about 40 mV above the 90/270 lines), through which
-the tail code moves the baseband IM2 by a known step on every core. The circuit follows T. Yamaji,
+carry a designed switching offset (about 40 mV between the core's 0/180 and 90/270 LO lines, raised on 0/180
+in the I core and on 90/270 in the Q core), through which the tail code moves the baseband IM2 by a known step
+on every core. The circuit follows T. Yamaji,
 H. Tanimoto and H. Kokatsu, "An I/Q Active Balanced Harmonic Mixer with IM2 Cancelers and a 45° Phase
 Shifter", paper SP 23.3.
 
@@ -16,7 +17,7 @@ Shifter", paper SP 23.3.
              |
         [lophase]  EF buffer, four all-pass bridges, wRC = tan 11.25, 33.75, 56.25, 78.75 deg
              |  P1 (-22.5)   P2 (-67.5)   P3 (-112.5)   P4 (-157.5), each differential
-        [limiter] x4   input emitter followers, soft-limiting degenerated pair; 1 and 2 sit 40 mV above 3 and 4
+        [limiter] x4   input emitter followers, soft-limiting degenerated pair; 1 and 4 sit 40 mV above 3 and 2
              |  I pair = P1, P3          Q pair = P2, P4
   RFP/RFN ---+--------------+----------------------+
              |              |                      |
@@ -183,8 +184,13 @@ Run the tests and the whole sign-off, as CI does:
     make test
 
 `make corners` runs every bench over process, supply and temperature with the fixed-seed mismatch samples.
-`make crossings` runs the shortest bench of each block at the four crossings of supply, temperature and
-process that sign-off leaves out (`doc/notes/crossings.md`).
+`make phasecold` runs the `phase` bench on 20 mismatch samples of fast dies (ff with bcs passives and HBTs) at
+2.7 V and -40 C, where sign-off's row `phase_error_ff_cold` holds samples 1 to 4
+(`doc/notes/iq-phase-fast-cold.md`).
+`make crossings` runs the shortest bench of each block at tt and at four crossings that sign-off leaves out:
+tt transistors at 2.3 V and 85 C, tt at 2.7 V and -40 C, and at 2.5 V and 27 C ss MOS and HBTs with bcs
+passives and ff MOS and HBTs with wcs passives (`doc/notes/crossings.md`). It runs no fast transistors with
+cold passives, which the `phase_error_ff_cold` row covers.
 `make trim SEED=7` steps both trim codes through all eight values on one mismatch sample at 27 C and 2.5 V and
 prints the IM2 shift and IIP2 at each code with the chosen code. It runs outside sign-off, on the schematic
 slices. `make core` draws the slice of one core and

@@ -16,7 +16,7 @@ Mixer with IM2 Cancelers and a 45° Phase Shifter", paper SP 23.3.
              |
         [lophase]  emitter-follower buffer, four all-pass bridges, wRC = tan 11.25, 33.75, 56.25, 78.75 deg
              |  P1 (-22.5)   P2 (-67.5)   P3 (-112.5)   P4 (-157.5), each differential
-        [limiter] x4   input emitter followers, soft-limiting degenerated pair; 1 and 2 sit 40 mV above 3 and 4
+        [limiter] x4   input emitter followers, soft-limiting degenerated pair; 1 and 4 sit 40 mV above 3 and 2
              |  I pair = P1, P3          Q pair = P2, P4
   RFP/RFN ---+--------------+----------------------+
              |              |                      |

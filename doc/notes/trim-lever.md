@@ -4,14 +4,15 @@ Each core's trim DAC moves its two tail currents apart by 1% of their sum for ea
 
 ## Design
 
-The offset is a common-mode step between the 0/180 and the 90/270 quartet bases. Limiters 1 and 2 drive the 0/180 lines of the I and Q cores, and limiters 3 and 4 drive the 90/270 lines, so one parameter of the limiter serves both cores:
+The offset is a common-mode step between the 0/180 and the 90/270 quartet bases, set by one parameter of the limiter. Limiters 1 and 3 drive the 0/180 and 90/270 lines of the I core, and limiters 2 and 4 those of the Q core. The I core's offset is raised on its 0/180 lines and the Q core's on its 90/270 lines, because the bridges move each core's own 90 degrees in opposite senses and the offset turns that into phase (the note "I/Q phase error on fast dies at 2.7 V and -40 C"):
 
 | Instance | Lines | multiplier_length | LO_CM at 2.5 V, tt |
 |---|---|---|---|
-| xlim1, xlim2 | L0 and L180 of the I and Q cores | 29.8u | about 1.80 V |
-| xlim3, xlim4 | L90 and L270 of the I and Q cores | 24.4u | about 1.76 V |
+| xlim1 | L0 and L180 of the I core | 29.8u | about 1.81 V |
+| xlim4 | L90 and L270 of the Q core | 30.4u | about 1.81 V |
+| xlim2, xlim3 | L0 and L180 of the Q core, L90 and L270 of the I core | 24.4u | about 1.77 V |
 
-The 0/180 lines sit about 40 mV above the 90/270 lines at tt. The first sizing, 31.8u and 22.4u, gave 70 mV at tt, 70 to 77 mV at ss_cold and 63 to 68 mV at ff_hot, and the sections below that name 70 mV were made with it. The mean LO_CM is that of the default limiter, so the headroom of each half moves by half the offset. the note "LO limiter" has the common mode against supply and the note "Mixer core" the headroom at the corners.
+The raised lines sit about 40 mV above the other pair at tt, and 44 mV in the Q core, whose LO is the smaller. Until that note, both cores had their 0/180 lines raised, and the sections below were made so. The first sizing, 31.8u and 22.4u, gave 70 mV at tt, 70 to 77 mV at ss_cold and 63 to 68 mV at ff_hot, and the sections below that name 70 mV were made with it. The mean LO_CM is that of the default limiter, so the headroom of each half moves by half the offset. the note "LO limiter" has the common mode against supply and the note "Mixer core" the headroom at the corners.
 
 The random tail imbalance is magnified by the offset exactly as the code is, so the tails were matched before the offset was sized. The references and sinks of both sides are now built from four and twelve separate npn13G2 instances, each on its own rppd, and the spread of the Gm-balance null on the DAC's scale fell from 2.54% to 1.72% (100 seeds at tt). The Gm pair alone gives 1.41% of that, so the 1.5% that the budget asks for is not reached (see the note "Gm offset against the trim range" and the failure note on the null).
 
