@@ -91,6 +91,8 @@ class Runs:
         self.corner, self.seed, self.grid, self.workers = corner, seed, grid, workers
         self.done = {}
         self.count = 0
+        self.factors = {}
+        self.settings = {}
 
     def key(self, codes, level, conditions):
         held = tuple(sorted((name, float(value)) for name, value in conditions.items()))
@@ -100,12 +102,19 @@ class Runs:
         where = "nominal" if self.key(codes, level, conditions)[2] == self.key(codes, level, NOMINAL)[2] else "corner"
         return f"{where}_{codes[0]}{codes[1]}_{tone_label(level)}"
 
+    def group(self, key):
+        """The runs that are read against each other: every level at one code pair and one set of conditions."""
+        return key[0], key[2]
+
     def simulate(self, codes, level, conditions):
         """One ngspice run; returns its time points and the two differential outputs."""
         name = self.name(codes, level, conditions)
         stop = window()[1] + 5 * self.grid
         text = deck_text(f"IM2 shift, {name}", codes, level, stop, conditions, self.corner, self.seed, self.grid)
-        log = spice.execute(text, self.folder / name)
+        factor = self.factors.get(self.group(self.key(codes, level, conditions)))
+        if factor is not None:
+            text = spice.with_gmin_factor(text, factor)
+        log = spice.execute(text, self.folder / name, fallbacks=())
         solver = solver_of(log)
         if solver is None or solver.upper() != "KLU":
             raise RuntimeError(f"run {name} used {solver or 'a solver its log does not name'}, not KLU")
@@ -125,13 +134,34 @@ class Runs:
         print(f"iip2: starting {len(fresh)} runs: "
               + ", ".join(self.name(*settings) for settings in fresh.values()), flush=True)
         before = cpu_seconds()
+        failed = set()
         with concurrent.futures.ThreadPoolExecutor(max_workers=min(self.workers, len(fresh))) as pool:
             futures = {key: pool.submit(self.simulate, *settings) for key, settings in fresh.items()}
             for key, future in futures.items():
-                self.done[key] = future.result()
+                try:
+                    self.done[key] = future.result()
+                except spice.OperatingPointError:
+                    failed.add(self.group(key))
                 self.count += 1
         spent = cpu_seconds() - before
         print(f"iip2: {len(fresh)} runs took {spent:.1f} CPU-s, {spent / len(fresh):.1f} a run", flush=True)
+
+        # Repeat every run of a pair whose operating point failed with the next gmin factor, because runs of
+        # one pair must take the same operating point path for their difference to hold
+        if failed:
+            again = [settings for key, settings in {**fresh, **self.settings}.items() if self.group(key) in failed]
+            for group in failed:
+                tried = self.factors.get(group)
+                left = spice.GMIN_FALLBACKS[spice.GMIN_FALLBACKS.index(tried) + 1:] if tried else spice.GMIN_FALLBACKS
+                if not left:
+                    raise spice.OperatingPointError(f"iip2: no operating point for codes {group[0]} with any gmin factor")
+                self.factors[group] = left[0]
+                print(f"iip2: no operating point for codes {group[0][0]}/{group[0][1]}; every run of that pair is "
+                      f"repeated with gmin factor {left[0]}", flush=True)
+            for key in [key for key in self.done if self.group(key) in failed]:
+                del self.done[key]
+            self.need([settings for settings in again])
+        self.settings.update(fresh)
 
     def reading(self, codes, level, conditions):
         """{channel: (shift, beat amplitude)} from the toned run at level and the untoned run of its codes."""

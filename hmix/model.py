@@ -144,9 +144,9 @@ class Fit:
             self.params[name] = float(value)
             self.sources[name] = run
 
-    def execute(self, text, name):
+    def execute(self, text, name, fallbacks=spice.GMIN_FALLBACKS):
         before = cpu_seconds()
-        log = spice.execute(text, self.folder / name, name=name)
+        log = spice.execute(text, self.folder / name, name=name, fallbacks=fallbacks)
         self.cpu[name] = cpu_seconds() - before
         print(f"model: {name}: done, {self.cpu[name]:.1f} CPU-s", flush=True)
         return log
@@ -308,7 +308,9 @@ class Fit:
                        "let rf_in = v(rfp) - v(rfn)\nset wr_singlescale\nset wr_vecnames\noption numdgt=15\n"
                        "wrdata tone.dat outc rf_in\n.endc\n")
             text = self.slice_text(f"Slice tone {name}", code, STATIC_SPLIT, rf_text=rf, analysis=control)
-            self.execute(text, name)
+
+            # Keep the paired runs on one operating point path, so a missing one fails the fit
+            self.execute(text, name, fallbacks=())
             results[(code, level)] = measure.read_wrdata(self.folder / name / "tone.dat")
         start, stop = SLICE_WINDOW
 

@@ -97,13 +97,49 @@ def link_models(text, folder):
     return re.sub(r'(?im)^(\s*\.model(?=.*ivlng).*sim_args\s*=\s*\[\s*")(/[^"]+)', link, text)
 
 
-def execute(text, folder, timeout=3600, name="run"):
-    """Run a whole deck, models included, in folder; return the log text or raise on any error."""
+# Gmin stepping factors tried in turn when a deck finds no operating point. The whole IP's operating point
+# converges or not with the factor in a way that follows no pattern: one run at ff_hot failed at 3 and
+# converged at 2, 4, 5 and 10, and another failed at 4 and converged at 2, 3, 5 and 10.
+GMIN_FALLBACKS = (4, 2, 5)
+
+
+class OperatingPointError(RuntimeError):
+    """ngspice found no operating point for the deck."""
+
+
+def with_gmin_factor(text, factor):
+    """The deck with every gmin stepping factor set to factor, or with one added."""
+    if re.search(r"(?i)\bgminfactor\s*=", text):
+        return re.sub(r"(?i)\bgminfactor\s*=\s*[-+0-9.eE]+", f"gminfactor={factor:g}", text)
+    return re.sub(r"(?im)^\.end[ \t]*$", f".option gminfactor={factor:g}\n.end", text)
+
+
+def execute(text, folder, timeout=3600, name="run", fallbacks=GMIN_FALLBACKS):
+    """Run a whole deck, models included, in folder; return the log text or raise on any error.
+
+    A deck that finds no operating point runs again with each factor of fallbacks, and the bench says so.
+    Paired runs whose difference is read pass no fallbacks and repeat the whole pair themselves."""
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     text = link_models(inline(text), folder)
     if not re.search(r"(?im)^\.end\s*$", text):
         text += ".end\n"
+    try:
+        return execute_once(text, folder, timeout, name)
+    except OperatingPointError as failure:
+        problem = failure
+    for factor in fallbacks:
+        (folder / f"{name}.log").rename(folder / f"{name}.no_op.log")
+        print(f"spice: no operating point in {folder}; running it again with gmin factor {factor:g}", flush=True)
+        try:
+            return execute_once(with_gmin_factor(text, factor), folder, timeout, name)
+        except OperatingPointError as failure:
+            problem = failure
+    raise problem
+
+
+def execute_once(text, folder, timeout, name):
+    """One ngspice run of a finished deck."""
     deck = folder / f"{name}.sp"
     deck.write_text(text)
     environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
@@ -120,7 +156,10 @@ def execute(text, folder, timeout=3600, name="run"):
         r"^\s*(Error|ERROR|Fatal)\b|error:|Timestep too small|simulation\(s\) aborted|Unable to open|"
         r"mismatched XSPICE/co-simulator", line)]
     if done.returncode != 0 or errors:
-        raise RuntimeError(f"ngspice failed in {folder}: {(errors or [log[-400:]])[0]}")
+        message = f"ngspice failed in {folder}: {(errors or [log[-400:]])[0]}"
+        if re.search(r"operating point could not be simulated|Transient op failed", log):
+            raise OperatingPointError(message)
+        raise RuntimeError(message)
     return log
 
 

@@ -150,7 +150,7 @@ def test_reading_refuses_a_missing_output(tmp_path):
 
 def test_run_refuses_another_solver_and_a_garbled_file(monkeypatch, tmp_path):
     def execute(log, data):
-        def run(text, folder, *rest):
+        def run(text, folder, *rest, **options):
             folder.mkdir(parents=True, exist_ok=True)
             (folder / "shift.dat").write_text(data)
             return log
@@ -204,3 +204,34 @@ def test_run_pair_reads_each_level_of_a_plan_on_one_untoned_run(circuit, tmp_pat
     assert found["i"][0][2] == pytest.approx(-19.5e-6, abs=1e-9)
     assert found["q"][1][2] == pytest.approx(-14.6e-6 * 10 ** 0.3, abs=1e-9)
     assert found["i"][0][3] == pytest.approx(BEAT_VOLTS, rel=1e-3)
+
+
+def test_a_pair_whose_operating_point_fails_runs_again_whole(monkeypatch, tmp_path, capsys):
+    made = Circuit({"i": 20.5e-6, "q": 13e-6}, {"i": 10e-6, "q": 6.9e-6})
+    asked = []
+
+    def simulate(runs, codes, level, conditions):
+        factor = runs.factors.get(runs.group(runs.key(codes, level, conditions)))
+        asked.append((tuple(codes), level, factor))
+        if tuple(codes) == (7, 7) and level is not None and factor is None:
+            raise iip2.spice.OperatingPointError("ngspice failed: Error: Transient op failed")
+        return made.simulate(runs, codes, level, conditions)
+
+    monkeypatch.setattr(iip2.Runs, "simulate", simulate)
+    runs = iip2.Runs(tmp_path, "tt", None, 1e-11)
+    runs.reading((4, 4), iip2.LEVEL, iip2.NOMINAL)
+    found = runs.reading((7, 7), iip2.LEVEL, iip2.NOMINAL)
+    assert found["i"][0] == pytest.approx(made.shift("i", 7, iip2.LEVEL), abs=1e-9)
+    assert sorted(asked[2:], key=str) == sorted([((7, 7), iip2.LEVEL, None), ((7, 7), None, None),
+                                                 ((7, 7), iip2.LEVEL, 4), ((7, 7), None, 4)], key=str)
+    assert runs.factors == {runs.group(runs.key((7, 7), None, iip2.NOMINAL)): 4}
+    assert "every run of that pair is repeated with gmin factor 4" in capsys.readouterr().out
+
+
+def test_a_pair_that_fails_at_every_factor_stops_the_bench(monkeypatch, tmp_path):
+    def simulate(runs, codes, level, conditions):
+        raise iip2.spice.OperatingPointError("ngspice failed: Error: Transient op failed")
+
+    monkeypatch.setattr(iip2.Runs, "simulate", simulate)
+    with pytest.raises(iip2.spice.OperatingPointError, match="any gmin factor"):
+        iip2.Runs(tmp_path, "tt", None, 1e-11).reading((4, 4), iip2.LEVEL, iip2.NOMINAL)
