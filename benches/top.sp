@@ -134,6 +134,9 @@ ctc0 tc0 0 200f
 ratest atest 0 1meg
 catest atest 0 10p
 
+* The operating point at ff_hot finds no solution at the sign-off gmin factor of 3 (nor at 10) and converges
+* at 2, 4, 5 and 6, and tt and ss_cold converge at each of them.
+.option gminfactor=4
 .tran 20p 1.05u 0 20p
 .control
 save v(bbip) v(bbin) v(bbqp) v(bbqn) v(rfp) v(rfn) i(vcc) i(vddl)
