@@ -232,6 +232,12 @@ until that run exists.
      - The ``top`` bench prints each block's current against its share from a bench copy of the top level
        with split supplies.
      - ``doc/notes/block-currents.md`` and the README: the LO path takes 6.39 mA against 2.4 mA at tt (CI run of fc91600).
+   * - R29
+     - Fast dies, 2.7 V, -40 C: the offset turned each core's LO spacing error into I/Q phase (4.49 degrees,
+       sample 4).
+     - high
+     - Opposite offsets in I and Q; bridges 3, 4 retuned.
+     - ``phase_error_ff_cold``; ``make phasecold``: 2.98 degrees, worst of 20.
 
 Two cases came from outside the project with the second review. The first, that no bench reads ATEST, is R16.
 The second, that minimum instance counts let the trim cover only about 2 sigma of mismatch, is part of R13.
