@@ -214,7 +214,8 @@ until that run exists.
      - The table of runs and CPU-seconds of one whole ``signoff run`` in ``doc/notes/bench-cpu-budget.md``:
        247 CPU-minutes in the CI run of commit 177a639 (257 in that of fc91600), within the ceiling and over
        the aim, with ``iip2`` (122) and ``atest`` (23.3) over their budgets. The model, logic and flow benches
-       add about 19; the CI run of 8d1b084 took 322 on a machine shared with two other ngspice runs. Listed in
+       add about 19; the CI run of 8d1b084 took 322 on a machine shared with two other ngspice runs, and that of
+       bdd13d4 took 342 with the four samples of ``phase_error_ff_cold`` (about 18). Listed in
        ``signoff/pending``.
    * - R23
      - If the simulated extraction merged parallel instances or lost their mismatch, the Gm offset would return

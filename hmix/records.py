@@ -235,9 +235,9 @@ def main():
     parser.add_argument("--codes", default="4,4")
 
     # Sample 1 at tt, from the iip2 bench's own run on the extracted slices (its code-4 pair and its choice)
-    parser.add_argument("--shift-i", type=float, default=6.128, help="I shift at code 4, uV")
-    parser.add_argument("--shift-q", type=float, default=0.626, help="Q shift at code 4, uV")
-    parser.add_argument("--bench-codes", type=int, nargs=2, default=(3, 4))
+    parser.add_argument("--shift-i", type=float, default=6.655, help="I shift at code 4, uV")
+    parser.add_argument("--shift-q", type=float, default=10.607, help="Q shift at code 4, uV")
+    parser.add_argument("--bench-codes", type=int, nargs=2, default=(3, 3))
     arguments = parser.parse_args()
     folder = pathlib.Path(arguments.dir)
     codes = tuple(int(part) for part in arguments.codes.split(","))

@@ -37,54 +37,61 @@ Every figure below comes from the whole IP with both mixer slices (each core wit
 extracted with their wiring capacitance. The LO phase network, the limiters, the test buffer and the top-level
 wiring are still schematics with estimated wire loads, which is why `signoff` labels each row "on the
 schematic". Every transient runs on the KLU solver. The figures were made by the CI script `.ci/run` on a
-clean clone of commit 8d1b084 on 2026-12-23 (report in `build/signoff/hmix/report.json`, table in
+clean clone of commit bdd13d4 on 2026-12-24 (report in `build/signoff/hmix/report.json`, table in
 `build/signoff/hmix/spec/table.md`). The model rows compare the behavioural model with the transistors, and the
-logic rows come from the sequencer's Icarus testbench and from the kit's stock OpenROAD flow. The corners are tt (2.5 V, 27 C), ss_cold (ss, 2.3 V, -40 C, passives
-and HBTs at their worst) and ff_hot (ff, 2.7 V, 85 C, passives and HBTs at their best), and the mismatch
-rows use the fixed samples 1 to 3 at each corner. A seed draws other devices on the extracted netlist than on
-the schematic, so these samples are new dies against the results of earlier commits.
+logic rows come from the sequencer's Icarus testbench and from the kit's stock OpenROAD flow. The corners are
+tt (2.5 V, 27 C), ss_cold (ss, 2.3 V, -40 C, passives and HBTs at their worst) and ff_hot (ff, 2.7 V, 85 C,
+passives and HBTs at their best), and the mismatch rows use the fixed samples 1 to 3 at each corner. The row
+`phase_error_ff_cold` runs ff_hot's process, passives and supply at -40 C on samples 1 to 4. A seed draws
+other devices on the extracted netlist than on the schematic, so these samples are new dies against the
+results of earlier commits.
 
 | Figure | Specification | Worst | Where | Best | Status |
 |---|---|---|---|---|---|
-| I minus Q phase at 1 MHz, whole IP at its pins | 86 to 94 deg | 92.05 deg | ff_hot | 90.18 deg | met |
-| I minus Q phase at 2.44 GHz, tt without mismatch (row of the circuit faults) | 86 to 94 deg | 90.22 deg | tt | | met |
-| Conversion gain, 2.441 GHz to 1 MHz, I and Q | at least 6 dB | 7.09 dB | ff_hot | 10.03 dB | met |
-| IIP3, I and Q | at least -10 dBm | -3.73 dBm | ff_hot | -2.46 dBm | met |
-| IIP2 after trim, every sample | at least +35 dBm | 40.8 dBm | ff_hot sample 3 | 90.2 dBm | met |
-| IIP2 after trim (stretch) | at least +45 dBm | 40.8 dBm | ff_hot sample 3 | | printed, two points under |
-| IIP2 at code 4, before trim (stretch) | none | 31.1 dBm | ff_hot sample 3 | 65.4 dBm | printed |
-| I/Q phase error, 2.40 to 2.48 GHz, with mismatch | at most 4 deg | 2.57 deg | ff_hot sample 3 | 0.33 deg | met |
-| I/Q gain mismatch | at most 0.3 dB | 0.057 dB | ss_cold | 0.031 dB | met |
-| I/Q gain mismatch on each mismatch sample (stretch) | at most 0.3 dB | 0.52 dB | ss_cold sample 3 | 0.009 dB | printed, over |
+| I minus Q phase at 1 MHz, whole IP at its pins | 86 to 94 deg | 90.32 deg | ff_hot | 90.00 deg | met |
+| I minus Q phase at 2.44 GHz, tt without mismatch (row of the circuit faults) | 86 to 94 deg | 90.01 deg | tt | | met |
+| Conversion gain, 2.441 GHz to 1 MHz, I and Q | at least 6 dB | 7.15 dB | ff_hot | 9.98 dB | met |
+| IIP3, I and Q | at least -10 dBm | -3.93 dBm | ff_hot | -3.23 dBm | met |
+| IIP2 after trim, every sample | at least +35 dBm | 41.1 dBm | ss_cold sample 3 | 92.7 dBm | met |
+| IIP2 after trim (stretch) | at least +45 dBm | 41.1 dBm | ss_cold sample 3 | | printed, two points under |
+| IIP2 at code 4, before trim (stretch) | none | 37.9 dBm | ff_hot sample 2 | 54.9 dBm | printed |
+| I/Q phase error, 2.40 to 2.48 GHz, with mismatch, tt, ss_cold and ff_hot | at most 4 deg | 1.50 deg | ss_cold sample 1 | 0.02 deg | met |
+| I/Q phase error, 2.40 to 2.48 GHz, with mismatch, ff at 2.7 V and -40 C | at most 4 deg | 1.28 deg | sample 4 | 0.44 deg | met |
+| I/Q gain mismatch | at most 0.3 dB | 0.079 dB | ss_cold | 0.024 dB | met |
+| I/Q gain mismatch on each mismatch sample (stretch) | at most 0.3 dB | 0.54 dB | ff_hot sample 3 | 0.010 dB | printed, over |
 | Supply current, both rails, tt | at most 20 mA | 13.1 mA | tt | | met |
-| Highest HBT collector-emitter voltage | at most 1.5 V | 1.354 V | ss_cold | 1.175 V | met |
-| Quartet collector-base forward bias, stress bench (headroom table of the architecture, no row) | at most 0.35 V | 0.45 V | ss_cold | 0.31 V in the steady window | over, listed |
-| Start-up of the limiters' common-mode references | at most 20 mV | 0.103 mV | ss_cold | 0.007 mV | met |
-| ATEST read-back through the sequencer (own row) | no failed check | 0 failed, ATEST gain 0.80 to 0.84 | every corner | | met |
+| Highest HBT collector-emitter voltage | at most 1.5 V | 1.354 V | ss_cold | 1.163 V | met |
+| Quartet collector-base forward bias, stress bench (headroom table of the architecture, no row) | at most 0.35 V | 0.45 V | ss_cold, CI run of fc91600 | 0.31 V in the steady window | over, listed |
+| Start-up of the limiters' common-mode references | at most 20 mV | 0.107 mV | ss_cold | 0.007 mV | met |
+| ATEST read-back through the sequencer (own row) | no failed check | 0 failed, ATEST gain 0.81 to 0.83 | every corner | | met |
 | DSB noise figure, estimate from .noise (stretch) | at most 15 dB | 6.00 dB | ss_cold | 5.64 dB | met |
-| Model against transistors, conversion gain at tt | within 0.5 dB | 0.015 dB | tt | | met |
-| Model's I minus Q phase at tt, phases fitted from the LO block run (row of the bridge fault) | 86 to 94 deg | 89.95 deg | tt | | met |
+| Model against transistors, conversion gain at tt | within 0.5 dB | 0.0165 dB | tt | | met |
+| Model's I minus Q phase at tt, phases fitted from the LO block run (row of the bridge fault) | 86 to 94 deg | 89.59 deg | tt | | met |
 | Sequencer testbench: failed checks, unknown outputs after reset | none | 0, 0 | Icarus | | met |
 | Routed sequencer: worst setup and hold slack, slow and fast corners, 5% derate | at least 0 ns | 10.29 / 0.097 ns | stock flow | | met |
 | Routed sequencer: routing violations | none | 0 | stock flow | | met |
 
-The drawn wiring costs conversion gain: at ff_hot the extracted slices give 7.09 dB where the schematic
-slices gave 8.03 dB (CI run of 47001b2), which leaves 1.09 dB over the row. The gain benches now fit the RF
-at the pins on the simulated points instead of a finer interpolated grid, which had read 0.06 to 0.07 dB too
-much gain (7.15 dB at ff_hot in the CI run of 177a639).
+The quartet collector-base row was read from the `stress` waveform of an earlier CI run and was not read
+again after the Q core's offset was reversed.
 
-At tt the behavioural model gives 8.663 and 8.680 dB of gain on I and Q where the transistors give 8.648 and
-8.676 dB on the same 1.05 us record, and ran it 217 times faster (`make model`, working tree of commit
-55b780f; the `model` bench in the CI run gave the same 0.015 dB). On the model the trim search of mismatch
-sample 1 chooses the codes that the `iip2` bench chose (3 and 4), the two-tone IIP2 before trim is 45.8 dBm on
-I against 46.3 dBm in a two-tone record on the transistors and 45.7 dBm from the `iip2` bench's single tone,
-and 96.0% of 1,000 drawn dies trim to +35 dBm and 86.1% to +45 dBm (`doc/notes/model-records.md`). The
-sequencer's testbench made 4,049 checks with no failure and no unknown output, and the routed sequencer has
-10.29 ns of setup and 0.097 ns of hold slack at its worst corner and no routing violation (11 flip-flops on a
-100 by 100 um die, flow 73 CPU-seconds). The tester's procedure through ATEST ran once on the transistors
-(`make tester`, tt, sample 1): its I sweep chose code 4 where the search at the pins chose 3, because a strobe
-leaves a transient of up to 30 uV in the ATEST reading, and its Q sweep did not finish; the item stays in
-`signoff/pending` (`doc/notes/tester-procedure.md`).
+Each core's switching offset turns any error in its own 90 degrees of LO into I/Q phase. The bridges move that
+spacing by up to 6 degrees at the passives' corners, in opposite senses in I and Q, so the I core's offset is
+raised on its 0/180 lines and the Q core's on its 90/270 lines, and the two shifts cancel in I minus Q. On 20
+mismatch samples of fast dies at 2.7 V and -40 C the phase error is at most 2.98 degrees (sample 12), and
+without mismatch it is at most 0.59 degrees at all eight crossings of ss and ff, 2.3 and 2.7 V and -40 and
+85 C (`doc/notes/iq-phase-fast-cold.md`).
+
+At tt the behavioural model gives 8.668 and 8.627 dB of gain on I and Q where the transistors give 8.652 and
+8.635 dB on the same 1.05 us record, and ran it 203 times faster (the `model` bench of the same CI run). On
+the model the trim search of mismatch sample 1 chooses the codes that the `iip2` bench chose (3 and 3), the
+two-tone IIP2 before trim is 45.1 dBm on I against 45.0 dBm from the `iip2` bench's single tone, and 96.0% of
+1,000 drawn dies trim to +35 dBm and 86.1% to +45 dBm (`doc/notes/model-records.md`). The sequencer's
+testbench made 4,049 checks with no failure and no unknown output, and the routed sequencer has 10.29 ns of
+setup and 0.097 ns of hold slack at its worst corner and no routing violation (11 flip-flops on a 100 by
+100 um die). The tester's procedure through ATEST ran once on the transistors before the Q core's offset was
+reversed (`make tester`, tt, sample 1): its I sweep chose code 4 where the search at the pins chose 3, because
+a strobe leaves a transient of up to 30 uV in the ATEST reading, and its Q sweep did not finish; the item
+stays in `signoff/pending` (`doc/notes/tester-procedure.md`).
 
 The `iip2` bench reads each figure from a toned run and an untoned run on one fixed 10 ps grid from t = 0,
 and readings at one code, corner and sample share the untoned run. The code lines hold their code from the
@@ -96,31 +103,38 @@ run and the better code kept. The code is then held at the corner. On the first 
 bench checks that a -60 dBm tone leaves no shift (floor, as a fraction of the +35 dBm shift) and that the
 shift at the far end of the code range, at least 20 uV, grows by 6 +- 0.5 dB from -30 to -27 dBm (slope).
 These depend on the grid and the corner, not on the draw, and the other samples say that they skip them
-(`doc/notes/iip2-paired-runs.md`).
+(`doc/notes/iip2-paired-runs.md`). A pair whose operating point fails is run again whole with another gmin
+stepping factor, and the bench says so: in this run the far-end pair at codes 7/7 of ff_hot sample 1 took
+factor 4.
 
 | Point | Codes I / Q | 27 C shift at the placed codes, I / Q (uV) | IIP2 after trim, I / Q (dBm) | At code 4, I / Q (dBm) | Slope, I / Q (dB) | Floor, worse channel |
 |---|---|---|---|---|---|---|
-| tt, sample 1 | 3 / 4 | -0.56 / +0.63 | 66.5 / 65.3 | 45.7 / 65.4 | 6.10 / 6.03 | 0.0001 |
-| tt, sample 2 | 5 / 5 | +2.61 / -3.44 | 52.9 / 50.4 | 47.5 / 47.8 | | |
-| tt, sample 3 | 4 / 7 | +3.08 / -2.50 | 50.8 / 53.1 | 50.6 / 34.0 | | |
-| ss_cold, sample 1 | 3 / 4 | -1.31 / +1.61 | 61.4 / 64.0 | 47.7 / 64.0 | 6.11 / 6.06 | 0.0016 |
-| ss_cold, sample 2 | 5 / 5 | +0.05 / -0.13 | 49.9 / 49.8 | 54.3 / 52.2 | | |
-| ss_cold, sample 3 | 4 / 7 | +0.38 / +3.57 | 50.1 / 45.6 | 49.8 / 37.8 | | |
-| ff_hot, sample 1 | 3 / 4 | +0.22 / -0.30 | 90.2 / 53.8 | 43.4 / 53.9 | 6.07 / 6.03 | 0.0002 |
-| ff_hot, sample 2 | 4 / 4 | +5.66 / +3.27 at 5 / 4, I moved to 4 | 44.6 / 45.7 | 44.6 / 45.7 | | |
-| ff_hot, sample 3 | 4 / 6 | -7.11 / -8.15 at 3 / 7, both moved | 48.8 / 40.8 | 48.8 / 31.1 | | |
+| tt, sample 1 | 3 / 3 | -0.05 / -4.78 at 3 / 2, Q moved to 3 (+2.87) | 92.7 / 52.0 | 45.0 / 40.7 | 6.04 / 6.05 | 0.0007 |
+| tt, sample 2 | 5 / 2 | +2.77 / -2.66 | 52.4 / 52.7 | 47.9 / 39.4 | | |
+| tt, sample 3 | 4 / 2 | -7.32 / -2.69 at 3 / 2, I moved to 4 (+3.56) | 49.6 / 52.4 | 49.5 / 38.5 | | |
+| ss_cold, sample 1 | 3 / 2 | -0.69 / -2.32 | 76.0 / 48.4 | 46.4 / 41.3 | 6.00 / 6.00 | 0.0065 |
+| ss_cold, sample 2 | 5 / 2 | +0.14 / +0.43 | 49.4 / 50.4 | 54.9 / 41.2 | | |
+| ss_cold, sample 3 | 4 / 1 | +1.00 / -2.59 | 49.1 / 41.1 | 48.7 / 39.5 | | |
+| ff_hot, sample 1 | 3 / 3 | +0.66 / -7.29 at 3 / 2, Q moved to 3 (+1.58) | 67.2 / 55.3 | 42.9 / 40.5 | 6.02 / 6.05 | 0.0002 |
+| ff_hot, sample 2 | 4 / 3 | +5.61 / -5.87 at 5 / 2, both moved (-3.74 / +2.80) | 44.6 / 46.2 | 44.6 / 37.9 | | |
+| ff_hot, sample 3 | 4 / 3 | -6.70 / -0.40 at 3 / 3, I moved to 4 (+6.26) | 47.9 / 51.4 | 47.9 / 39.2 | | |
 
-`make trim SEED=7` (run on 2026-12-23 on the working tree of fc91600, on the schematic slices, because the
-command runs outside sign-off) printed the shift at all eight codes. On I it rises from +13.2 uV at code 0 to
-+67.9 uV at code 7, so the null lies below code 0 and code 0 gives 39.8 dBm. On Q it falls from +26.3 to
--41.4 uV, and code 3 gives 53.0 dBm.
+The Q channel's shift at code 4 is now +10 to +12 uV on every sample at tt, where the model without mismatch
+gives +5.6 uV, so its null lies near code 2.5 and its codes are 1 to 3. Before the offset was reversed the Q
+codes were 4 to 7 (CI run of 8d1b084), so the null is now nearer the middle of the range.
+
+`make trim SEED=7` (run on 2026-12-24 on commit bdd13d4, on the schematic slices, because the
+command runs outside sign-off) printed the shift at all eight codes. On I it rises from +13.0 uV at code 0 to
++68.1 uV at code 7, so the null lies below code 0 and code 0 gives 39.9 dBm. On Q it rises from -19.5 to
++15.1 uV, and code 4 gives 72.8 dBm.
 
 The trim budget asks that the code's reach cover 3 sigma of the untrimmed spread. It covers about 2.1
 sigma at the 40 mV offset, and three attempts have not closed it: a 70 mV offset (29 of 30 one-core seeds
 trimmed to +35 dBm, but 2.1 dB of gain and 4.4 degrees of phase error lost at ff_hot,
 `doc/notes/trim-offset-cost.md`), the present 40 mV, and a larger K from the Gm stage, which widens the
-Gm pair's own offset as fast as it raises K (at most 2.5 sigma, `doc/notes/trim-gm-lever.md`). The row
-stays in `signoff/pending` with its best figure.
+Gm pair's own offset as fast as it raises K (at most 2.5 sigma, `doc/notes/trim-gm-lever.md`). Reversing the
+Q core's offset kept its size, and the step measured on the first sample of each corner is 6.5 to 6.8 uV a code on
+I and 7.4 to 8.1 on Q. The row stays in `signoff/pending` with its best figure.
 
 The `top` bench prints each block's supply current at tt against the specification's allotment of about
 10 mA (`doc/notes/block-currents.md`, same CI run):
@@ -129,12 +143,12 @@ The `top` bench prints each block's supply current at tt against the specificati
 |---|---|---|---|
 | Core I, slice with its trim DAC | 3.24 mA | 3.0 mA | 0.24 mA over |
 | Core Q, slice with its trim DAC | 3.24 mA | 3.0 mA | 0.24 mA over |
-| LO path: buffer 1.52 mA, limiters 1.19, 1.19, 1.24 and 1.24 mA | 6.39 mA | 2.4 mA | 3.99 mA over |
+| LO path: buffer 1.52 mA, limiters 1.19, 1.24, 1.24 and 1.18 mA | 6.38 mA | 2.4 mA | 3.98 mA over |
 | Test buffer (off outside test mode), bias mirrors and IREF | 0.24 mA | 1.5 mA | 1.26 mA under |
-| Whole IP | 13.12 mA | about 10 mA | 3.2 mA over |
+| Whole IP | 13.11 mA | about 10 mA | 3.1 mA over |
 
 The LO path takes the overrun. The plan already gave it 4.3 mA, because four soft limiters with input
-followers cannot run on 2.4 mA, and each limiter draws 1.19 to 1.24 mA instead of the planned 0.7 mA, most of
+followers cannot run on 2.4 mA, and each limiter draws 1.18 to 1.24 mA instead of the planned 0.7 mA, most of
 it in the VBE multiplier that sets its load common mode. The IP stays well inside the 20 mA row.
 
 The drawn slice (`make core`, `signoff run signoff/core.toml` in the same CI run) passes DRC with no error,
@@ -143,29 +157,28 @@ by 292.2 um. The extraction that the whole-IP benches simulate keeps each of the
 as a device of its own, in the same groups as the schematic (25 of Nx 1, 32 of Nx 2, 24 of Nx 5), and holds
 the ten drawn dummies as six Nx 5 devices with every terminal on GND. The Gm null spreads by 1.67% over
 seeds 1 to 30 on both the extracted slice and the schematic, and by 1.63% against 1.72% over 100 seeds
-(`doc/notes/mixslice-extraction-matching.md`).
+(`doc/notes/mixslice-extraction-matching.md`). The slice did not change in this step: its 0/180 LO lines
+carry about 3.5 fF more than its 90/270 lines, which the phase network's bridges 3 and 4 now allow for.
 
 ![Drawn slice of one core and its trim DAC](doc/img/mixslice.png)
 
 The planted faults each failed their row in the same CI run. The exchanged bridge resistors and the
-exchanged Q quartet inputs rerun the `phase` bench at tt and fail the quadrature row (65.9 and -89.2
-degrees), the exchanged bridge resistors also move the model's fitted I/Q phase to 65.5 degrees and fail
-`model_quadrature_tt`, the inverted ATEST channel select fails `atest_readback_tt` (ATEST gain -0.04 and -0.01,
+exchanged Q quartet inputs rerun the `phase` bench at tt and fail the quadrature row (69.7 and -90.4
+degrees), the exchanged bridge resistors also move the model's fitted I/Q phase to 69.5 degrees and fail
+`model_quadrature_tt`, the inverted ATEST channel select fails `atest_readback_tt` (ATEST gain -0.01 and +0.01,
 two failed checks), and the I code left unheld in STEP_Q fails `logic_bench` (105 failed checks).
 
 The last whole `signoff run signoff/hmix.toml`, faults included, was the one of `.ci/run` on a clean clone of
-commit 8d1b084 (2026-12-23). Its verdict was SIGNOFF PASS, because every sign-off row is now met; the
-project's own open items stay in `signoff/pending`, which CI prints. It took 61.3 minutes and 322 CPU-minutes
-(user 19,223 s, sys 108 s) on eight cores that two ngspice runs of the tester procedure shared for the whole
-run, within the architecture's ceiling of 360 and over its aim of 240. The benches that did not change took 3
-to 32% more CPU than in the CI run of 177a639 (247 CPU-minutes alone), and the new benches took about 19
-(`model` 14.7, `modelphase` with its fault 2.5, `flow` 1.2, `seq` under 0.1), so a run alone would take
-about 266. The CPU budget stays listed with the table of every bench (`doc/notes/bench-cpu-budget.md`). A
-machine with two cores would need about two hours for the same run.
+commit bdd13d4 (2026-12-24). Its verdict was SIGNOFF PASS, because every sign-off row is met; the project's
+own open items stay in `signoff/pending`, which CI prints. It took 57.3 minutes and 342 CPU-minutes (user
+20,410 s, sys 118 s) on eight cores that a run of `make trim SEED=7` (20 CPU-minutes) shared for part of the
+time, within the architecture's ceiling of 360 and over its aim of 240. The row `phase_error_ff_cold` adds
+four samples of the `phase` bench, about 18 CPU-minutes. The CPU budget stays listed with the table of every
+bench (`doc/notes/bench-cpu-budget.md`). A machine with two cores would need about two hours for the same run.
 
 ## Getting started
 
-Build the sequencer image and run the whole mixer at typical:
+Build the sequencer image, draw the slice and run the whole mixer at typical:
 
     make typ
 
@@ -173,11 +186,10 @@ It runs the `top`, `phase` and `iip2` benches at tt at once through `signoff sim
 prints each bench's figures as it ends and, every minute, how many ngspice run logs each bench has written, and
 ends with a summary of gain, IIP3, I/Q phase and gain error, the trim codes and IIP2 after and before trim on
 mismatch sample 1. The `iip2` bench runs samples 1 and 2, because `signoff sim` takes no fewer than two, and
-the summary reads sample 1 from its own log. On the working tree of commit fc91600, alone on eight cores, it
-took 11.5 minutes and 36 CPU-minutes, most of it the 1.05 us transient of `top`, and printed the figures of
-the CI run's tt point and sample 1 (gain 8.68 / 8.71 dB, codes 3 / 4, IIP2 66.5 / 65.3 dBm after trim). The
-gain read there came before the RF at the pins was fitted on the simulated points; the CI run of 8d1b084
-reads 8.61 / 8.64 dB at tt.
+the summary reads sample 1 from its own log. On a fresh clone of commit bdd13d4 with an empty `HOME`, alone on
+eight cores, it took 11.6 minutes and 41 CPU-minutes, most of it the 1.05 us transient of `top`, and printed
+the figures of the CI run's tt point and sample 1 (gain 8.62 / 8.60 dB, codes 3 / 3, IIP2 92.7 / 52.0 dBm
+after trim).
 
 Run the tests and the whole sign-off, as CI does:
 

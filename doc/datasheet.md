@@ -66,29 +66,37 @@ Every transistor figure below comes from the whole IP at its pins with both mixe
 trim DAC) drawn and extracted with their wiring capacitance. The LO phase network, the limiters, the test
 buffer and the top-level wiring are schematics with estimated wire loads. The corners are tt (tt, 2.5 V, 27 C),
 ss_cold (ss, 2.3 V, -40 C, passives and HBTs at their worst) and ff_hot (ff, 2.7 V, 85 C, at their best), and
-the mismatch rows use the fixed samples 1 to 3 at each corner. The figures were made by `signoff run
-signoff/hmix.toml` in the CI script `.ci/run` on a clean clone of commit 8d1b084 (report
+the mismatch rows use the fixed samples 1 to 3 at each corner. The phase error is also held on samples 1 to 4
+of fast dies at 2.7 V and -40 C (ff_hot's process, passives and supply). The figures were made by `signoff run
+signoff/hmix.toml` in the CI script `.ci/run` on a clean clone of commit bdd13d4 (report
 `build/signoff/hmix/report.json`), whose verdict was SIGNOFF PASS.
 
 | Figure | Specification | Worst | Where | Best | From |
 |---|---|---|---|---|---|
-| I minus Q phase at 1 MHz | 86 to 94 deg | 92.05 deg | ff_hot | 90.18 deg | extracted slices |
-| Conversion gain, 2.441 GHz to 1 MHz, I and Q | at least 6 dB | 7.09 dB | ff_hot | 10.03 dB | extracted slices |
-| IIP3, I and Q | at least -10 dBm | -3.73 dBm | ff_hot | -2.46 dBm | extracted slices |
-| IIP2 after trim, every sample | at least +35 dBm | 40.8 dBm | ff_hot sample 3 | 90.2 dBm | extracted slices |
-| IIP2 at code 4, before trim | printed | 31.1 dBm | ff_hot sample 3 | 65.4 dBm | extracted slices |
-| I/Q phase error, 2.40 to 2.48 GHz, with mismatch | at most 4 deg | 2.57 deg | ff_hot sample 3 | 0.33 deg | extracted slices |
-| I/Q gain mismatch, 2.40 to 2.48 GHz | at most 0.3 dB | 0.057 dB | ss_cold | 0.031 dB | extracted slices |
-| I/Q gain mismatch on each mismatch sample | printed (0.3 dB) | 0.52 dB | ss_cold sample 3 | 0.009 dB | extracted slices |
+| I minus Q phase at 1 MHz | 86 to 94 deg | 90.32 deg | ff_hot | 90.00 deg | extracted slices |
+| Conversion gain, 2.441 GHz to 1 MHz, I and Q | at least 6 dB | 7.15 dB | ff_hot | 9.98 dB | extracted slices |
+| IIP3, I and Q | at least -10 dBm | -3.93 dBm | ff_hot | -3.23 dBm | extracted slices |
+| IIP2 after trim, every sample | at least +35 dBm | 41.1 dBm | ss_cold sample 3 | 92.7 dBm | extracted slices |
+| IIP2 at code 4, before trim | printed | 37.9 dBm | ff_hot sample 2 | 54.9 dBm | extracted slices |
+| I/Q phase error, 2.40 to 2.48 GHz, with mismatch, tt, ss_cold and ff_hot | at most 4 deg | 1.50 deg | ss_cold sample 1 | 0.02 deg | extracted slices |
+| I/Q phase error, 2.40 to 2.48 GHz, with mismatch, ff at 2.7 V and -40 C | at most 4 deg | 1.28 deg | sample 4 | 0.44 deg | extracted slices |
+| I/Q gain mismatch, 2.40 to 2.48 GHz | at most 0.3 dB | 0.079 dB | ss_cold | 0.024 dB | extracted slices |
+| I/Q gain mismatch on each mismatch sample | printed (0.3 dB) | 0.54 dB | ff_hot sample 3 | 0.010 dB | extracted slices |
 | Supply current, both rails | at most 20 mA | 13.1 mA | tt | | extracted slices |
-| Highest HBT collector-emitter voltage | at most 1.5 V | 1.354 V | ss_cold | 1.175 V | extracted slices |
-| Start-up of the limiters' common-mode references | at most 20 mV | 0.103 mV | ss_cold | 0.007 mV | extracted slices |
-| ATEST read-back through the sequencer | no failed check | 0 failed, ATEST gain 0.80 to 0.84 | every corner | | extracted slices |
+| Highest HBT collector-emitter voltage | at most 1.5 V | 1.354 V | ss_cold | 1.163 V | extracted slices |
+| Start-up of the limiters' common-mode references | at most 20 mV | 0.107 mV | ss_cold | 0.007 mV | extracted slices |
+| ATEST read-back through the sequencer | no failed check | 0 failed, ATEST gain 0.81 to 0.83 | every corner | | extracted slices |
 | DSB noise figure, estimate from .noise | at most 15 dB | 6.00 dB | ss_cold | 5.64 dB | extracted slices |
-| Model against transistors, conversion gain | within 0.5 dB | 0.015 dB | tt | | model and extracted slices |
+| Model against transistors, conversion gain | within 0.5 dB | 0.0165 dB | tt | | model and extracted slices |
 | Sequencer testbench, failed checks and unknown outputs | none | 0 and 0 | | | Icarus |
 | Sequencer, worst setup and hold slack, slow and fast | at least 0 ns | 10.29 and 0.097 ns | | | stock OpenROAD flow |
 | Sequencer, routing violations | none | 0 | | | stock OpenROAD flow |
+
+The phase error with mismatch covers tt, ss_cold and ff_hot on samples 1 to 3 and fast dies at 2.7 V and
+-40 C on samples 1 to 4 in sign-off, and 20 samples of those fast dies in `make phasecold` (at most 2.98
+degrees, on sample 12). Without mismatch it was run at all eight crossings of ss and ff, 2.3 and 2.7 V and
+-40 and 85 C, and is at most 0.59 degrees (`doc/notes/iq-phase-fast-cold.md`). The gain balance on each
+sample reaches 1.01 dB on those 20 fast dies at -40 C (sample 20).
 
 The IIP2 figures come from the baseband DC shift under one -30 dBm tone at 2.46 GHz against a run without
 it, IIP2 = P_in + 20 log10(A_fund / (2 |dV_dc|)), with the code chosen at 27 C and 2.5 V for each sample and
@@ -98,44 +106,46 @@ with the LO frozen in one switching state, scaled by the switching factor.
 ![I/Q phase and gain balance across the band](img/iq_band.png)
 
 The plots in this datasheet are made by `python3 -m hmix.plots` from the phase bench's logs of that CI run and
-from `build/records/records.json` of `make records`; the transistor points of the IM2 plot are the `iip2`
-bench's readings of sample 1 at tt in `make typ` (codes 3, 4 and 7 on I, 4 and 0 on Q). The picture of the
+from the `records.json` of the model records with that run's fitted parameters (`doc/notes/model-records.md`).
+The transistor points of the IM2 plot are the `iip2` bench's readings of sample 1 at tt in the same run (codes
+3, 4 and 7 on I, 2, 3, 4 and 7 on Q). The picture of the
 drawn slice is made by `layout/mixslice_png.py`.
 
 ## Supply current
 
 The specification allots about 10 mA. The IP draws 13.1 mA at tt, inside the 20 mA row. The LO path takes the
-overrun: four soft limiters with input followers cannot run on 2.4 mA, and each limiter draws 1.19 to 1.24 mA
+overrun: four soft limiters with input followers cannot run on 2.4 mA, and each limiter draws 1.18 to 1.24 mA
 instead of the planned 0.7 mA, most of it in the VBE multiplier that sets its load common mode.
 
 | Share | Current at tt | Allotment | Over or under |
 |---|---|---|---|
 | Core I, slice with its trim DAC | 3.24 mA | 3.0 mA | 0.24 mA over |
 | Core Q, slice with its trim DAC | 3.24 mA | 3.0 mA | 0.24 mA over |
-| LO path: buffer 1.52 mA, limiters 1.19, 1.19, 1.24 and 1.24 mA | 6.39 mA | 2.4 mA | 3.99 mA over |
+| LO path: buffer 1.52 mA, limiters 1.19, 1.24, 1.24 and 1.18 mA | 6.38 mA | 2.4 mA | 3.98 mA over |
 | Test buffer (off outside test mode), bias mirrors and IREF | 0.24 mA | 1.5 mA | 1.26 mA under |
-| Whole IP | 13.12 mA | about 10 mA | 3.2 mA over |
+| Whole IP | 13.11 mA | about 10 mA | 3.1 mA over |
 
 ## IM2 trim
 
 Each trim DAC steers three binary currents between the two tail references of its core, so code n gives one
 tail n units of 1% of its current and the other 7 - n units. Code 0 to 7 gives -7% to +7% in 2% steps, and
-IIP2 before trim is stated at code 4. Both quartets of a core carry a designed switching offset (the 0/180 LO
-lines sit about 40 mV above the 90/270 lines), through which the tail code moves the IM2 shift by a known step,
-about 6.6 to 8.0 uV a code at -30 dBm, positive on I and negative on Q, whose outputs are crossed.
+IIP2 before trim is stated at code 4. Both quartets of a core carry a designed switching offset of about
+40 mV between its 0/180 and 90/270 LO lines, raised on 0/180 in the I core and on 90/270 in the Q core, through
+which the tail code moves the IM2 shift by a known step, about 6.5 to 8.1 uV a code at -30 dBm, positive on
+both channels. The opposite offsets keep the I/Q phase flat over the passives' corners.
 
 ![IM2 shift against the trim code](img/im2_code.png)
 
 The same offset carries the tail imbalance to the untoned DC output. Without mismatch at tt the model gives
-the offsets below (fit of `make model`, with the code-4 level from its LO block run), and the `atest` bench
-measured the step from code 0 to code 7 on the transistors: -19.90 mV on I and +18.70 mV on Q at tt, -20.36
-and +19.50 mV at ss_cold, -19.31 and +18.44 mV at ff_hot. Mismatch adds a random part, about 7.6 mV rms at
+the offsets below (fit of the `model` bench in the CI run of commit bdd13d4, with the code-4 level from its
+LO block run), and the `atest` bench of that run measured the step from code 0 to code 7 on the transistors: -19.69 mV on I and -19.44 mV on Q at tt, -20.09
+and -20.96 mV at ss_cold, -19.12 and -17.98 mV at ff_hot. Mismatch adds a random part, about 7.6 mV rms at
 code 4 in a 30-seed record of one core.
 
 | Code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
-| I offset, BBIP - BBIN (mV) | +9.3 | +6.6 | +3.9 | +1.2 | -1.4 | -4.1 | -6.8 | -9.5 |
-| Q offset, BBQP - BBQN (mV) | -8.7 | -6.2 | -3.7 | -1.2 | +1.4 | +3.9 | +6.4 | +8.9 |
+| I offset, BBIP - BBIN (mV) | +9.5 | +6.8 | +4.0 | +1.3 | -1.5 | -4.2 | -6.9 | -9.7 |
+| Q offset, BBQP - BBQN (mV) | +9.4 | +6.7 | +4.0 | +1.3 | -1.4 | -4.1 | -6.8 | -9.5 |
 
 ## Tester procedure
 
@@ -166,7 +176,8 @@ step, which the procedure does not correct. TCODE must be checked before every l
 rising edge of TEST, or one extra edge, would otherwise hold a code 2% away from the intended one. The waits
 come from a settling record on the transistors at tt (`doc/notes/tester-procedure.md`).
 
-The procedure has run once on the transistors, at tt on mismatch sample 1 (`make tester`). Its I sweep read
+The procedure has run once on the transistors, at tt on mismatch sample 1 (`make tester` on commit 178e587,
+before the Q core's offset was reversed and bridges 3 and 4 were retuned). Its I sweep read
 the pins' shift in line with the `iip2` bench (-0.73 uV at code 3 against -0.56 uV there), but the ATEST
 readings scattered by several microvolts about their line, as much as a code step, and the ATEST shift
 followed the pin shift with a gain of 0.66 instead of about 0.8. The procedure therefore chose I code 4
@@ -181,13 +192,13 @@ term with its offset and step per code, the DC output offset per code, and the o
 capacitance. Its parameters come from block runs on the extracted slices at the same corner (`make model`,
 `doc/notes/model.md`). It covers normal operation; test mode is not modelled.
 
-At tt it agrees with the transistors on the conversion gain within 0.015 dB (8.663 and 8.680 dB against 8.648
-and 8.676 dB on I and Q), and runs the 1.05 us gain record 217 times faster (`make model`, and the `model`
-bench of the same CI run). It places the trim codes of mismatch sample 1 where the `iip2` bench placed them
-(3 and 4). Its two-tone IIP2 of sample 1 before trim is 45.8 dBm on I, against 46.3 dBm in a two-tone record
-on the transistors and 45.7 dBm from the `iip2` bench's single tone. Over 1,000 drawn dies, 96.0% trim to
-+35 dBm and 86.1% to +45 dBm, a figure that no row bounds (`doc/notes/model-records.md`). Its IIP3 at -30 dBm
-is -4.1 dBm, 0.4 to 0.9 dB under the transistors'.
+At tt it agrees with the transistors on the conversion gain within 0.0165 dB (8.668 and 8.627 dB against
+8.652 and 8.635 dB on I and Q), and runs the 1.05 us gain record 203 times faster (the `model` bench of the
+same CI run). It places the trim codes of mismatch sample 1 where the `iip2` bench placed them (3 and 3). Its
+two-tone IIP2 of sample 1 before trim is 45.1 dBm on I, against 45.0 dBm from the `iip2` bench's single tone
+(the two-tone record on the transistors, 46.3 dBm, was made before the Q core's offset was reversed). Over
+1,000 drawn dies, 96.0% trim to +35 dBm and 86.1% to +45 dBm, a figure that no row bounds
+(`doc/notes/model-records.md`). Its IIP3 at -30 dBm is -4.1 dBm, 0.4 to 0.5 dB under the transistors'.
 
 ![IM2 against tone level on the model](img/im2_level.png)
 
@@ -205,8 +216,8 @@ reach row in `signoff run signoff/core.toml`.
 | Item | State |
 |---|---|
 | Trim budget | The code's reach covers about 2.1 sigma of the untrimmed spread where the architecture asks for 3 sigma, out of reach after three attempts. Every fixed sample meets +35 dBm after trim. |
-| I/Q gain balance with mismatch | 0.52 dB on sample 3 at ss_cold against 0.3 dB; the nominal gain mismatch row is met. |
-| Quartet collector-base forward bias | 0.45 V at ss_cold under -3 dBm LO and two -20 dBm tones, over the 0.35 V of the headroom budget; no row judges it. |
-| Tester procedure through ATEST | ATEST readings scatter by about a code step on the transistors; one run at tt chose I code 4 where the search at the pins chose 3 (46.2 against 64.4 dBm). |
+| I/Q gain balance with mismatch | 0.54 dB on sample 3 at ff_hot against 0.3 dB, and 1.01 dB on sample 20 of fast dies at 2.7 V and -40 C (`make phasecold`); the nominal gain mismatch row is met. |
+| Quartet collector-base forward bias | 0.45 V at ss_cold under -3 dBm LO and two -20 dBm tones (CI run of fc91600, not read again since), over the 0.35 V of the headroom budget; no row judges it. |
+| Tester procedure through ATEST | ATEST readings scatter by about a code step on the transistors; one run at tt, before the Q core's offset was reversed, chose I code 4 where the search at the pins chose 3 (46.2 against 64.4 dBm). |
 | Test buffer turn-off | ATEST takes 0.027 to 0.035 uA 55 ns after test mode ends; the time the buffer takes to open is not measured. |
 | Sub-GHz variant | not designed yet |

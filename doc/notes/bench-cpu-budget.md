@@ -145,3 +145,27 @@ so the figure is inflated by the sharing.
 The new benches add about 19 CPU-minutes, so the same run alone would take about 266, within the ceiling and
 26 over the aim. The `model` bench spends 702 of its 1,039 CPU-seconds (`make model` alone) on the transistor
 half of the gain record, which must be 1 us long to hold a period of the 1 MHz tone.
+
+## The phase row on fast dies at -40 C
+
+The row `phase_error_ff_cold` runs the `phase` bench on four more samples. `.ci/run` on a clean clone of commit
+bdd13d4 gave SIGNOFF PASS in 57.3 minutes and 342 CPU-minutes (user 20,410 s, sys 118 s), with a run of
+`make trim SEED=7` (20 CPU-minutes) on the same eight cores for part of the time. The bench figures are the
+sums of the `cpu_s` that each command bench prints, faults included, and `top` is the rest.
+
+| Bench | CPU-minutes, 8d1b084 (shared machine) | CPU-minutes, bdd13d4 (shared machine) | Budget |
+|---|---|---|---|
+| `iip2` | 158.2 | 153.2 | 110 |
+| `phase`, with 2 fault reruns | 52.2 | 73.0 | 50 |
+| `top` (with `noise` and overhead, by difference) | about 45.7 | about 40.1 | 35 |
+| `atest`, with 1 fault rerun | 24.5 | 28.0 | 20 |
+| `stress` | 16.9 | 21.1 | |
+| `startup` | 6.3 | 8.1 | |
+| `model` | 14.7 | 15.7 | |
+| `modelphase`, with 1 fault rerun | 2.5 | 2.9 | |
+| `flow` | 1.2 | not printed | |
+| `seq`, with 1 fault rerun | under 0.1 | not printed | |
+| Whole run | 322.2 | 342.1 | 240 aim, 360 ceiling |
+
+The four samples at -40 C cost about 18 CPU-minutes of the `phase` bench's rise, so the run is within the
+ceiling by 18 CPU-minutes and 102 over the aim.

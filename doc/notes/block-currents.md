@@ -24,23 +24,24 @@ A line such as `share lo_path: 6.388 mA against 2.40 mA, 3.988 mA over` follows 
 
 ## Results at tt
 
-The run gave the figures below with `signoff sim signoff/hmix.toml top --corner tt --samples 0` on both extracted slices (commit a55f8fc with the split-supply deck, run folder `/tmp/stresstop/top_tt20`). The blocks sum to 13.118 mA, which equals `icc_ma`.
+The `top` bench at tt in the CI run of commit bdd13d4 gave the figures below on both extracted slices. The blocks sum to 13.112 mA, which equals `icc_ma`.
 
 | Block | Current at tt (mA) | Share (mA) | Over or under (mA) |
 |---|---|---|---|
 | Slice I, core and trim DAC | 3.244 | 3.0 | 0.244 over |
 | Slice Q, core and trim DAC | 3.244 | 3.0 | 0.244 over |
 | `lophase` | 1.521 | | |
-| Limiters 1 and 2 (0/180) | 1.189 each | | |
-| Limiters 3 and 4 (90/270) | 1.245 each | | |
-| LO path | 6.388 | 2.4 | 3.988 over |
+| Limiter 1 (I, 0/180, raised) | 1.189 | | |
+| Limiters 2 and 3 (Q 0/180 and I 90/270) | 1.245 each | | |
+| Limiter 4 (Q, 90/270, raised) | 1.183 | | |
+| LO path | 6.382 | 2.4 | 3.982 over |
 | Test buffer (off in normal mode) | 0.000 | | |
 | Bias mirrors with IREF | 0.242 | | |
 | Sequencer cells | 0.000 | | |
 | Test buffer, DACs and bias | 0.242, DACs inside the slices | 1.5 | 1.258 under |
-| Total | 13.118 | 9.9 | 3.218 over |
+| Total | 13.112 | 9.9 | 3.212 over |
 
-The LO path carries nearly all of the excess. The plan already gives it 4.3 mA (1.5 mA for the buffer and 0.7 mA for each limiter), 1.9 mA over its share. Each limiter then draws 1.19 to 1.25 mA instead of 0.7 mA, which adds another 2.0 mA. Most of that is the current of the VBE multiplier that sets the limiter's load common mode, because the multiplier takes whatever the lower load halves pass (see the note "Limiter design"). The 90/270 limiters draw 56 uA more than the 0/180 ones, which fits their shorter multiplier resistor: it sets a lower reference, so the lower load halves pass more current.
+The LO path carries nearly all of the excess. The plan already gives it 4.3 mA (1.5 mA for the buffer and 0.7 mA for each limiter), 1.9 mA over its share. Each limiter then draws 1.18 to 1.25 mA instead of 0.7 mA, which adds another 2.0 mA. Most of that is the current of the VBE multiplier that sets the limiter's load common mode, because the multiplier takes whatever the lower load halves pass (see the note "Limiter design"). Limiters 2 and 3 draw 56 to 62 uA more than the raised limiters 1 and 4, which fits their shorter multiplier resistor: it sets a lower reference, so the lower load halves pass more current.
 
 Each slice is 0.24 mA over 3 mA, and that includes its trim DAC. The DAC's own part is small: a one-off DC run of the schematic `trimdac` at tt, code 4, with both tail nodes held at 0.9 V (folder `/tmp/stresstop/dac_dc`), drew 34 uA from VCC besides its 20 uA bias input and nothing from VDDL. Each core therefore draws about 3.21 mA, and the support share with both DACs about 0.31 mA. The support share is well under its 1.5 mA, because the test buffer is biased only in test mode.
 

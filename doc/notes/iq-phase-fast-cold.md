@@ -72,3 +72,12 @@ I minus Q phase spreads by 0.85 degrees rms about its nominal 90.57 degrees, so 
 error, now sets the worst die. The nominal gain mismatch is at most 0.08 dB at these four points. The gain
 balance on each sample is not improved: 0.02 to 1.01 dB over the 20 samples, the stretch figure that stays
 listed.
+
+Without mismatch the phase error stays small at every crossing of process (ss with wcs passives and HBTs, ff
+with bcs), supply and temperature (`signoff sim ... phase --corner CORNER --at temp=T --at vdd=V --samples 0`
+on the circuit of commit abe0b46, VDDL at the corner's value):
+
+| Process | 2.3 V, -40 C | 2.3 V, 85 C | 2.7 V, -40 C | 2.7 V, 85 C |
+|---|---|---|---|---|
+| ss, wcs (deg) | 0.30 | 0.09 | 0.29 | 0.09 |
+| ff, bcs (deg) | 0.57 | 0.35 | 0.59 | 0.36 |

@@ -18,7 +18,8 @@ A quartet steers its current as the exponentials of its four bases, so the 2LO s
     S = tanh((cm_p - cm_q) / (2 vq) + (ln cosh(u_p / vq) - ln cosh(u_q / vq)) / 2)
 
 with I on limiters 1 and 3 and Q on limiters 2 and 4. The common-mode difference (the designed switching
-offset of about 40 mV) gives S its DC part d. The Gm collector difference of each core is
+offset of about 40 mV) gives S its DC part d, positive in I and negative in Q, whose 90/270 lines are the
+raised ones. The Gm collector difference of each core is
 
     i_gm = imax tanh(gm v / imax) + (g2_c + g2_step (code - 3.5)) v^2 + idc_c + idc_step (code - 3.5)
 
@@ -45,22 +46,21 @@ parameter with its run.
 | `slice_switch_i`, `slice_switch_q` | the same slice with its quartet bases driven by the fitted waveforms of the channel's two limiters and a -30 dBm tone at 2.45 GHz | ksw, the converted current at 10 MHz over what the switching equation predicts |
 | `input` | whole IP, AC at 2.441 GHz at its operating point | rin, cin |
 
-The fit at tt, from `make model` on the working tree of commit 55b780f (and the same in the `model` bench of
-the CI run of commit 8d1b084), gave:
+The fit at tt, from the `model` bench of the CI run of commit bdd13d4 (`make model` runs the same bench), gave:
 
 | Parameter | Value | Parameter | Value |
 |---|---|---|---|
-| a1 of limiters 1 to 4 | 173.1, 166.3, 165.8, 164.3 mV | ph of limiters 1 to 4 | -61.41, -106.50, -150.16, 164.87 deg |
-| a3 of limiters 1 to 4 | -2.38, -1.91, -3.06, -2.93 mV | cm of limiters 1 to 4 | 1.8076, 1.8076, 1.7679, 1.7679 V |
+| a1 of limiters 1 to 4 | 173.0, 166.7, 165.9, 164.9 mV | ph of limiters 1 to 4 | -61.32, -106.26, -152.07, 162.78 deg |
+| a3 of limiters 1 to 4 | -2.38, -2.91, -3.07, -1.97 mV | cm of limiters 1 to 4 | 1.8076, 1.7679, 1.7679, 1.8120 V |
 | vq | 28.5 mV | ksw I / Q | 0.976 / 0.974 |
 | gm | 16.71 mA/V (16.74 from the AC run) | g3 | 0.0753 A/V^3 |
 | g2_step | -0.271 mA/V^2 a code | g2 at mid code | -0.060 mA/V^2 |
 | idc_step | 34.4 uA a code | rl, co | 338.0 ohm, 142 fF |
-| rin, cin | 5.63 kohm, 84 fF | iside, irest | 1.455 mA, 7.30 mA |
+| rin, cin | 5.63 kohm, 84 fF | iside, irest | 1.455 mA, 7.29 mA |
 
-The switching waveforms have a DC part of +0.252 (I) and +0.237 (Q) and a 2LO fundamental of 1.056 and
-1.060. The slice converting with the fitted waveforms gives 2.4% less current than the equation, which ksw
-carries. The model's DC output offset is about 2.7 mV a code.
+The switching waveforms have a DC part of +0.252 (I) and -0.247 (Q) and a 2LO fundamental of 1.056 and
+1.054. The slice converting with the fitted waveforms gives 2.4% (I) and 2.6% (Q) less current than the
+equation, which ksw carries. The model's DC output offset is about 2.7 mV a code on both channels.
 
 ## Against the transistors
 
@@ -73,12 +73,13 @@ finer grid takes 0.8% off a 2.44 GHz tone sampled every 20 ps, which read as +0.
 bench until it was changed in the same way.
 
 The row model_agreement holds the larger of the two channels' gain differences to 0.5 dB. In the CI run of
-commit 8d1b084 the transistors gave 8.648 and 8.676 dB on I and Q and the model 8.663 and 8.680 dB, an error of
-0.015 dB, and the model ran the record 217 times faster. The baseband waveforms of that run, read over 0.05 to
-1.05 us, agree in their DC level within 0.11 mV (-1.439 against -1.334 mV on I) and in their swing within
-0.6 mV of 154 mV, but the model's I output lags the transistors' by 8.7 deg at 1 MHz, because the model
-takes the Gm current from the pin voltage without the phase of the RF coupling and of the switching. The I
-minus Q phase agrees (89.95 against 90.18 deg), and no row judges the absolute phase. The `modelphase`
+commit bdd13d4 the transistors gave 8.652 and 8.635 dB on I and Q and the model 8.668 and 8.627 dB, an error of
+0.0165 dB, and the model ran the record 203 times faster. The I minus Q phase agrees within 0.5 deg (89.58
+against 90.01 deg). In the CI run of commit 8d1b084, before the Q core's offset was reversed, the baseband
+waveforms read over 0.05 to 1.05 us agreed in their DC level within 0.11 mV and in their swing within 0.6 mV
+of 154 mV, but the model's I output lagged the transistors' by 8.7 deg at 1 MHz, because the model takes the
+Gm current from the pin voltage without the phase of the RF coupling and of the switching. No row judges the
+absolute phase, and the waveforms of the later run were not compared. The `modelphase`
 bench runs the `lo` block run alone and the model with those phases, and prints the model's I minus Q phase,
 which the planted bridge fault moves (row model_quadrature_tt).
 

@@ -21,6 +21,6 @@ Each VR (`v(xdut.xlim1.vr)` to `v(xdut.xlim4.vr)`) is averaged over 60 whole LO 
 | `build/work/atest/sim_startup_ss` | ss_cold | 1.5457 | 1.3654 | 0.116 | 186 |
 | `build/work/atest/sim_startup_ff` | ff_hot | 1.3877 | 1.2170 | 0.007 | 145 |
 
-The runs used `signoff sim signoff/hmix.toml startup --corner CORNER --out FOLDER`. VR of limiters 1 and 2 sits about 180 mV above that of limiters 3 and 4, because the top level sets their multiplier ratios apart for the designed switching offset. The ramp and the reference agree on the split, which comes from the design and not from a second stable state.
+The runs used `signoff sim signoff/hmix.toml startup --corner CORNER --out FOLDER`. VR of limiters 1 and 2 sits about 180 mV above that of limiters 3 and 4, because the top level sets their multiplier ratios apart for the designed switching offset. The ramp and the reference agree on the split, which comes from the design and not from a second stable state. These runs were made before the Q core's offset was reversed. In the CI run of commit bdd13d4 the raised limiters are 1 and 4 (VR 1.430 and 1.441 V at tt) and limiters 2 and 3 sit at 1.328 V, with cm_error_mv 0.027 at tt and 0.107 at ss_cold.
 
 The ramp is fast compared with a real supply (microseconds or more), because a slower ramp would cost proportionally more whole-IP time. A slow ramp is close to the DC sweep of VCC from 0 V that the `stress` bench runs.
