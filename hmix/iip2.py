@@ -160,7 +160,7 @@ class Runs:
                       f"repeated with gmin factor {left[0]}", flush=True)
             for key in [key for key in self.done if self.group(key) in failed]:
                 del self.done[key]
-            self.need([settings for settings in again])
+            self.need(again)
         self.settings.update(fresh)
 
     def reading(self, codes, level, conditions):
