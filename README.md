@@ -58,7 +58,7 @@ results of earlier commits.
 | I/Q phase error, 2.40 to 2.48 GHz, with mismatch, tt, ss_cold and ff_hot | at most 4 deg | 1.50 deg | ss_cold sample 1 | 0.02 deg | met |
 | I/Q phase error, 2.40 to 2.48 GHz, with mismatch, ff at 2.7 V and -40 C | at most 4 deg | 1.28 deg | sample 4 | 0.44 deg | met |
 | I/Q gain mismatch | at most 0.3 dB | 0.079 dB | ss_cold | 0.024 dB | met |
-| I/Q gain mismatch on each mismatch sample (stretch) | at most 0.3 dB | 0.54 dB | ff_hot sample 3 | 0.010 dB | printed, over |
+| I/Q gain mismatch on each mismatch sample (stretch) | at most 0.3 dB | 0.54 dB, worst of samples 1 to 3 at the three corners; other samples and corners reach more (1.01 dB on sample 20 at ff, 2.7 V, -40 C, `make phasecold`) | ff_hot sample 3 | 0.010 dB | printed, over |
 | Supply current, both rails, tt | at most 20 mA | 13.1 mA | tt | | met |
 | Highest HBT collector-emitter voltage | at most 1.5 V | 1.354 V | ss_cold | 1.163 V | met |
 | Quartet collector-base forward bias, read from the `stress` waveforms (headroom table of the architecture, no row) | 0.35 V at 85 C, 0.49 V at 27 C, 0.65 V at -40 C | 0.45 V against 0.65 V | ss_cold | 0.11 V against 0.35 V at ff_hot | met, read by hand |
@@ -254,8 +254,8 @@ that everything that failed is listed in `signoff/pending`, which CI prints, and
 | VCC | supply | 2.5 V analog supply, 2.3 to 2.7 V |
 | VDDL | supply | 1.2 V logic rail (1.08 to 1.32 V) for the code pins, level shifters and sequencer |
 | GND | ground | substrate and both rails' return |
-| IREF | input | 20 uA reference current sunk into the IP |
-| LOP, LON | input | LO, 1.20 to 1.24 GHz, 100 ohm differential source, -6 dBm nominal (-9 to -3 dBm) |
+| IREF | input | 20 uA reference current sunk into the IP; the results hold at 20 uA, and a lower IREF lowers the conversion gain |
+| LOP, LON | input | LO, 1.20 to 1.24 GHz, 100 ohm differential source, -6 to -3 dBm, -6 dBm nominal; at -9 dBm the conversion gain at ff_hot falls below the 6 dB row |
 | RFP, RFN | input | RF, 2.40 to 2.48 GHz, 100 ohm differential source, AC-coupled on chip |
 | BBIP, BBIN, BBQP, BBQN | output | baseband, each pair loaded by 10 kohm in parallel with 2 pF |
 | CODEI[2:0], CODEQ[2:0] | input (VDDL) | IM2 trim codes outside test mode, offset binary |

@@ -55,9 +55,9 @@ Mixer with IM2 Cancelers and a 45° Phase Shifter", paper SP 23.3.
 | VDDL | 1.08 | 1.2 | 1.32 | V |
 | Junction temperature | -40 | 27 | 85 | C |
 | LO frequency | 1.20 | 1.22 | 1.24 | GHz |
-| LO level, available from 100 ohm | -9 | -6 | -3 | dBm |
+| LO level, available from 100 ohm (at -9 dBm the conversion gain at ff_hot falls below the 6 dB row) | -6 | -6 | -3 | dBm |
 | RF frequency | 2.40 | | 2.48 | GHz |
-| IREF | | 20 | | uA |
+| IREF (the results hold at 20 uA; a lower IREF lowers the conversion gain) | | 20 | | uA |
 | Baseband load, each pair | | 10 kohm parallel 2 pF | | |
 
 ## Results
@@ -218,6 +218,6 @@ reach row in `signoff run signoff/core.toml`.
 | Item | State |
 |---|---|
 | Trim budget | The code's reach covers about 2.1 sigma of the untrimmed spread where the architecture asks for 3 sigma, out of reach after three attempts. Every fixed sample meets +35 dBm after trim. |
-| I/Q gain balance with mismatch | 0.54 dB on sample 3 at ff_hot against 0.3 dB, and 1.01 dB on sample 20 of fast dies at 2.7 V and -40 C (`make phasecold`); the nominal gain mismatch row is met. |
+| I/Q gain balance with mismatch | 0.54 dB against 0.3 dB is the worst of samples 1 to 3 at tt, ss_cold and ff_hot (sample 3 at ff_hot). Other samples and corners reach more: 1.01 dB on sample 20 of fast dies at 2.7 V and -40 C (`make phasecold`). The nominal gain mismatch row is met. |
 | Tester procedure through ATEST | ATEST readings scatter by about a code step on the transistors; one run at tt, before the Q core's offset was reversed, chose I code 4 where the search at the pins chose 3 (46.2 against 64.4 dBm). |
 | Sub-GHz variant | not designed yet |
