@@ -38,9 +38,9 @@ extracted with their wiring capacitance. The LO phase network, the limiters, the
 wiring are still schematics with estimated wire loads, which is why `signoff` labels each row "on the
 schematic". Every transient runs on the KLU solver. The figures were made by the CI script `.ci/run` on a
 clean clone of commit bdd13d4 on 2026-12-24 (report in `build/signoff/hmix/report.json`, table in
-`build/signoff/hmix/spec/table.md`); a later `.ci/run` on commit 995f645 printed the same table. The model
-rows compare the behavioural model with the transistors, and the logic rows come from the sequencer's Icarus
-testbench and from the kit's stock OpenROAD flow. The corners are
+`build/signoff/hmix/spec/table.md`); the runs of `.ci/run` on commits 995f645 and a679b50 printed the same
+table. The model rows compare the behavioural model with the transistors, and the logic rows come from the
+sequencer's Icarus testbench and from the kit's stock OpenROAD flow. The corners are
 tt (2.5 V, 27 C), ss_cold (ss, 2.3 V, -40 C, passives and HBTs at their worst) and ff_hot (ff, 2.7 V, 85 C,
 passives and HBTs at their best), and the mismatch rows use the fixed samples 1 to 3 at each corner. The row
 `phase_error_ff_cold` runs ff_hot's process, passives and supply at -40 C on samples 1 to 4. A seed draws
@@ -175,13 +175,13 @@ degrees), the exchanged bridge resistors also move the model's fitted I/Q phase 
 two failed checks), and the I code left unheld in STEP_Q fails `logic_bench` (105 failed checks).
 
 The last whole `signoff run signoff/hmix.toml`, faults included, was the one of `.ci/run` on a clean clone of
-commit 995f645 (2026-12-24), alone on eight cores. Its verdict was SIGNOFF PASS, because every sign-off row is
+commit a679b50 (2026-12-24), alone on eight cores. Its verdict was SIGNOFF PASS, because every sign-off row is
 met, and its table of figures equals that of bdd13d4; the project's own open items stay in `signoff/pending`,
-which CI prints. It took 59.9 minutes and 385 CPU-minutes (user 22,997 s, sys 131 s), over the architecture's
-ceiling of 360 and its aim of 240. The run of bdd13d4 took 342 CPU-minutes with a run of `make trim SEED=7`
-beside it for part of the time, so the same run varies by about 13% on this machine. The row
-`phase_error_ff_cold` adds four samples of the `phase` bench, about 18 CPU-minutes. The CPU budget stays listed
-with the table of every bench (`doc/notes/bench-cpu-budget.md`). A machine with two cores would need about two hours for the same run.
+which CI prints. It took 56.0 minutes and 350 CPU-minutes (user 20,886 s, sys 115 s), within the
+architecture's ceiling of 360 and over its aim of 240. The same run took 342 CPU-minutes on bdd13d4 and 385 on
+995f645, over the ceiling, so it varies by about 13% on this machine. The row `phase_error_ff_cold` adds four
+samples of the `phase` bench, about 18 CPU-minutes. The CPU budget stays listed with the table of every bench
+(`doc/notes/bench-cpu-budget.md`). A machine with two cores would need about two hours for the same run.
 The sub-GHz variant's configuration `signoff/subghz.toml` is not written yet (`subghz-variant` in
 `signoff/pending`), so its budget of 100 CPU-minutes has no run to judge.
 

@@ -170,25 +170,25 @@ sums of the `cpu_s` that each command bench prints, faults included, and `top` i
 The four samples at -40 C cost about 18 CPU-minutes of the `phase` bench's rise, so the run is within the
 ceiling by 18 CPU-minutes and 102 over the aim.
 
-## The same run alone
+## The same run, three times
 
-`.ci/run` on a clean clone of commit 995f645, which changes documents only, printed the same table of
-figures as bdd13d4 and took 59.9 minutes and 385 CPU-minutes (user 22,997 s, sys 131 s), with nothing else on
-the eight cores. Every bench took more CPU than in the shared run of bdd13d4; the `iip2` points at ff_hot
-took 26% more (1,368 against 1,085 CPU-seconds on samples 2 and 3), and both runs repeated the same pair of
-ff_hot sample 1 at gmin factor 4.
+`.ci/run` on clean clones of commits 995f645 and a679b50, which change documents only, printed the same table
+of figures as bdd13d4, each with nothing else on the eight cores. They took 59.9 minutes and 385 CPU-minutes
+(user 22,997 s, sys 131 s) and 56.0 minutes and 350 CPU-minutes (user 20,886 s, sys 115 s). Every bench
+varies: the `iip2` points at ff_hot on samples 2 and 3 took 1,370 and 1,368 CPU-seconds in the first and
+1,059 and 1,089 in the second, and all three runs repeated the same pair of ff_hot sample 1 at gmin factor 4.
 
-| Bench | CPU-minutes, bdd13d4 (shared machine) | CPU-minutes, 995f645 (alone) | Budget |
-|---|---|---|---|
-| `iip2` | 153.2 | 177.5 | 110 |
-| `phase`, with 2 fault reruns | 73.0 | 82.2 | 50 |
-| `top` (with `noise` and overhead, by difference) | about 40.1 | about 45.9 | 35 |
-| `atest`, with 1 fault rerun | 28.0 | 29.8 | 20 |
-| `stress` | 21.1 | 21.7 | |
-| `startup` | 8.1 | 8.6 | |
-| `model` | 15.7 | 16.8 | |
-| `modelphase`, with 1 fault rerun | 2.9 | 3.0 | |
-| Whole run | 342.1 | 385.5 | 240 aim, 360 ceiling |
+| Bench | bdd13d4 (shared machine) | 995f645 (alone) | a679b50 (alone) | Budget |
+|---|---|---|---|---|
+| `iip2` | 153.2 | 177.5 | 164.4 | 110 |
+| `phase`, with 2 fault reruns | 73.0 | 82.2 | 69.4 | 50 |
+| `top` (with `noise` and overhead, by difference) | about 40.1 | about 45.9 | about 43.7 | 35 |
+| `atest`, with 1 fault rerun | 28.0 | 29.8 | 27.0 | 20 |
+| `stress` | 21.1 | 21.7 | 19.2 | |
+| `startup` | 8.1 | 8.6 | 7.7 | |
+| `model` | 15.7 | 16.8 | 15.9 | |
+| `modelphase`, with 1 fault rerun | 2.9 | 3.0 | 2.7 | |
+| Whole run | 342.1 | 385.5 | 350.0 | 240 aim, 360 ceiling |
 
-The same design and benches therefore vary by about 13% from one run to the next on this machine, and the
-last run is 25 CPU-minutes over the ceiling.
+The figures are CPU-minutes. The same design and benches vary by about 13% from one run to the next on
+this machine, and one of the three runs is 25 CPU-minutes over the ceiling.
