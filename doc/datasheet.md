@@ -97,8 +97,7 @@ signoff/hmix.toml` in the CI script `.ci/run` on a clean clone of commit bdd13d4
 The phase error with mismatch covers tt, ss_cold and ff_hot on samples 1 to 3 and fast dies at 2.7 V and
 -40 C on samples 1 to 4 in sign-off, and 20 samples of those fast dies in `make phasecold` (at most 2.98
 degrees, on sample 12). Without mismatch it was run at all eight crossings of ss and ff, 2.3 and 2.7 V and
--40 and 85 C, and is at most 0.59 degrees (`doc/notes/iq-phase-fast-cold.md`). The gain balance on each
-sample reaches 1.01 dB on those 20 fast dies at -40 C (sample 20).
+-40 and 85 C, and is at most 0.59 degrees (`doc/notes/iq-phase-fast-cold.md`).
 
 The IIP2 figures come from the baseband DC shift under one -30 dBm tone at 2.46 GHz against a run without
 it, IIP2 = P_in + 20 log10(A_fund / (2 |dV_dc|)), with the code chosen at 27 C and 2.5 V for each sample and
@@ -138,11 +137,11 @@ both channels. The opposite offsets keep the I/Q phase flat over the passives' c
 
 ![IM2 shift against the trim code](img/im2_code.png)
 
-The same offset carries the tail imbalance to the untoned DC output. Without mismatch at tt the model gives
-the offsets below (fit of the `model` bench in the CI run of commit bdd13d4, with the code-4 level from its
-LO block run), and the `atest` bench of that run measured the step from code 0 to code 7 on the transistors: -19.69 mV on I and -19.44 mV on Q at tt, -20.09
-and -20.96 mV at ss_cold, -19.12 and -17.98 mV at ff_hot. Mismatch adds a random part, about 7.6 mV rms at
-code 4 in a 30-seed record of one core.
+The same offset carries the tail imbalance to the untoned DC output. Without mismatch at tt the model gives the
+offsets below (fit of the `model` bench in the CI run of commit bdd13d4, with the code-4 level from its LO
+block run), and the `atest` bench of that run measured the step from code 0 to code 7 on the transistors:
+-19.69 mV on I and -19.44 mV on Q at tt, -20.09 and -20.96 mV at ss_cold, -19.12 and -17.98 mV at ff_hot.
+Mismatch adds a random part, about 7.6 mV rms at code 4 in a 30-seed record of one core.
 
 | Code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
