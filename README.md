@@ -195,10 +195,10 @@ It runs the `top`, `phase` and `iip2` benches at tt at once through `signoff sim
 prints each bench's figures as it ends and, every minute, how many ngspice run logs each bench has written, and
 ends with a summary of gain, IIP3, I/Q phase and gain error, the trim codes and IIP2 after and before trim on
 mismatch sample 1. The `iip2` bench runs samples 1 and 2, because `signoff sim` takes no fewer than two, and
-the summary reads sample 1 from its own log. On a fresh clone of commit 11f1053 with an empty `HOME`, alone on
-eight cores, it drew the slice and took 11.4 minutes and 39 CPU-minutes, most of it the 1.05 us transient of `top`, and printed
-the figures of the CI run's tt point and sample 1 (gain 8.62 / 8.60 dB, codes 3 / 3, IIP2 92.7 / 52.0 dBm
-after trim).
+the summary reads sample 1 from its own log. On a fresh clone of commit d7e03d4 with an empty `HOME`, alone on
+eight cores, it drew the slice and took 10.4 minutes and 35 CPU-minutes, most of it the 1.05 us transient of
+`top`, and printed the figures of the CI run's tt point and sample 1 (gain 8.62 / 8.60 dB, codes 3 / 3, IIP2
+92.7 / 52.0 dBm after trim).
 
 Run the tests and the whole sign-off, as CI does:
 
