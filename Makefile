@@ -6,7 +6,7 @@ SEED ?= 7
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export TMPDIR ?= /tmp
 
-.PHONY: all rtl layout test unit signoff typ corners phasecold crossings trim core model records twotone testmode flow tester clean
+.PHONY: all rtl layout test unit signoff typ corners phasecold crossings nulls trim core model records twotone testmode flow tester clean
 
 all: rtl layout
 
@@ -47,6 +47,12 @@ crossings: rtl
 # Every trim code on one mismatch sample at 27 C and 2.5 V
 trim: rtl
 	$(PYTHON) -m hmix.iip2 --trim --seed $(SEED) --dir build/trim/seed$(SEED)
+
+# IM2 null of both channels at 27 C and 2.5 V on 12 mismatch samples at tt, from the iip2 bench's readings
+# The temperature is given so that the rows at other temperatures also run at 27 C.
+nulls: rtl layout
+	signoff sim signoff/hmix.toml iip2 --corner tt --at temp=27 --samples 12 --out build/nulls
+	$(PYTHON) -m hmix.iip2 --nulls build/nulls
 
 # Drawn mixer slice into build/layout/mixslice.gds
 layout:

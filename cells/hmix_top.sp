@@ -26,18 +26,20 @@ xpib9 ib_test pbias VCC VCC sg13_hv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.
 
 * LO phases
 xlo VCC GND ib_lo LOP LON p1p p1n p2p p2n p3p p3n p4p p4n lophase
-* Limiter 1 (I, 0/180) and limiter 4 (Q, 90/270) sit about 40 mV above 3 and 2: the designed switching offset.
+* Limiters 1 and 4 sit about 40 mV above 2 and 3: the designed switching offset, on P1 in the I core and on P4 in the Q core.
 * The bridges' RC moves each core's own 90 degrees in opposite senses in I and Q, and the offset turns that into
-* phase, so the two cores take opposite offsets and the shifts cancel in I minus Q. Limiter 4 sits 4 mV higher for its smaller LO.
+* phase, so the two cores take it on opposite phases and the shifts cancel in I minus Q. Limiter 4 sits 4 mV higher for its smaller LO.
 xlim1 VCC GND ib_lim1 p1p p1n l1p l1n limiter multiplier_length=29.8u
 xlim2 VCC GND ib_lim2 p2p p2n l2p l2n limiter multiplier_length=24.4u
 xlim3 VCC GND ib_lim3 p3p p3n l3p l3n limiter multiplier_length=24.4u
 xlim4 VCC GND ib_lim4 p4p p4n l4p l4n limiter multiplier_length=30.4u
 
 * Mixer slices, each one core and its IM2 trim DAC as drawn
-* The Q core's outputs are crossed so that Q lags I for RF above twice the LO.
+* Each raised limiter drives its slice's L0/L180 ports, the heavier pair of drawn lines, which keeps the IM2 null of
+* both extracted cores near the middle of the code range. P4 on L0/L180 inverts the Q core's 2LO switching, so its
+* outputs go straight to BBQP and BBQN and Q lags I for RF above twice the LO.
 xslicei VCC GND VDDL ib_corei ib_daci RFP RFN l1p l3p l1n l3n di2 di1 di0 BBIP BBIN mixslice
-xsliceq VCC GND VDDL ib_coreq ib_dacq RFP RFN l2p l4p l2n l4n dq2 dq1 dq0 BBQN BBQP mixslice
+xsliceq VCC GND VDDL ib_coreq ib_dacq RFP RFN l4p l2p l4n l2n dq2 dq1 dq0 BBQP BBQN mixslice
 
 * Test buffer and mux
 xside sideb SIDE VDDL GND sg13g2_buf_1

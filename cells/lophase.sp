@@ -86,9 +86,9 @@ xc2n3 P2P bridgen cap_cmim w=1.81u l=1.995u
 xc2n4 P2P bridgen cap_cmim w=1.81u l=1.995u
 
 * Bridge 3, 56.25 degrees
-* C3 and C4 lag P3 and P4 by 2 degrees more than the 45 degree steps at the limiter inputs. The slice's
-* 0/180 lines carry about 3.5 fF more than its 90/270 lines, which costs each core 1.3 degrees of its own
-* spacing at the quartet bases, and the rest centres that spacing over the passives' corners.
+* C3 and C4 lag P3 and P4 by 2 degrees more than the 45 degree steps at the limiter inputs, which holds the
+* I/Q phase near 90 degrees over the passives' corners with the delay that the slice's heavier L0/L180 lines
+* give limiters 1 and 4 at the quartet bases.
 xr3p1 bridgep b3p1 GND rppd w=1u l=3.74u b=0
 xr3p2 b3p1 b3p2 GND rppd w=1u l=3.74u b=0
 xr3p3 b3p2 b3p3 GND rppd w=1u l=3.74u b=0

@@ -239,6 +239,12 @@ until that run exists.
      - high
      - Opposite offsets in I and Q; bridges 3, 4 retuned.
      - ``phase_error_ff_cold``; ``make phasecold``: 2.98 degrees, worst of 20.
+   * - R30
+     - The Q core's raised limiter on the lighter L90/L270 lines put its IM2 null 0.6 codes low; sample 12
+       failed at ss, 2.3 V, 85 C.
+     - high
+     - Both raised limiters on L0/L180.
+     - ``iip2_ss_hot``; ``make nulls``.
 
 Two cases came from outside the project with the second review. The first, that no bench reads ATEST, is R16.
 The second, that minimum instance counts let the trim cover only about 2 sigma of mismatch, is part of R13.

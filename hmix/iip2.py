@@ -33,7 +33,7 @@ TRIM_WORKERS = 4
 GRIDS = {"tt": 10e-12, "ss_cold": 10e-12, "ff_hot": 10e-12}
 
 # Designed shift per code step at 27 C and 2.5 V, from the whole-IP runs in doc/notes/trim-lever.md.
-# The Q core's outputs are crossed and its switching offset is reversed, so its shift moves the same way as I's.
+# Both cores take their switching offset on the slice's L0/L180 lines, so the Q shift moves the same way as I's.
 STEP_UV = {"i": 6.9, "q": 6.9}
 
 # A confirmation misses when the shift at the placed code exceeds this share of a step
@@ -210,6 +210,41 @@ def neighbour(code, shift, step):
     return other if 0 <= other <= 7 else None
 
 
+def null_code(shifts, step):
+    """The code at which the shift would cross zero, from {code: shift} read under one set of conditions.
+
+    Two codes give the line through the pair that brackets zero, or else through the pair of smallest shifts;
+    a single code takes the designed step.
+    """
+    if not shifts:
+        raise ValueError("no reading to place a null from")
+    if not all(math.isfinite(value) for value in shifts.values()) or not (math.isfinite(step) and step != 0):
+        raise ValueError(f"cannot place a null from shifts {shifts} and step {step}")
+    if len(shifts) == 1:
+        (code, shift), = shifts.items()
+        return code - shift / step
+    ordered = sorted(shifts.items())
+    pairs = list(zip(ordered, ordered[1:]))
+    bracketing = [pair for pair in pairs if pair[0][1] * pair[1][1] <= 0]
+    (low, low_shift), (high, high_shift) = (bracketing[0] if bracketing
+                                            else min(pairs, key=lambda pair: abs(pair[0][1]) + abs(pair[1][1])))
+    if low_shift == high_shift:
+        raise ValueError(f"codes {low} and {high} read the same shift, so they place no null")
+    return low - low_shift * (high - low) / (high_shift - low_shift)
+
+
+def nulls_at_27c(runs):
+    """Each channel's null from every code pair that the bench read at 27 C and 2.5 V."""
+    read = [key[0] for key in runs.done if key[1] == LEVEL and key[2] == runs.key(MIDDLE, LEVEL, NOMINAL)[2]]
+    found = {}
+    for index, channel in enumerate(CHANNELS):
+        shifts = {}
+        for codes in read:
+            shifts.setdefault(codes[index], runs.reading(codes, LEVEL, NOMINAL)[channel][0])
+        found[channel] = null_code(shifts, STEP_UV[channel] * 1e-6)
+    return found
+
+
 def far_end(code):
     return 0 if code >= 4 else 7
 
@@ -296,6 +331,8 @@ def bench(folder, corner="tt", seed=None):
     # Confirm the placed codes at 27 C and 2.5 V
     chosen = confirm(runs, chosen)
     held = pair_of(chosen)
+    for channel, null in nulls_at_27c(runs).items():
+        print(f"null_27c_{channel} = {null:.3f}")
     end = (far_end(chosen["i"]), far_end(chosen["q"]))
 
     # Read the held code and code 4 at the corner, with the floor and the slope on the first sample
@@ -376,10 +413,34 @@ def halving(folder, corner, seed, grid):
             print(f"{codes[0]}/{codes[1]} {level:>6g} dBm {channel:>7} {coarse:>14.3f} {fine:>14.3f} {coarse - fine:>10.3f}")
 
 
+def null_record(folder):
+    """Each sample's null at 27 C and 2.5 V from the logs of a sign-off run of this bench, and their mean."""
+    logs = sorted(pathlib.Path(folder).glob("spec/iip2/*_sample_*/command.log"),
+                  key=lambda path: int(path.parent.name.rsplit("_", 1)[1]))
+    if not logs:
+        raise ValueError(f"{folder} holds no sample of the iip2 bench")
+    table = {}
+    for log in logs:
+        text = log.read_text()
+        found = {channel: re.findall(rf"(?m)^null_27c_{channel} = (\S+)$", text) for channel in CHANNELS}
+        if not all(len(values) == 1 for values in found.values()):
+            raise ValueError(f"{log} does not print one null for each channel")
+        table[log.parent.name] = {channel: float(values[0]) for channel, values in found.items()}
+    print(f"{'sample':>16} {'null I':>8} {'null Q':>8}")
+    for name, nulls in table.items():
+        print(f"{name:>16} {nulls['i']:8.2f} {nulls['q']:8.2f}")
+    for channel in CHANNELS:
+        values = np.array([nulls[channel] for nulls in table.values()])
+        print(f"null {channel.upper()} over {values.size} samples: mean {values.mean():.2f}, "
+              f"sigma {values.std(ddof=1) if values.size > 1 else float('nan'):.2f}, "
+              f"least {values.min():.2f}, largest {values.max():.2f}")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--trim", action="store_true", help="step all eight codes on one sample")
     parser.add_argument("--halving", type=float, metavar="PS", help="compare a grid of PS ps with its half")
+    parser.add_argument("--nulls", metavar="FOLDER", help="table of the nulls in a sign-off run of this bench")
     parser.add_argument("--seed", type=int, default=None)
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--dir", default=None)
@@ -390,7 +451,9 @@ def main():
     corner = os.environ.get("SIGNOFF_CORNER", arguments.corner)
     folder = pathlib.Path(arguments.dir or os.environ.get("SIGNOFF_DIR") or spice.ROOT / "build" / "iip2")
     try:
-        if arguments.trim:
+        if arguments.nulls:
+            null_record(arguments.nulls)
+        elif arguments.trim:
             trim(folder, seed, corner)
         elif arguments.halving:
             halving(folder, corner, seed, arguments.halving * 1e-12)

@@ -55,9 +55,9 @@ GAIN_STEP = 20e-12
 # transistors: at 20 ps the model's gain read 0.33 dB low against 5 ps
 MODEL_STEP = 5e-12
 
-# Limiters and lines of each channel: I takes limiters 1 and 3, Q takes 2 and 4
+# Limiters on the L0/L180 and the L90/L270 lines of each channel
 LIMITERS = (1, 2, 3, 4)
-CHANNEL_LIMITERS = {"i": (1, 3), "q": (2, 4)}
+CHANNEL_LIMITERS = {"i": (1, 3), "q": (4, 2)}
 OPTIONS = ".option method=trap reltol=1e-3 trtol=1e6 klu gminfactor=3"
 
 # Bias fixture of one slice: the top level's IREF mirror and two of its pmos copies

@@ -136,8 +136,7 @@ def shift_equation(params, channel, code, pins):
     load = 1 / (1 / params["rl"] + 1 / 5e3)
     current = (params[f"ksw_{channel}"] * dc * (params[f"g2_{channel}"] + params["g2_step"] * (code - 3.5))
                + params[f"q2_{channel}"]) * pins ** 2 / 2
-    sign = -1 if channel == "i" else 1
-    return sign * load * current
+    return -load * current
 
 
 def best_code(shifts):
@@ -172,8 +171,7 @@ def sample_params(params, shifts, pins):
     for channel, measured in shifts.items():
         fitted[f"q2_{channel}"] = 0.0
         nominal = shift_equation(fitted, channel, 4, pins)
-        sign = -1 if channel == "i" else 1
-        fitted[f"q2_{channel}"] = (measured - nominal) / (sign * load * pins ** 2 / 2)
+        fitted[f"q2_{channel}"] = (measured - nominal) / (-load * pins ** 2 / 2)
     return fitted
 
 
@@ -235,9 +233,9 @@ def main():
     parser.add_argument("--codes", default="4,4")
 
     # Sample 1 at tt, from the iip2 bench's own run on the extracted slices (its code-4 pair and its choice)
-    parser.add_argument("--shift-i", type=float, default=6.655, help="I shift at code 4, uV")
-    parser.add_argument("--shift-q", type=float, default=10.607, help="Q shift at code 4, uV")
-    parser.add_argument("--bench-codes", type=int, nargs=2, default=(3, 3))
+    parser.add_argument("--shift-i", type=float, default=6.682, help="I shift at code 4, uV")
+    parser.add_argument("--shift-q", type=float, default=-0.268, help="Q shift at code 4, uV")
+    parser.add_argument("--bench-codes", type=int, nargs=2, default=(3, 4))
     arguments = parser.parse_args()
     folder = pathlib.Path(arguments.dir)
     codes = tuple(int(part) for part in arguments.codes.split(","))

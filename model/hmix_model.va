@@ -98,9 +98,9 @@ module hmix_model(VCC, VDDL, GND, IREF, LOP, LON, RFP, RFN, BBIP, BBIN, BBQP, BB
         u3 = a1_3 * c3 + a3_3 * (4 * c3 * c3 * c3 - 3 * c3);
         u4 = a1_4 * c4 + a3_4 * (4 * c4 * c4 * c4 - 3 * c4);
 
-        // 2LO switching of each quartet pair: I takes limiters 1 and 3, Q takes 2 and 4
+        // 2LO switching of each quartet pair: I takes limiters 1 and 3, Q takes 4 and 2 on its L0/L180 and L90/L270 lines
         s_i = tanh((cm_1 - cm_3) / (2 * vq) + 0.5 * (lncosh(u1 / vq) - lncosh(u3 / vq)));
-        s_q = tanh((cm_2 - cm_4) / (2 * vq) + 0.5 * (lncosh(u2 / vq) - lncosh(u4 / vq)));
+        s_q = tanh((cm_4 - cm_2) / (2 * vq) + 0.5 * (lncosh(u4 / vq) - lncosh(u2 / vq)));
 
         // Trim codes from the pins
         vth = V(VDDL, GND) / 2;
@@ -119,15 +119,15 @@ module hmix_model(VCC, VDDL, GND, IREF, LOP, LON, RFP, RFN, BBIP, BBIN, BBQP, BB
         out_i = ksw_i * s_i * gm_i + q2_i * v * v;
         out_q = ksw_q * s_q * gm_q + q2_q * v * v;
 
-        // Loads and quartet collectors; the Q core's outputs are crossed
+        // Loads and quartet collectors
         I(VCC, BBIP) <+ V(VCC, BBIP) / rl;
         I(VCC, BBIN) <+ V(VCC, BBIN) / rl;
         I(VCC, BBQP) <+ V(VCC, BBQP) / rl;
         I(VCC, BBQN) <+ V(VCC, BBQN) / rl;
         I(BBIP, GND) <+ iside + out_i / 2 + ddt(co * V(BBIP, GND));
         I(BBIN, GND) <+ iside - out_i / 2 + ddt(co * V(BBIN, GND));
-        I(BBQN, GND) <+ iside + out_q / 2 + ddt(co * V(BBQN, GND));
-        I(BBQP, GND) <+ iside - out_q / 2 + ddt(co * V(BBQP, GND));
+        I(BBQP, GND) <+ iside + out_q / 2 + ddt(co * V(BBQP, GND));
+        I(BBQN, GND) <+ iside - out_q / 2 + ddt(co * V(BBQN, GND));
 
         // Bias and the rest of the supply
         I(IREF, GND) <+ V(IREF, GND) / riref;

@@ -68,6 +68,8 @@ def test_bench_places_confirms_and_reads_at_tt(circuit, tmp_path, capsys):
     assert found["step_q_uv"] == pytest.approx(6.9, abs=1e-3)
     assert found["slope_i_db"] == pytest.approx(6.0, abs=0.01)
     assert found["floor_ratio_q"] < 0.01
+    assert found["null_27c_i"] == pytest.approx(1.95, abs=1e-3)
+    assert found["null_27c_q"] == pytest.approx(4 - 13 / 6.9, abs=1e-3)
 
     # Check the sharing: code 4, placed, neighbour, floor and slope on 10 runs
     assert found["runs"] == 10 and len(circuit.asked) == 10
@@ -235,3 +237,41 @@ def test_a_pair_that_fails_at_every_factor_stops_the_bench(monkeypatch, tmp_path
     monkeypatch.setattr(iip2.Runs, "simulate", simulate)
     with pytest.raises(iip2.spice.OperatingPointError, match="any gmin factor"):
         iip2.Runs(tmp_path, "tt", None, 1e-11).reading((4, 4), iip2.LEVEL, iip2.NOMINAL)
+
+
+@pytest.mark.parametrize("shifts", [{3: -5e-6, 4: 3e-6, 7: 27e-6}, {7: 27e-6, 4: 3e-6, 3: -5e-6}])
+def test_null_lies_between_the_codes_that_bracket_zero(shifts):
+    assert iip2.null_code(shifts, 6.9e-6) == pytest.approx(3.625)
+
+
+def test_null_from_one_code_takes_the_designed_step():
+    assert iip2.null_code({4: 6.9e-6}, 6.9e-6) == pytest.approx(3.0)
+    assert iip2.null_code({4: -13.8e-6}, 6.9e-6) == pytest.approx(6.0)
+
+
+def test_null_outside_the_range_extends_the_nearest_pair():
+    assert iip2.null_code({0: 10e-6, 4: 40e-6, 7: 62.5e-6}, 6.9e-6) == pytest.approx(-4 / 3)
+    assert iip2.null_code({0: -70e-6, 4: -30e-6, 7: -9e-6}, 6.9e-6) == pytest.approx(4 + 90 / 21)
+
+
+@pytest.mark.parametrize("shifts", [{}, {4: float("nan")}, {3: 5e-6, 4: 5e-6}])
+def test_null_refuses_readings_that_place_none(shifts):
+    with pytest.raises(ValueError):
+        iip2.null_code(shifts, 6.9e-6)
+
+
+def test_null_record_averages_the_samples_and_refuses_a_missing_null(tmp_path, capsys):
+    for sample, (null_i, null_q) in {2: (3.0, 2.0), 1: (4.0, 5.0), 10: (2.0, 3.5)}.items():
+        folder = tmp_path / "spec" / "iip2" / f"tt_sample_{sample}"
+        folder.mkdir(parents=True)
+        (folder / "command.log").write_text(f"code_i = 3\nnull_27c_i = {null_i}\nnull_27c_q = {null_q}\n")
+    iip2.null_record(tmp_path)
+    output = capsys.readouterr().out
+    assert output.index("tt_sample_2") < output.index("tt_sample_10")
+    assert "null I over 3 samples: mean 3.00" in output
+    assert "null Q over 3 samples: mean 3.50" in output
+    (tmp_path / "spec" / "iip2" / "tt_sample_2" / "command.log").write_text("null_27c_i = 3.0\n")
+    with pytest.raises(ValueError):
+        iip2.null_record(tmp_path)
+    with pytest.raises(ValueError):
+        iip2.null_record(tmp_path / "nothing")

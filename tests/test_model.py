@@ -44,7 +44,7 @@ def params(cm_high=1.80, cm_low=1.80):
     values = {"vq": 0.0285}
     for k, phase in zip((1, 2, 3, 4), (-22.5, -67.5, -112.5, -157.5)):
         values.update({f"a1_{k}": 0.17, f"a3_{k}": 0.0, f"ph_{k}": phase,
-                       f"cm_{k}": cm_high if k in (1, 2) else cm_low})
+                       f"cm_{k}": cm_high if k in (1, 4) else cm_low})
     return values
 
 
@@ -117,11 +117,20 @@ def test_best_code_refuses_short_or_garbled_search():
         records.best_code([1e-6] * 7 + [math.nan])
 
 
-def test_shift_equation_is_linear_in_the_code_with_opposite_channel_signs():
+def test_shift_equation_is_linear_in_the_code_with_one_sign_on_both_channels():
     values = {**params(1.82, 1.78), "ksw_i": 1.0, "ksw_q": 1.0, "g2_i": 0.0, "g2_q": 0.0,
               "g2_step": -2.7e-4, "q2_i": 0.0, "q2_q": 0.0, "rl": 338.0}
     shifts = [records.shift_equation(values, "i", code, 0.028) for code in range(8)]
     steps = np.diff(shifts)
     assert np.allclose(steps, steps[0], rtol=1e-9)
     assert steps[0] > 0
-    assert records.shift_equation(values, "q", 7, 0.028) == pytest.approx(-shifts[7], rel=0.05)
+    assert records.shift_equation(values, "q", 7, 0.028) == pytest.approx(shifts[7], rel=0.05)
+    assert records.shift_equation(values, "q", 0, 0.028) == pytest.approx(shifts[0], rel=0.05)
+
+
+def test_sample_params_puts_each_channel_on_its_measured_shift():
+    values = {**params(1.82, 1.78), "ksw_i": 1.0, "ksw_q": 1.0, "g2_i": -6e-5, "g2_q": -6e-5,
+              "g2_step": -2.7e-4, "q2_i": 0.0, "q2_q": 0.0, "rl": 338.0}
+    fitted = records.sample_params(values, {"i": 12e-6, "q": -7e-6}, 0.028)
+    assert records.shift_equation(fitted, "i", 4, 0.028) == pytest.approx(12e-6, rel=1e-9)
+    assert records.shift_equation(fitted, "q", 4, 0.028) == pytest.approx(-7e-6, rel=1e-9)

@@ -34,7 +34,7 @@ def test_extracted_slice_names(tmp_path, monkeypatch):
     assert len(hbts) == 2 * SLICE_HBTS + other
     found = {path: (collector, emitter) for path, collector, emitter in hbts}
     assert found["xdut.xslicei.x4"] == ("bbip", "xdut.xslicei.xcore_ca")
-    assert found["xdut.xsliceq.x4"] == ("bbqn", "xdut.xsliceq.xcore_ca")
+    assert found["xdut.xsliceq.x4"] == ("bbqp", "xdut.xsliceq.xcore_ca")
     assert found["xdut.xslicei.x5"] == ("bbin", "xdut.xslicei.xcore_ca")
     assert found["xdut.xslicei.x1"] == ("xdut.xslicei.xcore_ea", "xdut.xslicei.emitter_")
     assert found["xdut.xsliceq.x6"] == ("0", "0")

@@ -6,8 +6,8 @@ the LO, so LO leakage into the RF port mixes to the LO frequency and its odd har
 Quadrature comes from four 45 degree phases of the LO, taken from all-pass RC bridges whose I/Q difference is
 flat to first order against RC spread and frequency. Second-order distortion from residual asymmetry is
 cancelled by a 3-bit trim that unbalances the two tail currents of each core. Both quartets of each core
-carry a designed switching offset (about 40 mV between the core's 0/180 and 90/270 LO lines, raised on 0/180
-in the I core and on 90/270 in the Q core), through which the tail code moves the baseband IM2 by a known step
+carry a designed switching offset (about 40 mV between the core's two pairs of LO lines, raised on P1 in the
+I core and on P4 in the Q core, each on its slice's L0/L180 lines), through which the tail code moves the baseband IM2 by a known step
 on every core. The circuit follows T. Yamaji,
 H. Tanimoto and H. Kokatsu, "An I/Q Active Balanced Harmonic Mixer with IM2 Cancelers and a 45° Phase
 Shifter", paper SP 23.3.
@@ -18,7 +18,7 @@ Shifter", paper SP 23.3.
         [lophase]  EF buffer, four all-pass bridges, wRC = tan 11.25, 33.75, 56.25, 78.75 deg
              |  P1 (-22.5)   P2 (-67.5)   P3 (-112.5)   P4 (-157.5), each differential
         [limiter] x4   input emitter followers, soft-limiting degenerated pair; 1 and 4 sit 40 mV above 3 and 2
-             |  I pair = P1, P3          Q pair = P2, P4
+             |  I: P1, P3 on L0/L180, L90/L270     Q: P4, P2 on L0/L180, L90/L270
   RFP/RFN ---+--------------+----------------------+
              |              |                      |
         [mixcore I]    [mixcore Q]    degenerated Gm, split tails, two cross-coupled quartets
@@ -82,7 +82,7 @@ The figures are 0.448, 0.290 and 0.111 V at ss_cold, tt and ff_hot.
 
 Each core's switching offset turns any error in its own 90 degrees of LO into I/Q phase. The bridges move that
 spacing by up to 6 degrees at the passives' corners, in opposite senses in I and Q, so the I core's offset is
-raised on its 0/180 lines and the Q core's on its 90/270 lines, and the two shifts cancel in I minus Q. On 20
+raised on P1 and the Q core's on P4, and the two shifts cancel in I minus Q. On 20
 mismatch samples of fast dies at 2.7 V and -40 C the phase error is at most 2.98 degrees (sample 12), and
 without mismatch it is at most 0.59 degrees at all eight crossings of ss and ff, 2.3 and 2.7 V and -40 and
 85 C (`doc/notes/iq-phase-fast-cold.md`).
@@ -163,8 +163,10 @@ by 292.2 um. The extraction that the whole-IP benches simulate keeps each of the
 as a device of its own, in the same groups as the schematic (25 of Nx 1, 32 of Nx 2, 24 of Nx 5), and holds
 the ten drawn dummies as six Nx 5 devices with every terminal on GND. The Gm null spreads by 1.67% over
 seeds 1 to 30 on both the extracted slice and the schematic, and by 1.63% against 1.72% over 100 seeds
-(`doc/notes/mixslice-extraction-matching.md`). The slice did not change in this step: its 0/180 LO lines
-carry about 3.5 fF more than its 90/270 lines, which the phase network's bridges 3 and 4 now allow for.
+(`doc/notes/mixslice-extraction-matching.md`). The slice did not change in this step: its L0/L180 LO lines
+carry about 3.5 fF more than its L90/L270 lines, and both cores' raised limiters (1 and 4) drive that
+heavier pair, which keeps the Q channel's IM2 null at the middle of the code range as I's
+(`doc/notes/q-null-extracted-lines.md`).
 
 ![Drawn slice of one core and its trim DAC](doc/img/mixslice.png)
 

@@ -17,7 +17,7 @@ Mixer with IM2 Cancelers and a 45° Phase Shifter", paper SP 23.3.
         [lophase]  emitter-follower buffer, four all-pass bridges, wRC = tan 11.25, 33.75, 56.25, 78.75 deg
              |  P1 (-22.5)   P2 (-67.5)   P3 (-112.5)   P4 (-157.5), each differential
         [limiter] x4   input emitter followers, soft-limiting degenerated pair; 1 and 4 sit 40 mV above 3 and 2
-             |  I pair = P1, P3          Q pair = P2, P4
+             |  I: P1, P3 on L0/L180, L90/L270     Q: P4, P2 on L0/L180, L90/L270
   RFP/RFN ---+--------------+----------------------+
              |              |                      |
         [mixslice I]   [mixslice Q]   degenerated Gm, split tails, two cross-coupled quartets, rppd loads,
@@ -131,7 +131,7 @@ instead of the planned 0.7 mA, most of it in the VBE multiplier that sets its lo
 Each trim DAC steers three binary currents between the two tail references of its core, so code n gives one
 tail n units of 1% of its current and the other 7 - n units. Code 0 to 7 gives -7% to +7% in 2% steps, and
 IIP2 before trim is stated at code 4. Both quartets of a core carry a designed switching offset of about
-40 mV between its 0/180 and 90/270 LO lines, raised on 0/180 in the I core and on 90/270 in the Q core, through
+40 mV between its two pairs of LO lines, raised on P1 in the I core and on P4 in the Q core, through
 which the tail code moves the IM2 shift by a known step, about 6.5 to 8.1 uV a code at -30 dBm, positive on
 both channels. The opposite offsets keep the I/Q phase flat over the passives' corners.
 

@@ -31,9 +31,9 @@ The `top` bench at tt in the CI run of commit bdd13d4 gave the figures below on 
 | Slice I, core and trim DAC | 3.244 | 3.0 | 0.244 over |
 | Slice Q, core and trim DAC | 3.244 | 3.0 | 0.244 over |
 | `lophase` | 1.521 | | |
-| Limiter 1 (I, 0/180, raised) | 1.189 | | |
-| Limiters 2 and 3 (Q 0/180 and I 90/270) | 1.245 each | | |
-| Limiter 4 (Q, 90/270, raised) | 1.183 | | |
+| Limiter 1 (I, L0/L180, raised) | 1.189 | | |
+| Limiters 2 and 3 (Q and I, L90/L270) | 1.245 each | | |
+| Limiter 4 (Q, L0/L180, raised) | 1.183 | | |
 | LO path | 6.382 | 2.4 | 3.982 over |
 | Test buffer (off in normal mode) | 0.000 | | |
 | Bias mirrors with IREF | 0.242 | | |

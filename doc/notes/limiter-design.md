@@ -19,7 +19,7 @@ Each collector has 1.39 kohm of rppd to VCC and 2.08 kohm to a reference node VR
 
 ## Offset between the line pairs
 
-The top level gives limiter 1, which drives the I core's 0 and 180 degree quartet bases, a multiplier_length of 29.8u, limiter 4, which drives the Q core's 90 and 270 degree bases, 30.4u, and limiters 2 and 3, 24.4u. Each core's two pairs of lines then sit about 40 mV apart, half above and half below the common mode of the default length, raised on 0/180 in I and on 90/270 in Q. The note "I/Q phase error on fast dies at 2.7 V and -40 C" gives the reason for the opposite signs and for limiter 4's extra 4 mV. The first sizing, 31.8u and 22.4u, moved VR by about +0.08 V and -0.08 V and gave about 70 mV, which cost too much gain and phase (see the note "IM2 trim lever"). This offset is the designed switching offset of the IM2 trim (see the note "IM2 trim lever"). A parameter was chosen over two copies of the cell so that the netlist keeps one limiter. Signoff passes it through unchanged: the netlist of run `build/work/trim/top` carries the lengths, and a 20 ns copy of its deck (`build/work/trim/probe_top`) read 63 mV between the I core's line pairs with the first trial lengths of 31.4u and 22.8u.
+The top level gives limiter 1, which drives the I core's L0 and L180 quartet bases, a multiplier_length of 29.8u, limiter 4, which drives the Q core's L0 and L180 quartet bases, 30.4u, and limiters 2 and 3, which drive the L90 and L270 bases of the Q and the I core, 24.4u. Each core's two pairs of lines then sit about 40 mV apart, half above and half below the common mode of the default length, raised on P1 in I and on P4 in Q. The note "I/Q phase error on fast dies at 2.7 V and -40 C" gives the reason for the opposite signs and for limiter 4's extra 4 mV. The first sizing, 31.8u and 22.4u, moved VR by about +0.08 V and -0.08 V and gave about 70 mV, which cost too much gain and phase (see the note "IM2 trim lever"). This offset is the designed switching offset of the IM2 trim (see the note "IM2 trim lever"). A parameter was chosen over two copies of the cell so that the netlist keeps one limiter. Signoff passes it through unchanged: the netlist of run `build/work/trim/top` carries the lengths, and a 20 ns copy of its deck (`build/work/trim/probe_top`) read 63 mV between the I core's line pairs with the first trial lengths of 31.4u and 22.8u.
 
 `build/work/trim/exp/limsweep.sp` sweeps VCC with both lengths in one deck, inputs quiet at VCC - 0.3 V and 100 fF on each output (runs `build/work/trim/exp/limsweep_CORNER`).
 

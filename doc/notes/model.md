@@ -17,17 +17,17 @@ A quartet steers its current as the exponentials of its four bases, so the 2LO s
 
     S = tanh((cm_p - cm_q) / (2 vq) + (ln cosh(u_p / vq) - ln cosh(u_q / vq)) / 2)
 
-with I on limiters 1 and 3 and Q on limiters 2 and 4. The common-mode difference (the designed switching
-offset of about 40 mV) gives S its DC part d, positive in I and negative in Q, whose 90/270 lines are the
-raised ones. The Gm collector difference of each core is
+with I on limiters 1 and 3 and Q on limiters 4 and 2, as `hmix_top` wires the slices' L0/L180 and L90/L270
+ports. The common-mode difference (the designed switching offset of about 40 mV, raised on L0/L180 in both
+slices) gives S its DC part d, positive in both channels. The Gm collector difference of each core is
 
     i_gm = imax tanh(gm v / imax) + (g2_c + g2_step (code - 3.5)) v^2 + idc_c + idc_step (code - 3.5)
 
 with v the RF at the pins and imax = sqrt(gm^3 / (3 g3)), so that g3 is the cubic term and the current
 saturates instead of folding back. The switched current is ksw_c S i_gm + q2_c v^2, where q2 is the quartets'
 own second-order term, which no code reaches and which is zero without mismatch. Each output pin has its load
-rl to VCC, its capacitance co and a quartet current iside plus or minus half the switched current, and the Q
-core's outputs are crossed as in `hmix_top`. The IM2 shift at baseband is therefore d ksw (g2 + g2_step
+rl to VCC, its capacitance co and a quartet current iside plus or minus half the switched current, with both
+cores' outputs straight to their pins as in `hmix_top`. The IM2 shift at baseband is therefore d ksw (g2 + g2_step
 (code - 3.5)) <v^2> times the load, plus the quartet term, and the DC output offset per code is d ksw
 idc_step times the load.
 

@@ -4,13 +4,13 @@ Each core's trim DAC moves its two tail currents apart by 1% of their sum for ea
 
 ## Design
 
-The offset is a common-mode step between the 0/180 and the 90/270 quartet bases, set by one parameter of the limiter. Limiters 1 and 3 drive the 0/180 and 90/270 lines of the I core, and limiters 2 and 4 those of the Q core. The I core's offset is raised on its 0/180 lines and the Q core's on its 90/270 lines, because the bridges move each core's own 90 degrees in opposite senses and the offset turns that into phase (the note "I/Q phase error on fast dies at 2.7 V and -40 C"):
+The offset is a common-mode step between the 0/180 and the 90/270 quartet bases, set by one parameter of the limiter. Limiters 1 and 3 drive the L0/L180 and L90/L270 lines of the I core, and limiters 4 and 2 those of the Q core. The offset is raised on limiter 1 (P1) in the I core and on limiter 4 (P4) in the Q core, because the bridges move each core's own 90 degrees in opposite senses and the offset turns that into phase (the note "I/Q phase error on fast dies at 2.7 V and -40 C"). Both raised limiters drive their slice's L0/L180 lines, the heavier pair of the drawn slice, which keeps the Q core's IM2 null at the middle of the code range as I's (the note "Q channel's IM2 null below the middle of the code range"):
 
 | Instance | Lines | multiplier_length | LO_CM at 2.5 V, tt |
 |---|---|---|---|
 | xlim1 | L0 and L180 of the I core | 29.8u | about 1.81 V |
-| xlim4 | L90 and L270 of the Q core | 30.4u | about 1.81 V |
-| xlim2, xlim3 | L0 and L180 of the Q core, L90 and L270 of the I core | 24.4u | about 1.77 V |
+| xlim4 | L0 and L180 of the Q core | 30.4u | about 1.81 V |
+| xlim2, xlim3 | L90 and L270 of the Q core and of the I core | 24.4u | about 1.77 V |
 
 The raised lines sit about 40 mV above the other pair at tt, and 44 mV in the Q core, whose LO is the smaller. Until that note, both cores had their 0/180 lines raised, and the sections below were made so. The first sizing, 31.8u and 22.4u, gave 70 mV at tt, 70 to 77 mV at ss_cold and 63 to 68 mV at ff_hot, and the sections below that name 70 mV were made with it. The mean LO_CM is that of the default limiter, so the headroom of each half moves by half the offset. the note "LO limiter" has the common mode against supply and the note "Mixer core" the headroom at the corners.
 
