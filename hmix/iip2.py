@@ -22,6 +22,7 @@ FIRST = 40e-9
 LEVEL = -30.0
 FLOOR_LEVEL = -60.0
 SLOPE_LEVEL = -27.0
+HIGH_SLOPE_LEVEL = -24.0
 NOMINAL = {"temp": 27, "vdd": 2.5, "vddl": 1.2}
 MIDDLE = (4, 4)
 # Runs at once in one bench point. Sign-off counts a command bench as one core and runs several points at once,
@@ -39,7 +40,8 @@ STEP_UV = {"i": 6.9, "q": 6.9}
 # A confirmation misses when the shift at the placed code exceeds this share of a step
 MISS = 0.6
 
-# A grid error of about 1 uV bends the slope of a smaller far-end shift by more than the check allows
+# A grid error of about 1 uV bends the slope of a smaller far-end shift by more than the check allows. Where the
+# far end stays under it at -30 dBm (the short code range of slow dies at 85 C), the slope is read 3 dB higher.
 LEAST_END_SHIFT = 20e-6
 
 # trtol keeps truncation-error control from cutting the step, so every run of a pair takes the grid's points
@@ -249,24 +251,26 @@ def far_end(code):
     return 0 if code >= 4 else 7
 
 
-def check_resolution(channel, floor_shift, low, high):
-    """The bench's own floor and slope: a -60 dBm tone and the 3 dB step at the far end of the code range.
+def check_resolution(channel, floor_shift, beat, low, high, low_level=LEVEL):
+    """The bench's own floor and slope: a -60 dBm tone and a 3 dB step at the far end of the code range.
 
-    low and high are the (shift, amplitude) at -30 and -27 dBm.
+    beat is the beat amplitude at -30 dBm, and low and high are the (shift, amplitude) at low_level and 3 dB above.
     """
-    limit = low[1] / (2 * 10 ** ((35 - LEVEL) / 20))
+    limit = beat / (2 * 10 ** ((35 - LEVEL) / 20))
     floor = abs(floor_shift) / limit
     slope = 20 * math.log10(abs(high[0]) / abs(low[0])) if low[0] and high[0] else float("nan")
     print(f"floor_ratio_{channel} = {floor:.4f}")
     print(f"slope_{channel}_db = {slope:.3f}")
+    print(f"slope_from_{channel}_dbm = {low_level:g}")
     problems = []
     if not floor < 0.1:
         problems.append(f"{channel}: a -60 dBm tone shifts the output by {floor:.2f} of the +35 dBm shift (limit 0.1)")
     if not abs(low[0]) >= LEAST_END_SHIFT:
-        problems.append(f"{channel}: the shift at the far end is {low[0] * 1e6:.2f} uV, under the "
+        problems.append(f"{channel}: the shift at the far end is {low[0] * 1e6:.2f} uV at {low_level:g} dBm, under the "
                         f"{LEAST_END_SHIFT * 1e6:g} uV that a slope reading needs")
     if not 5.5 <= slope <= 6.5:
-        problems.append(f"{channel}: the shift grows by {slope:.2f} dB from -30 to -27 dBm (6 +- 0.5 dB expected)")
+        problems.append(f"{channel}: the shift grows by {slope:.2f} dB from {low_level:g} to {low_level + 3:g} dBm "
+                        f"(6 +- 0.5 dB expected)")
     return problems
 
 
@@ -360,11 +364,19 @@ def bench(folder, corner="tt", seed=None):
         floor = runs.reading(held, FLOOR_LEVEL, at_corner)
         low = runs.reading(end, LEVEL, at_corner)
         high = runs.reading(end, SLOPE_LEVEL, at_corner)
+        short = [channel for channel in CHANNELS if not abs(low[channel][0]) >= LEAST_END_SHIFT]
+        if short:
+            print(f"iip2: the far-end shift of {', '.join(short)} at {LEVEL:g} dBm is under "
+                  f"{LEAST_END_SHIFT * 1e6:g} uV, so its slope is read from {SLOPE_LEVEL:g} to {HIGH_SLOPE_LEVEL:g} dBm",
+                  flush=True)
+            higher = runs.reading(end, HIGH_SLOPE_LEVEL, at_corner)
         for index, channel in enumerate(CHANNELS):
             step = (low[channel][0] - untrimmed[channel][0]) / (end[index] - 4)
             print(f"end_code_{channel} = {end[index]}")
             print(f"step_{channel}_uv = {step * 1e6:.3f}")
-            problems += check_resolution(channel, floor[channel][0], low[channel], high[channel])
+            pair = ((high[channel], higher[channel], SLOPE_LEVEL) if channel in short
+                    else (low[channel], high[channel], LEVEL))
+            problems += check_resolution(channel, floor[channel][0], low[channel][1], *pair)
     else:
         print(f"iip2: floor and slope skipped on sample {seed}, because they depend on the grid and the corner and "
               f"not on the mismatch draw, so they run on sample 1 of each corner", flush=True)

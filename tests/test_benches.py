@@ -89,7 +89,7 @@ def test_iip2_of_one_tone():
 def test_resolution_checks_pass_a_clean_square_law():
     low = (48e-6, 0.085)
     high = (48e-6 * 10 ** (6 / 20), 0.085 * 10 ** (3 / 20))
-    assert iip2.check_resolution("i", 24e-9, low, high) == []
+    assert iip2.check_resolution("i", 24e-9, 0.085, low, high) == []
 
 
 @pytest.mark.parametrize("floor, high, words", [
@@ -98,7 +98,7 @@ def test_resolution_checks_pass_a_clean_square_law():
     (1e-9, (0.0, 0.12), "grows by"),
 ])
 def test_resolution_checks_fail_on_a_floor_or_a_wrong_slope(floor, high, words):
-    problems = iip2.check_resolution("q", floor, (48e-6, 0.085), high)
+    problems = iip2.check_resolution("q", floor, 0.085, (48e-6, 0.085), high)
     assert len(problems) == 1 and words in problems[0]
 
 

@@ -99,8 +99,18 @@ def test_bench_refuses_a_small_shift_at_the_far_end(monkeypatch, tmp_path, capsy
     monkeypatch.setattr(iip2.Runs, "simulate", lambda runs, *settings: made.simulate(runs, *settings))
     with pytest.raises(SystemExit) as stopped:
         iip2.bench(tmp_path, "tt", None)
-    assert "q: the shift at the far end is -3.00 uV, under the 20 uV" in str(stopped.value)
+    assert "q: the shift at the far end is -5.99 uV at -27 dBm, under the 20 uV" in str(stopped.value)
     assert "i:" not in str(stopped.value)
+
+
+def test_bench_reads_a_short_far_end_3_db_higher(monkeypatch, tmp_path, capsys):
+    made = Circuit({"i": 20.5e-6, "q": 0.5e-6}, {"i": 10e-6, "q": 4.0e-6})
+    monkeypatch.setattr(iip2.Runs, "simulate", lambda runs, *settings: made.simulate(runs, *settings))
+    iip2.bench(tmp_path, "tt", None)
+    found = printed(capsys)
+    assert found["slope_from_i_dbm"] == -30 and found["slope_from_q_dbm"] == -27
+    assert found["slope_q_db"] == pytest.approx(6.0, abs=0.01)
+    assert sum(level == iip2.HIGH_SLOPE_LEVEL for _, level, _ in made.asked) == 1
 
 
 @pytest.mark.parametrize("shifts, kept", [((-9.5e-6, 0.5e-6), 2), ((-4.5e-6, 12e-6), 1), ((9.5e-6, -0.5e-6), 0)])
@@ -126,9 +136,12 @@ def test_confirm_holds_a_code_that_is_inside_the_miss():
 def test_far_end_shift_under_20_uv_fails_the_slope():
     low = (15e-6, 0.085)
     high = (15e-6 * 10 ** (6 / 20), 0.085 * 10 ** (3 / 20))
-    problems = iip2.check_resolution("i", 1e-9, low, high)
+    problems = iip2.check_resolution("i", 1e-9, 0.085, low, high)
     assert len(problems) == 1 and "under the 20 uV" in problems[0]
-    assert iip2.check_resolution("i", 1e-9, (-21e-6, 0.085), (-21e-6 * 10 ** (6 / 20), 0.12)) == []
+    assert iip2.check_resolution("i", 1e-9, 0.085, (-21e-6, 0.085), (-21e-6 * 10 ** (6 / 20), 0.12)) == []
+    assert iip2.check_resolution("i", 1e-9, 0.085, (-21e-6, 0.12), (-21e-6 * 10 ** (6 / 20), 0.17), -27) == []
+    problems = iip2.check_resolution("i", 1e-9, 0.085, (-21e-6, 0.12), (-21e-6 * 10 ** (3 / 20), 0.17), -27)
+    assert len(problems) == 1 and "from -27 to -24 dBm" in problems[0]
 
 
 def test_reading_refuses_runs_on_different_grids(tmp_path):

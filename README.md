@@ -107,7 +107,9 @@ code is placed at 27 C and 2.5 V, at the sample's process, from the code-4 shift
 6.9 uV per code, and confirmed there: where the placed code's shift exceeds 0.6 of a step, the neighbour is
 run and the better code kept. The code is then held at the corner. On the first sample of each corner the
 bench checks that a -60 dBm tone leaves no shift (floor, as a fraction of the +35 dBm shift) and that the
-shift at the far end of the code range, at least 20 uV, grows by 6 +- 0.5 dB from -30 to -27 dBm (slope).
+shift at the far end of the code range, at least 20 uV, grows by 6 +- 0.5 dB from -30 to -27 dBm (slope). Where
+the far end stays under 20 uV at -30 dBm, as on slow dies at 85 C, whose step is about 4.3 uV a code, the slope is
+read from -27 to -24 dBm.
 These depend on the grid and the corner, not on the draw, and the other samples say that they skip them
 (`doc/notes/iip2-paired-runs.md`). A pair whose operating point fails is run again whole with another gmin
 stepping factor, and the bench says so: in this run the far-end pair at codes 7/7 of ff_hot sample 1 took
@@ -125,9 +127,11 @@ factor 4.
 | ff_hot, sample 2 | 4 / 3 | +5.61 / -5.87 at 5 / 2, both moved (-3.74 / +2.80) | 44.6 / 46.2 | 44.6 / 37.9 | | |
 | ff_hot, sample 3 | 4 / 3 | -6.70 / -0.40 at 3 / 3, I moved to 4 (+6.26) | 47.9 / 51.4 | 47.9 / 39.2 | | |
 
-The Q channel's shift at code 4 is now +10 to +12 uV on every sample at tt, where the model without mismatch
-gives +5.6 uV, so its null lies near code 2.5 and its codes are 1 to 3. Before the offset was reversed the Q
-codes were 4 to 7 (CI run of 8d1b084), so the null is now nearer the middle of the range.
+Both channels' IM2 nulls lie near the middle of the code range, 3.5 between codes 3 and 4. Without mismatch at
+tt they lie at 3.51 on I and 3.58 on Q (`doc/notes/q-null-extracted-lines.md`). The bench prints each channel's
+null at 27 C and 2.5 V from the codes it read there, and `make nulls` runs it on samples 1 to 12 at tt: on the
+circuit of commit 3c13f80 the nulls average 2.74 codes on I and 3.91 on Q, with a sigma of 1.27 and 1.80 codes,
+from 1.00 to 4.60 on I and 0.79 to 6.87 on Q.
 
 `make trim SEED=7` (run on 2026-12-24 on commit bdd13d4, on the schematic slices, because the
 command runs outside sign-off) printed the shift at all eight codes. On I it rises from +13.0 uV at code 0 to

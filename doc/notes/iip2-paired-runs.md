@@ -29,7 +29,7 @@ code share that untoned run. Each run's folder is named after its conditions (`n
 | `nominal_<neighbour>_*` | 27 C, 2.5 V | neighbour | -30, none | only where the placed code misses |
 | `corner_44_*` | the corner | 4 / 4 | -30, none | IIP2 before trim |
 | `corner_<held>_*` | the corner | held | -30, -60 (first sample), none | IIP2 after trim, floor |
-| `corner_<far end>_*` | the corner, first sample | far end | -30, -27, none | slope |
+| `corner_<far end>_*` | the corner, first sample | far end | -30, -27, -24 (only where -30 dBm reads under 20 uV), none | slope |
 
 At tt the corner is 27 C and 2.5 V, so the runs at the corner and at 27 C are the same runs and are named
 `nominal`. The code is placed from the shift at code 4 and the designed step per code (`STEP_UV` in
@@ -37,7 +37,10 @@ At tt the corner is 27 C and 2.5 V, so the runs at the corner and at 27 C are th
 27 C exceeds 0.6 of a step, the neighbour toward which the shift points is run and the better code kept,
 at every process. The far end is the end of the code range farther from the held code. The bench fails when
 a -60 dBm tone shifts the output by 10% or more of the +35 dBm shift (the floor), when the shift at the far
-end is under 20 uV, or when it grows by other than 6 +- 0.5 dB from -30 to -27 dBm (the slope). The floor and
+end is under 20 uV, or when it grows by other than 6 +- 0.5 dB from -30 to -27 dBm (the slope). Where the far
+end reads under 20 uV at -30 dBm, the slope is read from -27 to -24 dBm, and the bench fails when the far end
+is under 20 uV at -27 dBm. Slow dies at 2.3 V and 85 C need this, because their step is about 4.3 uV a code, so
+the far end of a die whose null lies near the middle stays near 16 uV at -30 dBm. The floor and
 the slope depend on the grid and the corner, not on the mismatch draw, so they run on the first sample of
 each corner (sample 1 under sign-off, or no sample outside it), and the other samples print that they skipped
 them. The bench prints the CPU seconds of all its ngspice runs (`cpu_s`) and their number (`runs`).
