@@ -238,7 +238,7 @@ until that run exists.
        sample 4).
      - high
      - Opposite offsets in I and Q; bridges 3, 4 retuned.
-     - ``phase_error_ff_cold``; ``make phasecold``: 2.98 degrees, worst of 20.
+     - ``phase_error_ff_cold``; ``make phasecold``: 2.59 degrees, worst of samples 5 to 20.
    * - R30
      - The Q core's raised limiter on the lighter L90/L270 lines put its IM2 null 0.6 codes low; sample 12
        failed at ss, 2.3 V, 85 C.

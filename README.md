@@ -47,6 +47,12 @@ passives and HBTs at their best), and the mismatch rows use the fixed samples 1 
 other devices on the extracted netlist than on the schematic, so these samples are new dies against the
 results of earlier commits.
 
+Commit 3c13f80 moved the Q core's raised limiter to its slice's L0/L180 lines (`doc/notes/q-null-extracted-lines.md`),
+so the Q channel's figures on each mismatch sample belong to other dies than in the table below, and its
+nominal figures moved a little (the I/Q phase without mismatch by -0.38 degrees at tt). The table is still
+that of bdd13d4. The runs made on the new wiring are given where they are quoted: the `iip2` points, the row
+`iip2_ss_hot`, `make nulls`, `make phasecold` and the nominal phase at tt, ss_cold and fast dies at -40 C.
+
 | Figure | Specification | Worst | Where | Best | Status |
 |---|---|---|---|---|---|
 | I minus Q phase at 1 MHz, whole IP at its pins | 86 to 94 deg | 90.32 deg | ff_hot | 90.00 deg | met |
@@ -59,7 +65,7 @@ results of earlier commits.
 | I/Q phase error, 2.40 to 2.48 GHz, with mismatch, tt, ss_cold and ff_hot | at most 4 deg | 1.50 deg | ss_cold sample 1 | 0.02 deg | met |
 | I/Q phase error, 2.40 to 2.48 GHz, with mismatch, ff at 2.7 V and -40 C | at most 4 deg | 1.28 deg | sample 4 | 0.44 deg | met |
 | I/Q gain mismatch | at most 0.3 dB | 0.079 dB | ss_cold | 0.024 dB | met |
-| I/Q gain mismatch on each mismatch sample (stretch) | at most 0.3 dB | 0.54 dB, worst of samples 1 to 3 at the three corners; other samples and corners reach more (1.01 dB on sample 20 at ff, 2.7 V, -40 C, `make phasecold`) | ff_hot sample 3 | 0.010 dB | printed, over |
+| I/Q gain mismatch on each mismatch sample (stretch) | at most 0.3 dB | 0.54 dB, worst of samples 1 to 3 at the three corners; other samples and corners reach more (1.07 dB on sample 20 at ff, 2.7 V, -40 C, `make phasecold` on 3c13f80) | ff_hot sample 3 | 0.010 dB | printed, over |
 | Supply current, both rails, tt | at most 20 mA | 13.1 mA | tt | | met |
 | Highest HBT collector-emitter voltage | at most 1.5 V | 1.354 V | ss_cold | 1.163 V | met |
 | Quartet collector-base forward bias, read from the `stress` waveforms (headroom table of the architecture, no row) | 0.35 V at 85 C, 0.49 V at 27 C, 0.65 V at -40 C | 0.45 V against 0.65 V | ss_cold | 0.11 V against 0.35 V at ff_hot | met, read by hand |
@@ -82,10 +88,13 @@ The figures are 0.448, 0.290 and 0.111 V at ss_cold, tt and ff_hot.
 
 Each core's switching offset turns any error in its own 90 degrees of LO into I/Q phase. The bridges move that
 spacing by up to 6 degrees at the passives' corners, in opposite senses in I and Q, so the I core's offset is
-raised on P1 and the Q core's on P4, and the two shifts cancel in I minus Q. On 20
-mismatch samples of fast dies at 2.7 V and -40 C the phase error is at most 2.98 degrees (sample 12), and
-without mismatch it is at most 0.59 degrees at all eight crossings of ss and ff, 2.3 and 2.7 V and -40 and
-85 C (`doc/notes/iq-phase-fast-cold.md`).
+raised on P1 and the Q core's on P4, and the two shifts cancel in I minus Q. On samples 5 to 20
+of fast dies at 2.7 V and -40 C (the command of `make phasecold` on commit 3c13f80, whose samples 1 to 4 ran
+out of time on a loaded machine and are the row `phase_error_ff_cold` of sign-off) the phase error is at most
+2.59 degrees (sample 12), and the gain balance reaches 1.07 dB (sample 20). Without mismatch the phase error
+is 0.42 degrees at tt, 0.53 at ss_cold and 0.18 on fast dies at 2.7 V and -40 C (`signoff sim ... phase
+--samples 0` on the same circuit); the other crossings of ss and ff, 2.3 and 2.7 V and -40 and 85 C were last
+run before the Q slice's wiring changed, at most 0.59 degrees then (`doc/notes/iq-phase-fast-cold.md`).
 
 At tt the behavioural model gives 8.668 and 8.627 dB of gain on I and Q where the transistors give 8.652 and
 8.635 dB on the same 1.05 us record, and ran it 203 times faster (the `model` bench of the same CI run). On
@@ -112,20 +121,26 @@ the far end stays under 20 uV at -30 dBm, as on slow dies at 85 C, whose step is
 read from -27 to -24 dBm.
 These depend on the grid and the corner, not on the draw, and the other samples say that they skip them
 (`doc/notes/iip2-paired-runs.md`). A pair whose operating point fails is run again whole with another gmin
-stepping factor, and the bench says so: in this run the far-end pair at codes 7/7 of ff_hot sample 1 took
-factor 4.
+stepping factor, and the bench says so.
+
+The table below holds the points of the `iip2` bench that had finished in the CI run of commit 310ba9d when
+this was written (tt and ss_cold samples 1 to 3, ff_hot sample 2); ff_hot samples 1 and 3 are not in it.
 
 | Point | Codes I / Q | 27 C shift at the placed codes, I / Q (uV) | IIP2 after trim, I / Q (dBm) | At code 4, I / Q (dBm) | Slope, I / Q (dB) | Floor, worse channel |
 |---|---|---|---|---|---|---|
-| tt, sample 1 | 3 / 3 | -0.05 / -4.78 at 3 / 2, Q moved to 3 (+2.87) | 92.7 / 52.0 | 45.0 / 40.7 | 6.04 / 6.05 | 0.0007 |
-| tt, sample 2 | 5 / 2 | +2.77 / -2.66 | 52.4 / 52.7 | 47.9 / 39.4 | | |
-| tt, sample 3 | 4 / 2 | -7.32 / -2.69 at 3 / 2, I moved to 4 (+3.56) | 49.6 / 52.4 | 49.5 / 38.5 | | |
-| ss_cold, sample 1 | 3 / 2 | -0.69 / -2.32 | 76.0 / 48.4 | 46.4 / 41.3 | 6.00 / 6.00 | 0.0065 |
-| ss_cold, sample 2 | 5 / 2 | +0.14 / +0.43 | 49.4 / 50.4 | 54.9 / 41.2 | | |
-| ss_cold, sample 3 | 4 / 1 | +1.00 / -2.59 | 49.1 / 41.1 | 48.7 / 39.5 | | |
-| ff_hot, sample 1 | 3 / 3 | +0.66 / -7.29 at 3 / 2, Q moved to 3 (+1.58) | 67.2 / 55.3 | 42.9 / 40.5 | 6.02 / 6.05 | 0.0002 |
-| ff_hot, sample 2 | 4 / 3 | +5.61 / -5.87 at 5 / 2, both moved (-3.74 / +2.80) | 44.6 / 46.2 | 44.6 / 37.9 | | |
-| ff_hot, sample 3 | 4 / 3 | -6.70 / -0.40 at 3 / 3, I moved to 4 (+6.26) | 47.9 / 51.4 | 47.9 / 39.2 | | |
+| tt, sample 1 | 3 / 4 | +0.00 / -0.28 | 124.6 / 72.4 | 45.0 / 72.7 | 6.05 / 6.08 | 0.0007 |
+| tt, sample 2 | 5 / 5 | +2.98 / +2.81 | 51.8 / 52.2 | 48.2 / 47.7 | | |
+| tt, sample 3 | 4 / 7 | -6.94 / +0.98 at 3 / 7, I moved to 4 (+3.92) | 48.7 / 60.8 | 48.9 / 34.3 | | |
+| ss_cold, sample 1 | 3 / 4 | -0.63 / -0.61 | 84.7 / 56.3 | 46.2 / 55.4 | 5.96 / 6.12 | 0.0025 |
+| ss_cold, sample 2 | 5 / 5 | +0.29 / +0.59 | 49.6 / 51.3 | 56.3 / 50.8 | | |
+| ss_cold, sample 3 | 4 / 7 | +1.32 / -2.65 | 48.9 / 44.2 | 48.9 / 38.4 | | |
+| ff_hot, sample 2 | 4 / 4 | +5.80 / +5.38 at 5 / 5, both moved (-3.61 / -3.57) | 44.9 / 45.5 | 44.9 / 45.5 | | |
+
+The row `iip2_ss_hot` reads slow dies (ss, wcs passives and HBTs) at 2.3 V and 85 C on samples 1 to 12, with
+the code placed at 27 C and 2.5 V on ss. `signoff sim signoff/hmix.toml iip2 --corner ss_cold --at temp=85
+--samples 12` on commit 3c13f80 gave 38.2 dBm at worst (sample 3, Q at code 7) and 40.1 and 40.4 dBm on
+sample 12; its sample 1 stopped at the bench's slope check there, and the bench of commit 310ba9d read it at
+57.0 and 48.5 dBm with the slope of I from -27 to -24 dBm (6.13 dB).
 
 Both channels' IM2 nulls lie near the middle of the code range, 3.5 between codes 3 and 4. Without mismatch at
 tt they lie at 3.51 on I and 3.58 on Q (`doc/notes/q-null-extracted-lines.md`). The bench prints each channel's
@@ -135,16 +150,16 @@ from 1.00 to 4.60 on I and 0.79 to 6.87 on Q.
 
 `make trim SEED=7` (run on 2026-12-24 on commit bdd13d4, on the schematic slices, because the
 command runs outside sign-off) printed the shift at all eight codes. On I it rises from +13.0 uV at code 0 to
-+68.1 uV at code 7, so the null lies below code 0 and code 0 gives 39.9 dBm. On Q it rises from -19.5 to
-+15.1 uV, and code 4 gives 72.8 dBm.
++68.1 uV at code 7, so the null lies below code 0 and code 0 gives 39.9 dBm. Its Q figures no longer apply,
+because the Q slice's LO wiring has changed since, and the command has not been run again.
 
 The trim budget asks that the code's reach cover 3 sigma of the untrimmed spread. It covers about 2.1
 sigma at the 40 mV offset, and three attempts have not closed it: a 70 mV offset (29 of 30 one-core seeds
 trimmed to +35 dBm, but 2.1 dB of gain and 4.4 degrees of phase error lost at ff_hot,
 `doc/notes/trim-offset-cost.md`), the present 40 mV, and a larger K from the Gm stage, which widens the
 Gm pair's own offset as fast as it raises K (at most 2.5 sigma, `doc/notes/trim-gm-lever.md`). Reversing the
-Q core's offset kept its size, and the step measured on the first sample of each corner is 6.5 to 6.8 uV a code on
-I and 7.4 to 8.1 on Q. The row stays in `signoff/pending` with its best figure.
+Q core's offset kept its size. The step measured on the first sample is 6.65 uV a code on I and 7.41 on Q at
+tt and 6.49 and 7.56 at ss_cold (CI run of 310ba9d). The row stays in `signoff/pending` with its best figure.
 
 The `top` bench prints each block's supply current at tt against the specification's allotment of about
 10 mA (`doc/notes/block-currents.md`, same CI run):
@@ -187,7 +202,10 @@ which CI prints. It took 56.0 minutes and 350 CPU-minutes (user 20,886 s, sys 11
 architecture's ceiling of 360 and over its aim of 240. The same run took 342 CPU-minutes on bdd13d4 and 385 on
 995f645, over the ceiling, so it varies by about 13% on this machine. The row `phase_error_ff_cold` adds four
 samples of the `phase` bench, about 18 CPU-minutes. The CPU budget stays listed with the table of every bench
-(`doc/notes/bench-cpu-budget.md`). A machine with two cores would need about two hours for the same run.
+(`doc/notes/bench-cpu-budget.md`). A machine with two cores would need about two hours for the same run. The row
+`iip2_ss_hot` adds 12 points of the `iip2` bench, 406 CPU-minutes in `signoff sim` on commit 3c13f80 on a
+machine loaded about fivefold, where a point alone takes about 18; no whole run with that row had finished
+when this was written.
 The sub-GHz variant's configuration `signoff/subghz.toml` is not written yet (`subghz-variant` in
 `signoff/pending`), so its budget of 100 CPU-minutes has no run to judge.
 

@@ -69,7 +69,11 @@ ss_cold (ss, 2.3 V, -40 C, passives and HBTs at their worst) and ff_hot (ff, 2.7
 the mismatch rows use the fixed samples 1 to 3 at each corner. The phase error is also held on samples 1 to 4
 of fast dies at 2.7 V and -40 C (ff_hot's process, passives and supply). The figures were made by `signoff run
 signoff/hmix.toml` in the CI script `.ci/run` on a clean clone of commit bdd13d4 (report
-`build/signoff/hmix/report.json`), whose verdict was SIGNOFF PASS.
+`build/signoff/hmix/report.json`), whose verdict was SIGNOFF PASS. Commit 3c13f80 moved the Q core's raised
+limiter to its slice's L0/L180 lines, so the Q channel's figures on each mismatch sample now belong to other
+dies, and the table has not been made again on the new wiring. On that circuit IIP2 after trim on slow dies
+at 2.3 V and 85 C (row `iip2_ss_hot`, samples 1 to 12, code placed at 27 C and 2.5 V on ss) is at least
+38.2 dBm (sample 3), from `signoff sim signoff/hmix.toml iip2 --corner ss_cold --at temp=85 --samples 12`.
 
 | Figure | Specification | Worst | Where | Best | From |
 |---|---|---|---|---|---|
@@ -95,9 +99,11 @@ signoff/hmix.toml` in the CI script `.ci/run` on a clean clone of commit bdd13d4
 | Sequencer, routing violations | none | 0 | | | stock OpenROAD flow |
 
 The phase error with mismatch covers tt, ss_cold and ff_hot on samples 1 to 3 and fast dies at 2.7 V and
--40 C on samples 1 to 4 in sign-off, and 20 samples of those fast dies in `make phasecold` (at most 2.98
-degrees, on sample 12). Without mismatch it was run at all eight crossings of ss and ff, 2.3 and 2.7 V and
--40 and 85 C, and is at most 0.59 degrees (`doc/notes/iq-phase-fast-cold.md`).
+-40 C on samples 1 to 4 in sign-off. On samples 5 to 20 of those fast dies the command of `make phasecold` gave
+at most 2.59 degrees (sample 12, commit 3c13f80, where its samples 1 to 4 ran out of time on a loaded machine).
+Without mismatch it is 0.42 degrees at tt, 0.53 at ss_cold and 0.18 on fast dies at 2.7 V and -40 C on that
+circuit. The other crossings of ss and ff, 2.3 and 2.7 V and -40 and 85 C were last run before the Q slice's
+wiring changed, at most 0.59 degrees then (`doc/notes/iq-phase-fast-cold.md`).
 
 The IIP2 figures come from the baseband DC shift under one -30 dBm tone at 2.46 GHz against a run without
 it, IIP2 = P_in + 20 log10(A_fund / (2 |dV_dc|)), with the code chosen at 27 C and 2.5 V for each sample and
@@ -133,7 +139,10 @@ tail n units of 1% of its current and the other 7 - n units. Code 0 to 7 gives -
 IIP2 before trim is stated at code 4. Both quartets of a core carry a designed switching offset of about
 40 mV between its two pairs of LO lines, raised on P1 in the I core and on P4 in the Q core, through
 which the tail code moves the IM2 shift by a known step, about 6.5 to 8.1 uV a code at -30 dBm, positive on
-both channels. The opposite offsets keep the I/Q phase flat over the passives' corners.
+both channels. The opposite offsets keep the I/Q phase flat over the passives' corners. Both raised limiters
+drive their slice's heavier L0/L180 lines, which keeps each channel's IM2 null near the middle of the code
+range: over mismatch samples 1 to 12 at tt the null lies at 2.74 codes on average on I and 3.91 on Q, where
+the middle is 3.5 (`make nulls` on the circuit of commit 3c13f80).
 
 ![IM2 shift against the trim code](img/im2_code.png)
 
@@ -217,6 +226,6 @@ reach row in `signoff run signoff/core.toml`.
 | Item | State |
 |---|---|
 | Trim budget | The code's reach covers about 2.1 sigma of the untrimmed spread where the architecture asks for 3 sigma, out of reach after three attempts. Every fixed sample meets +35 dBm after trim. |
-| I/Q gain balance with mismatch | 0.54 dB against 0.3 dB is the worst of samples 1 to 3 at tt, ss_cold and ff_hot (sample 3 at ff_hot). Other samples and corners reach more: 1.01 dB on sample 20 of fast dies at 2.7 V and -40 C (`make phasecold`). The nominal gain mismatch row is met. |
+| I/Q gain balance with mismatch | 0.54 dB against 0.3 dB is the worst of samples 1 to 3 at tt, ss_cold and ff_hot (sample 3 at ff_hot). Other samples and corners reach more: 1.07 dB on sample 20 of fast dies at 2.7 V and -40 C (`make phasecold` on commit 3c13f80). The nominal gain mismatch row is met. |
 | Tester procedure through ATEST | ATEST readings scatter by about a code step on the transistors; one run at tt, before the Q core's offset was reversed, chose I code 4 where the search at the pins chose 3 (46.2 against 64.4 dBm). |
 | Sub-GHz variant | not designed yet |

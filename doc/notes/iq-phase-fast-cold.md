@@ -81,3 +81,15 @@ on the circuit of commit abe0b46, VDDL at the corner's value):
 |---|---|---|---|---|
 | ss, wcs (deg) | 0.30 | 0.09 | 0.29 | 0.09 |
 | ff, bcs (deg) | 0.57 | 0.35 | 0.59 | 0.36 |
+
+## Later wiring of the Q core
+
+Limiter 4 later moved from the Q slice's L90/L270 ports to its L0/L180 ports, with limiter 2 on L90/L270 and
+the Q outputs no longer crossed (the note "Q channel's IM2 null below the middle of the code range"). The
+offset stays on P4, so the cancellation above holds, but limiter 4 now carries the heavier lines and the Q
+core's own spacing at tt grew from 90.96 to 92.87 degrees in the model's fit. Without mismatch the phase error
+is now 0.42 degrees at tt, 0.53 at ss_cold and 0.18 on fast dies at 2.7 V and -40 C (`signoff sim
+signoff/hmix.toml phase --samples 0` on commit 3c13f80). On samples 5 to 20 of those fast dies it is at most
+2.59 degrees (sample 12) and the gain balance reaches 1.07 dB (sample 20), from the command of `make
+phasecold` on the same circuit, whose samples 1 to 4 ran out of time on a loaded machine. The tables above
+were made before that change, and the other crossings were not run again.

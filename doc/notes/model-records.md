@@ -6,8 +6,8 @@ that `make model` fitted (`hmix/records.py`), and `make twotone TWOTONE_CODES=I,
 on mismatch sample 1 of `make typ`'s `iip2` run.
 
 The model figures below come from `python3 -m hmix.records model` with the parameters that the `model` bench
-fitted in the CI run of commit bdd13d4 and the defaults of `make records` (records in a folder outside the
-repository, 90 CPU-seconds). The transistor two-tone records come from `python3 -m hmix.records transistor`
+fitted at tt on commit 310ba9d (`make model`, the same fit as that commit's CI run) and the defaults of
+`make records` (records in a folder outside the repository, 200 CPU-seconds on a shared machine). The transistor two-tone records come from `python3 -m hmix.records transistor`
 with the header and extracted netlist of the `iip2` bench's tt sample 1 from `make typ` on commit 977284c,
 before the Q core's switching offset was reversed (note "I/Q phase error on fast dies at 2.7 V and -40 C"),
 and were not run again. Every model run uses the model's 5 ps fixed step.
@@ -28,22 +28,23 @@ slice's Gm with static quartets, so it leaves out what the quartets and the load
 
 ## Trim search
 
-Without mismatch the model moves the shift by +7.97 uV a code on I and +7.80 uV on Q at -30 dBm, where the
-`iip2` bench measured +6.69 and +7.62 uV on sample 1 (from code 4 to its far end) and the bench places codes
-with 6.9. Both channels now step the same way, because the Q core's offset is reversed and its outputs are
-crossed. The shift from the model's own equation agrees with its simulation within 0.03 uV at code 4.
+Without mismatch the model moves the shift by +7.97 uV a code on I and +7.20 uV on Q at -30 dBm, where the
+`iip2` bench measured +6.65 and +7.41 uV on sample 1 (from code 4 to its far end) and the bench places codes
+with 6.9. Both channels step the same way, because both raised limiters drive their slice's L0/L180 lines and
+both cores' outputs go straight to their pins. The shift from the model's own equation agrees with its
+simulation within 0.03 uV at code 4.
 
-For sample 1 the model's quartet terms are set so that its code-4 shift equals the `iip2` bench's (+6.655 uV
-on I, +10.607 uV on Q). The model then reads all eight codes of both channels:
+For sample 1 the model's quartet terms are set so that its code-4 shift equals the `iip2` bench's (+6.682 uV
+on I, -0.268 uV on Q, from `make nulls` on commit 3c13f80, whose sample 1 at tt is that of sign-off). The model then reads all eight codes of both channels:
 
 | Code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
-| I shift, model (uV) | -25.25 | -17.28 | -9.31 | -1.34 | +6.62 | +14.59 | +22.56 | +30.52 |
-| I shift, transistors (uV) | | | | -0.05 | +6.66 | | | |
-| Q shift, model (uV) | -20.63 | -12.83 | -5.04 | +2.76 | +10.55 | +18.35 | +26.14 | +33.94 |
-| Q shift, transistors (uV) | | | -4.78 | +2.87 | +10.61 | | | |
+| I shift, model (uV) | -25.22 | -17.25 | -9.29 | -1.32 | +6.65 | +14.62 | +22.58 | +30.55 |
+| I shift, transistors (uV) | | | | +0.00 | +6.68 | | | |
+| Q shift, model (uV) | -29.06 | -21.86 | -14.66 | -7.47 | -0.27 | +6.93 | +14.13 | +21.33 |
+| Q shift, transistors (uV) | | | | | -0.27 | | | |
 
-The model chooses codes 3 and 3, the codes that the `iip2` bench chose for the same sample.
+The model chooses codes 3 and 4, the codes that the `iip2` bench chose for the same sample.
 
 ## Two-tone IIP2
 
@@ -52,17 +53,18 @@ the mean of the tones at 5 and 6 MHz, read over 0.05 to 1.05 us. The transistor 
 
 | Record | Codes | I (dBm) | Q (dBm) |
 |---|---|---|---|
-| Model of sample 1, before trim | 4, 4 | 45.09 | 41.22 |
-| Model of sample 1, after trim | 3, 3 | 58.55 | 53.75 |
+| Model of sample 1, before trim | 4, 4 | 45.05 | 65.19 |
+| Model of sample 1, after trim | 3, 4 | 58.72 | 65.19 |
 | Transistors, sample 1, two tones, before the offset was reversed | 4, 4 | 46.32 | 65.80 |
 | Transistors, sample 1, two tones, before the offset was reversed | 3, 4 | 62.49 | 65.65 |
-| Transistors, sample 1, one tone (`iip2` bench) | 4, 4 | 45.00 | 40.68 |
-| Transistors, sample 1, one tone (`iip2` bench) | 3, 3 | 92.73 | 52.04 |
+| Transistors, sample 1, one tone (`iip2` bench, `make nulls` on 3c13f80) | 4, 4 | 44.97 | 72.72 |
+| Transistors, sample 1, one tone (`iip2` bench, `make nulls` on 3c13f80) | 3, 4 | 124.58 | 72.42 |
 
 On commit 977284c the transistors' two-tone and single-tone figures agreed within 0.6 dB on I before trim
 (46.32 against 45.72 dBm, a product of 11.8 uV) and differed by 4 dB after trim, where the product was 1.8 uV.
-The I core kept its offset, and the model's I figure before trim (45.09 dBm) lies within 0.1 dB of the single
-tone's 45.00 dBm now. The model's step is 1.3 uV a code larger than the transistors' on I, so its residual at
+The I core kept its offset, and the model's I figure before trim (45.05 dBm) lies within 0.1 dB of the single
+tone's 44.97 dBm now. The Q figures of the transistor two-tone rows were made on a Q core that has since been
+rewired twice, and are not comparable. The model's step is 1.3 uV a code larger than the transistors' on I, so its residual at
 code 3 is larger and its IIP2 lower.
 The transistor records took 1,347 and 1,260 CPU-seconds.
 

@@ -46,20 +46,21 @@ parameter with its run.
 | `slice_switch_i`, `slice_switch_q` | the same slice with its quartet bases driven by the fitted waveforms of the channel's two limiters and a -30 dBm tone at 2.45 GHz | ksw, the converted current at 10 MHz over what the switching equation predicts |
 | `input` | whole IP, AC at 2.441 GHz at its operating point | rin, cin |
 
-The fit at tt, from the `model` bench of the CI run of commit bdd13d4 (`make model` runs the same bench), gave:
+The fit at tt, from the `model` bench of the CI run of commit 310ba9d (`make model` runs the same bench), gave:
 
 | Parameter | Value | Parameter | Value |
 |---|---|---|---|
-| a1 of limiters 1 to 4 | 173.0, 166.7, 165.9, 164.9 mV | ph of limiters 1 to 4 | -61.32, -106.26, -152.07, 162.78 deg |
-| a3 of limiters 1 to 4 | -2.38, -2.91, -3.07, -1.97 mV | cm of limiters 1 to 4 | 1.8076, 1.7679, 1.7679, 1.8120 V |
-| vq | 28.5 mV | ksw I / Q | 0.976 / 0.974 |
+| a1 of limiters 1 to 4 | 173.0, 169.1, 165.9, 162.5 mV | ph of limiters 1 to 4 | -61.32, -105.30, -152.07, 161.84 deg |
+| a3 of limiters 1 to 4 | -2.38, -3.05, -3.07, -1.86 mV | cm of limiters 1 to 4 | 1.8076, 1.7679, 1.7679, 1.8120 V |
+| vq | 28.5 mV | ksw I / Q | 0.976 / 0.975 |
 | gm | 16.71 mA/V (16.74 from the AC run) | g3 | 0.0753 A/V^3 |
 | g2_step | -0.271 mA/V^2 a code | g2 at mid code | -0.060 mA/V^2 |
 | idc_step | 34.4 uA a code | rl, co | 338.0 ohm, 142 fF |
 | rin, cin | 5.63 kohm, 84 fF | iside, irest | 1.455 mA, 7.29 mA |
 
-The switching waveforms have a DC part of +0.252 (I) and -0.247 (Q) and a 2LO fundamental of 1.056 and
-1.054. The slice converting with the fitted waveforms gives 2.4% (I) and 2.6% (Q) less current than the
+The switching waveforms have a DC part of +0.252 (I) and +0.228 (Q) and a 2LO fundamental of 1.056 and
+1.066. Limiter 4 now drives the slice's heavier L0/L180 lines, so its amplitude at the quartet bases is the
+smallest and the Q core's own spacing (P2 to P4) is 92.87 degrees against I's 90.75. The slice converting with the fitted waveforms gives 2.4% (I) and 2.5% (Q) less current than the
 equation, which ksw carries. The model's DC output offset is about 2.7 mV a code on both channels.
 
 ## Against the transistors

@@ -38,7 +38,13 @@ steps) is untouched. The behavioural model takes Q's switching from limiters 4 a
 ## Result
 
 On sample 12 at the failing crossing the `iip2` bench (`signoff sim signoff/hmix.toml iip2 --corner ss_cold
---at temp=85 --samples 12`) now places code 0 on I and 6 on Q at 27 C and 2.5 V and reads 40.1 dBm on I and
-40.4 dBm on Q at 2.3 V and 85 C. The same draw is a new die for the Q core, because its raised limiter now
+--at temp=85 --samples 12` on the circuit of commit 3c13f80) now places code 0 on I and 6 on Q at 27 C and 2.5 V
+and reads 40.1 dBm on I and 40.4 dBm on Q at 2.3 V and 85 C. Over samples 1 to 12 that crossing reads 38.2 dBm
+at worst (sample 3, Q at code 7). On sample 1 the bench first stopped, because the step there is about 4.3 uV a
+code and neither end of the code range reached the 20 uV that its slope check needs at -30 dBm, so the slope of
+such a channel is now read from -27 to -24 dBm (6.13 dB on I of sample 1, which reads 57.0 and 48.5 dBm).
+
+Over samples 1 to 12 at tt (`make nulls`, the same bench on the same circuit), the nulls at 27 C and 2.5 V
+average 2.74 codes on I and 3.91 on Q, with a sigma of 1.27 and 1.80 codes. The same draw is a new die for the Q core, because its raised limiter now
 meets the other quartet devices' mismatch. Before the change, a pair at the held Q code 0 at that crossing
 read 20.86 uV and 33.0 dBm (header and extracted cells as above, the top level of the earlier wiring).
