@@ -6,7 +6,7 @@ that `make model` fitted (`hmix/records.py`), and `make twotone TWOTONE_CODES=I,
 on mismatch sample 1 of `make typ`'s `iip2` run.
 
 The model figures below come from `python3 -m hmix.records model` with the parameters that the `model` bench
-fitted at tt on commit 310ba9d (`make model`, the same fit as that commit's CI run) and the defaults of
+fitted at tt by `make model` on the circuit of commit 3c13f80 and the defaults of
 `make records` (records in a folder outside the repository, 200 CPU-seconds on a shared machine). The transistor two-tone records come from `python3 -m hmix.records transistor`
 with the header and extracted netlist of the `iip2` bench's tt sample 1 from `make typ` on commit 977284c,
 before the Q core's switching offset was reversed (note "I/Q phase error on fast dies at 2.7 V and -40 C"),

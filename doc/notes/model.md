@@ -46,7 +46,8 @@ parameter with its run.
 | `slice_switch_i`, `slice_switch_q` | the same slice with its quartet bases driven by the fitted waveforms of the channel's two limiters and a -30 dBm tone at 2.45 GHz | ksw, the converted current at 10 MHz over what the switching equation predicts |
 | `input` | whole IP, AC at 2.441 GHz at its operating point | rin, cin |
 
-The fit at tt, from the `model` bench of the CI run of commit 310ba9d (`make model` runs the same bench), gave:
+The fit at tt, from `make model` on the circuit of commit 3c13f80, gave the values below. That run was
+stopped by its time-out on a loaded machine after the fit, so its gain record against the transistors did not run.
 
 | Parameter | Value | Parameter | Value |
 |---|---|---|---|
