@@ -92,8 +92,9 @@ raised on P1 and the Q core's on P4, and the two shifts cancel in I minus Q. On 
 of fast dies at 2.7 V and -40 C (the command of `make phasecold` on commit 3c13f80, whose samples 1 to 4 ran
 out of time on a loaded machine and are the row `phase_error_ff_cold` of sign-off) the phase error is at most
 2.59 degrees (sample 12), and the gain balance reaches 1.07 dB (sample 20). Without mismatch the phase error
-is 0.42 degrees at tt, 0.53 at ss_cold and 0.18 on fast dies at 2.7 V and -40 C (`signoff sim ... phase
---samples 0` on the same circuit); the other crossings of ss and ff, 2.3 and 2.7 V and -40 and 85 C were last
+is 0.42 degrees at tt, 0.53 at ss_cold, 0.17 at ff_hot and 0.18 on fast dies at 2.7 V and -40 C (`signoff
+sim ... phase --samples 0` on the same circuit, ff_hot from the CI run of 310ba9d), and with mismatch at most
+0.94 degrees on samples 1 to 3 of the three corners (ss_cold sample 3, same CI run); the other crossings of ss and ff, 2.3 and 2.7 V and -40 and 85 C were last
 run before the Q slice's wiring changed, at most 0.59 degrees then (`doc/notes/iq-phase-fast-cold.md`).
 
 At tt the behavioural model gives 8.668 and 8.627 dB of gain on I and Q where the transistors give 8.652 and
@@ -123,8 +124,8 @@ These depend on the grid and the corner, not on the draw, and the other samples 
 (`doc/notes/iip2-paired-runs.md`). A pair whose operating point fails is run again whole with another gmin
 stepping factor, and the bench says so.
 
-The table below holds the points of the `iip2` bench that had finished in the CI run of commit 310ba9d when
-this was written (tt and ss_cold samples 1 to 3, ff_hot sample 2); ff_hot samples 1 and 3 are not in it.
+The table below holds the nine points of the `iip2` bench at the three corners in the CI run of commit
+310ba9d, read from its logs before that run had finished.
 
 | Point | Codes I / Q | 27 C shift at the placed codes, I / Q (uV) | IIP2 after trim, I / Q (dBm) | At code 4, I / Q (dBm) | Slope, I / Q (dB) | Floor, worse channel |
 |---|---|---|---|---|---|---|
@@ -134,7 +135,9 @@ this was written (tt and ss_cold samples 1 to 3, ff_hot sample 2); ff_hot sample
 | ss_cold, sample 1 | 3 / 4 | -0.63 / -0.61 | 84.7 / 56.3 | 46.2 / 55.4 | 5.96 / 6.12 | 0.0025 |
 | ss_cold, sample 2 | 5 / 5 | +0.29 / +0.59 | 49.6 / 51.3 | 56.3 / 50.8 | | |
 | ss_cold, sample 3 | 4 / 7 | +1.32 / -2.65 | 48.9 / 44.2 | 48.9 / 38.4 | | |
+| ff_hot, sample 1 | 3 / 4 | +0.74 / +0.35 | 65.9 / 53.1 | 42.9 / 53.0 | 6.03 / 6.02 | 0.0003 |
 | ff_hot, sample 2 | 4 / 4 | +5.80 / +5.38 at 5 / 5, both moved (-3.61 / -3.57) | 44.9 / 45.5 | 44.9 / 45.5 | | |
+| ff_hot, sample 3 | 3 / 6 | -6.40 / +5.22 at 3 / 7, Q moved to 6 (-4.08), I kept (+6.57 at 4) | 42.0 / 39.6 | 47.3 / 31.5 | | |
 
 The row `iip2_ss_hot` reads slow dies (ss, wcs passives and HBTs) at 2.3 V and 85 C on samples 1 to 12, with
 the code placed at 27 C and 2.5 V on ss. `signoff sim signoff/hmix.toml iip2 --corner ss_cold --at temp=85
