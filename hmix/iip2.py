@@ -2,6 +2,9 @@
 
 import argparse
 import concurrent.futures
+import contextlib
+import fcntl
+import hashlib
 import math
 import os
 import pathlib
@@ -81,6 +84,55 @@ def tone_label(level):
     return "off" if level is None else f"{'m' if level < 0 else 'p'}{abs(level):g}dbm"
 
 
+class Shared:
+    """Runs that the points of one sign-off run of this bench have in common, each kept where it first ran.
+
+    Points of different rows at one process and sample place their code from the same decks at 27 C and 2.5 V
+    (the iip2 row's ss_cold points and the iip2_ss_hot row's points at 85 C). Sign-off gives every point its own
+    folder under one folder of the bench, which it empties before each run. A point that runs a deck leaves its
+    folder's path under the deck's key there, and a later point with the same deck reads that run's output.
+    A point that asks for a deck while another point runs it waits for it.
+    """
+
+    def __init__(self, folder):
+        self.folder = pathlib.Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+
+    @classmethod
+    def of_signoff(cls):
+        """The store beside this point's folder under sign-off, or None outside it."""
+        point = os.environ.get("SIGNOFF_DIR")
+        return cls(pathlib.Path(point).parent / "shared") if point else None
+
+    @staticmethod
+    def key(text):
+        """A digest of the deck with its files read in, without its comment lines, and of its d_cosim images."""
+        whole = spice.inline(text)
+        kept = [line for line in whole.split("\n") if not line.lstrip().startswith("*")]
+        digest = hashlib.sha256("\n".join(kept).encode())
+        for image in sorted(set(re.findall(r'sim_args=\["([^"]+)"', whole))):
+            path = pathlib.Path(image)
+            digest.update(path.read_bytes() if path.exists() else image.encode())
+        return digest.hexdigest()[:24]
+
+    @contextlib.contextmanager
+    def hold(self, text):
+        """Yields the folder of an earlier run of this deck, or None, holding the deck's lock meanwhile."""
+        key = self.key(text)
+        with open(self.folder / f"{key}.lock", "w") as lock:
+            fcntl.flock(lock, fcntl.LOCK_EX)
+            origin = self.folder / f"{key}.origin"
+            found = pathlib.Path(origin.read_text().strip()) if origin.exists() else None
+            yield found if found is not None and (found / "shift.dat").exists() else None
+
+    def record(self, text, folder):
+        """Leave the folder of a finished run under its deck's key (called while its lock is held)."""
+        origin = self.folder / f"{self.key(text)}.origin"
+        partial = origin.with_suffix(".partial")
+        partial.write_text(f"{pathlib.Path(folder).resolve()}\n")
+        partial.rename(origin)
+
+
 class Runs:
     """Single toned and untoned runs of one corner, sample and grid, each run once and kept by its settings.
 
@@ -88,11 +140,13 @@ class Runs:
     code share that untoned run.
     """
 
-    def __init__(self, folder, corner, seed, grid, workers=WORKERS):
+    def __init__(self, folder, corner, seed, grid, workers=WORKERS, shared=None):
         self.folder = pathlib.Path(folder)
         self.corner, self.seed, self.grid, self.workers = corner, seed, grid, workers
+        self.shared = shared
         self.done = {}
         self.count = 0
+        self.borrowed = 0
         self.factors = {}
         self.settings = {}
 
@@ -116,11 +170,26 @@ class Runs:
         factor = self.factors.get(self.group(self.key(codes, level, conditions)))
         if factor is not None:
             text = spice.with_gmin_factor(text, factor)
-        log = spice.execute(text, self.folder / name, fallbacks=())
+        if self.shared is None:
+            return self.read_run(name, self.folder / name, spice.execute(text, self.folder / name, fallbacks=()))
+        with self.shared.hold(text) as origin:
+            if origin is not None:
+                found = self.read_run(name, origin, (origin / "run.log").read_text())
+                self.borrowed += 1
+                print(f"iip2: {name}: the same deck ran in point {origin.parent.name}; its output is read there",
+                      flush=True)
+                return found
+            found = self.read_run(name, self.folder / name, spice.execute(text, self.folder / name, fallbacks=()))
+            self.shared.record(text, self.folder / name)
+            return found
+
+    @staticmethod
+    def read_run(name, folder, log):
+        """The time points and outputs of a finished run, whose log must name KLU."""
         solver = solver_of(log)
         if solver is None or solver.upper() != "KLU":
             raise RuntimeError(f"run {name} used {solver or 'a solver its log does not name'}, not KLU")
-        time, traces = measure.read_wrdata(self.folder / name / "shift.dat")
+        time, traces = measure.read_wrdata(folder / "shift.dat")
         print(f"iip2: {name}: {time.size} time points, {solver}", flush=True)
         return time, traces
 
@@ -313,17 +382,29 @@ def confirm(runs, chosen):
     return better
 
 
-def bench(folder, corner="tt", seed=None):
+def before_trim_read():
+    """Whether the point reads code 4 at its corner: not where its row sets the bench parameter untrimmed to 0,
+    because that row reads no figure before trim."""
+    value = os.environ.get("SIGNOFF_UNTRIMMED")
+    return value is None or float(value) != 0
+
+
+def bench(folder, corner="tt", seed=None, shared=None):
     grid = GRIDS.get(corner)
     if grid is None:
         raise ValueError(f"no time grid is recorded for corner {corner}")
     at_corner = conditions_of_corner(corner)
     first_sample = seed in (None, 1)
-    runs = Runs(folder, corner, seed, grid)
+    untrimmed_read = before_trim_read()
+    runs = Runs(folder, corner, seed, grid, shared=shared)
     before = cpu_seconds()
 
     # Place the code from the code-4 pair at 27 C and 2.5 V, beside the corner's code-4 pair
-    runs.need([(MIDDLE, level, conditions) for conditions in (NOMINAL, at_corner) for level in (LEVEL, None)])
+    places = (NOMINAL, at_corner) if untrimmed_read else (NOMINAL,)
+    if not untrimmed_read:
+        print("iip2: code 4 is not read at the corner, because this point's row reads no figure before trim "
+              "(untrimmed = 0)", flush=True)
+    runs.need([(MIDDLE, level, conditions) for conditions in places for level in (LEVEL, None)])
     nominal = runs.reading(MIDDLE, LEVEL, NOMINAL)
     chosen = {}
     for channel in CHANNELS:
@@ -340,13 +421,15 @@ def bench(folder, corner="tt", seed=None):
     end = (far_end(chosen["i"]), far_end(chosen["q"]))
 
     # Read the held code and code 4 at the corner, with the floor and the slope on the first sample
-    wanted = [(held, LEVEL, at_corner), (held, None, at_corner), (MIDDLE, LEVEL, at_corner), (MIDDLE, None, at_corner)]
+    wanted = [(held, LEVEL, at_corner), (held, None, at_corner)]
+    if untrimmed_read:
+        wanted += [(MIDDLE, LEVEL, at_corner), (MIDDLE, None, at_corner)]
     if first_sample:
         wanted += [(held, FLOOR_LEVEL, at_corner), (end, None, at_corner), (end, LEVEL, at_corner),
                    (end, SLOPE_LEVEL, at_corner)]
     runs.need(wanted)
     trimmed = runs.reading(held, LEVEL, at_corner)
-    untrimmed = runs.reading(MIDDLE, LEVEL, at_corner)
+    untrimmed = runs.reading(MIDDLE, LEVEL, at_corner) if untrimmed_read else None
 
     # Report each channel
     problems = []
@@ -354,12 +437,14 @@ def bench(folder, corner="tt", seed=None):
         shift, amplitude = trimmed[channel]
         print(f"code_{channel} = {chosen[channel]}")
         print(f"shift_{channel}_uv = {shift * 1e6:.3f}")
-        print(f"shift_untrimmed_{channel}_uv = {untrimmed[channel][0] * 1e6:.3f}")
+        if untrimmed:
+            print(f"shift_untrimmed_{channel}_uv = {untrimmed[channel][0] * 1e6:.3f}")
         print(f"beat_{channel}_mv = {amplitude * 1e3:.3f}")
         print(f"iip2_dbm = {iip2_of(shift, amplitude):.3f}")
         print(f"iip2_{channel}_dbm = {iip2_of(shift, amplitude):.3f}")
-        print(f"iip2_untrimmed_dbm = {iip2_of(*untrimmed[channel]):.3f}")
-        print(f"iip2_untrimmed_{channel}_dbm = {iip2_of(*untrimmed[channel]):.3f}")
+        if untrimmed:
+            print(f"iip2_untrimmed_dbm = {iip2_of(*untrimmed[channel]):.3f}")
+            print(f"iip2_untrimmed_{channel}_dbm = {iip2_of(*untrimmed[channel]):.3f}")
     if first_sample:
         floor = runs.reading(held, FLOOR_LEVEL, at_corner)
         low = runs.reading(end, LEVEL, at_corner)
@@ -371,7 +456,9 @@ def bench(folder, corner="tt", seed=None):
                   flush=True)
             higher = runs.reading(end, HIGH_SLOPE_LEVEL, at_corner)
         for index, channel in enumerate(CHANNELS):
-            step = (low[channel][0] - untrimmed[channel][0]) / (end[index] - 4)
+            # The step from code 4 at the corner, or from the held code where code 4 is not read there
+            reference, code = (untrimmed, 4) if untrimmed else (trimmed, chosen[channel])
+            step = (low[channel][0] - reference[channel][0]) / (end[index] - code)
             print(f"end_code_{channel} = {end[index]}")
             print(f"step_{channel}_uv = {step * 1e6:.3f}")
             pair = ((high[channel], higher[channel], SLOPE_LEVEL) if channel in short
@@ -383,7 +470,8 @@ def bench(folder, corner="tt", seed=None):
 
     # Report the cost
     print(f"cpu_s = {cpu_seconds() - before:.1f}")
-    print(f"runs = {runs.count}")
+    print(f"runs = {runs.count - runs.borrowed}")
+    print(f"shared_runs = {runs.borrowed}")
     if problems:
         sys.exit("iip2: the bench cannot resolve the shift it measures: " + "; ".join(problems))
 
@@ -470,7 +558,7 @@ def main():
         elif arguments.halving:
             halving(folder, corner, seed, arguments.halving * 1e-12)
         else:
-            bench(folder, corner, seed)
+            bench(folder, corner, seed, Shared.of_signoff())
     except (RuntimeError, ValueError, KeyError) as error:
         sys.exit(f"iip2: {error}")
 

@@ -288,3 +288,63 @@ def test_null_record_averages_the_samples_and_refuses_a_missing_null(tmp_path, c
         iip2.null_record(tmp_path)
     with pytest.raises(ValueError):
         iip2.null_record(tmp_path / "nothing")
+
+
+def test_a_row_without_figures_before_trim_skips_code_4_at_the_corner(circuit, tmp_path, capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_UNTRIMMED", "0")
+    iip2.bench(tmp_path, "ss_cold", 1)
+    output = capsys.readouterr().out
+    assert "code 4 is not read at the corner" in output
+    assert "untrimmed" not in output.replace("(untrimmed = 0)", "")
+    corner = iip2.Runs(tmp_path, "ss_cold", 1, 1e-11).key((4, 4), None, iip2.conditions_of_corner("ss_cold"))[2]
+    assert not any(codes == (4, 4) and conditions == corner for codes, _, conditions in circuit.asked)
+    found = {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in output.splitlines()
+             if " = " in line and not line.startswith("iip2:")}
+    assert found["runs"] == 12 and found["code_i"] == 2
+    assert found["step_i_uv"] == pytest.approx(10.0, abs=1e-3)
+
+
+def fake_execute(calls):
+    def run(text, folder, *rest, **options):
+        calls.append(folder)
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "shift.dat").write_text(" time out_i out_q\n 0 1 2\n 1e-11 1 2\n")
+        (folder / "run.log").write_text("Using KLU as Direct Linear Solver\n")
+        return "Using KLU as Direct Linear Solver\n"
+    return run
+
+
+def test_points_of_one_run_share_a_deck_that_one_of_them_ran(monkeypatch, tmp_path, capsys):
+    calls = []
+    monkeypatch.setattr(iip2.spice, "execute", fake_execute(calls))
+    shared = iip2.Shared(tmp_path / "shared")
+    first = iip2.Runs(tmp_path / "ss_cold_sample_1", "ss_cold", 1, 1e-11, shared=shared)
+    second = iip2.Runs(tmp_path / "ss_cold_temp_85_sample_1", "ss_cold", 1, 1e-11, shared=shared)
+    first.need([((4, 4), None, iip2.NOMINAL)])
+    second.need([((4, 4), None, iip2.NOMINAL), ((4, 4), iip2.LEVEL, iip2.NOMINAL)])
+    assert calls == [tmp_path / "ss_cold_sample_1" / "nominal_44_off",
+                     tmp_path / "ss_cold_temp_85_sample_1" / "nominal_44_m30dbm"]
+    assert first.borrowed == 0 and second.borrowed == 1
+    assert "its output is read there" in capsys.readouterr().out
+
+    # Another sample's deck differs, so it runs
+    third = iip2.Runs(tmp_path / "ss_cold_sample_2", "ss_cold", 2, 1e-11, shared=shared)
+    third.need([((4, 4), None, iip2.NOMINAL)])
+    assert len(calls) == 3 and third.borrowed == 0
+
+
+def test_the_shared_key_ignores_comment_lines_only():
+    deck = "* title\n.param a=1\n* note\nr1 a 0 1k\n"
+    assert iip2.Shared.key(deck) == iip2.Shared.key(deck.replace("* note", "* other note"))
+    assert iip2.Shared.key(deck) != iip2.Shared.key(deck.replace("1k", "2k"))
+
+
+def test_a_run_that_failed_leaves_nothing_to_share(monkeypatch, tmp_path):
+    def failing(text, folder, *rest, **options):
+        raise iip2.spice.OperatingPointError("no operating point")
+    monkeypatch.setattr(iip2.spice, "execute", failing)
+    shared = iip2.Shared(tmp_path / "shared")
+    runs = iip2.Runs(tmp_path / "a", "tt", None, 1e-11, shared=shared)
+    with pytest.raises(iip2.spice.OperatingPointError):
+        runs.simulate((4, 4), None, iip2.NOMINAL)
+    assert not list((tmp_path / "shared").glob("*.origin"))
