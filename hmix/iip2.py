@@ -61,7 +61,11 @@ def window():
 def deck_text(title, codes, level, stop, conditions, corner, seed, grid):
     """One run from t = 0 at fixed codes, toned at level dBm, or untoned where level is None."""
     rf = deck.tone_source("rf", "rfp", "rfn", [(TONE_HZ, [(0.0, level)])])
-    return (f"* {title}\n" + deck.header(conditions, corner, seed) + deck.netlist()
+
+    # Drop the bench's own parameter, which sign-off writes into the header, so that points of different rows
+    # make the same deck
+    header = re.sub(r"(?im)^\.param\s+untrimmed\s*=.*\n", "", deck.header(conditions, corner, seed))
+    return (f"* {title}\n" + header + deck.netlist()
             + deck.pins(tuple(codes), rf_text=rf) + OPTIONS + "\n"
             + f".tran {grid:.6g} {stop:.6g} 0 {grid:.6g}\n.control\nsave v(bbip) v(bbin) v(bbqp) v(bbqn)\nrun\n"
             + "let out_i = v(bbip) - v(bbin)\nlet out_q = v(bbqp) - v(bbqn)\n"

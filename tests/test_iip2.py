@@ -348,3 +348,17 @@ def test_a_run_that_failed_leaves_nothing_to_share(monkeypatch, tmp_path):
     with pytest.raises(iip2.spice.OperatingPointError):
         runs.simulate((4, 4), None, iip2.NOMINAL)
     assert not list((tmp_path / "shared").glob("*.origin"))
+
+
+def test_the_bench_parameter_leaves_the_deck(monkeypatch, tmp_path):
+    plain = tmp_path / "plain.spice"
+    plain.write_text("* ss_cold sample 2\n.option seed=2\n.temp -40\n.param vdd=2.3\n.param vddl=1.08\n")
+    marked = tmp_path / "marked.spice"
+    marked.write_text("* ss_cold temp=85 untrimmed=0 sample 2\n.option seed=2\n.temp 85\n.param vdd=2.3\n"
+                      ".param vddl=1.08\n.param untrimmed=0\n")
+    texts = []
+    for header in (plain, marked):
+        monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+        texts.append(iip2.deck_text("t", (4, 4), None, 9e-8, iip2.NOMINAL, "ss_cold", 2, 1e-11))
+    assert ".param untrimmed" not in texts[1]
+    assert iip2.Shared.key(texts[0]) == iip2.Shared.key(texts[1])
