@@ -192,3 +192,53 @@ varies: the `iip2` points at ff_hot on samples 2 and 3 took 1,370 and 1,368 CPU-
 
 The figures are CPU-minutes. The same design and benches vary by about 13% from one run to the next on
 this machine, and one of the three runs is 25 CPU-minutes over the ceiling.
+
+## The row at 85 C on a slower machine
+
+The row `iip2_ss_hot` runs the `iip2` bench on twelve samples of slow dies at 2.3 V and 85 C. With it, the
+landing CI run of commit ef388f1 did not finish within its two hours: it was still in the `spec` check of
+`signoff run signoff/hmix.toml` when it was stopped. A whole-IP run of the `iip2` bench (90 ns, 9,016 time
+points) took 251 CPU-seconds alone on the machine of that day, where the CI run of a679b50 had spent 164 CPU-minutes
+on about 70 such runs, some 140 CPU-seconds a run. ngspice's own count for one such run: 31,275 Newton iterations, of which the device
+loads took 186 of the 244 seconds of transient analysis. A profile of a 20 ns run put 32% of the samples in
+the PSP model and 16% in the maths library, and the rest in ngspice (HICUM and the solver). The same deck with
+the Q slice on its wiring before commit 3c13f80 took the same time (252 against 255 CPU-seconds side by side),
+so the change of wiring did not raise the cost.
+
+Two cuts followed, both in the `iip2` bench (`iip2-paired-runs.md`):
+
+- The row sets `untrimmed = 0`, so its points run no pair at code 4 at 85 C: six runs a point in place of
+  eight, and eleven on sample 1 with the floor and the slope.
+- Points of one sign-off run share runs with the same deck. Samples 1 to 3 of the row read their four runs at
+  27 C from the `iip2` row's ss_cold points, twelve runs in all. In the CI run of 1a7ddab this did not
+  happen, because sign-off writes the row's parameter into the header (`.param untrimmed=0`) and so the decks
+  differed; commit 1fb9d42 leaves that line out of the bench's decks.
+
+The row stands last in `signoff/hmix.toml`, so that its points, two runs at once each, fill the machine after
+the single-run points of `atest` and `phase`.
+
+`.ci/run` on a clean clone of commit 1a7ddab (2026-12-24) gave SIGNOFF FAIL after 169 minutes of
+`signoff run signoff/hmix.toml` and 1,092 CPU-minutes (user 65,214 s, sys 276 s). The three `top` runs and
+the `model` bench's gain record started beside the `iip2` points and ran past their time-outs of 45 and 60
+minutes, so their rows have no value in it. Every other row was met and every planted fault caught. Runs
+outside it (up to four ngspice processes) shared the eight cores for about an hour of that time, and the
+`top` and `model` figures below are missing because their runs were stopped.
+
+| Bench | CPU-minutes, 1a7ddab (partly shared machine) |
+|---|---|
+| `iip2`, row `iip2` (9 points, 74 runs) | 349.1 |
+| `iip2`, row `iip2_ss_hot` (12 points, 81 runs) | 329.0 |
+| `phase`, 16 points, with 2 fault reruns | 175.5 |
+| `atest`, with 1 fault rerun | 68.5 |
+| `stress` | 48.3 |
+| `startup` | 18.8 |
+| `modelphase`, with 1 fault rerun | 6.7 |
+| `top`, `model` (stopped), `noise`, `seq`, `flow` and overhead, by difference | about 96 |
+| Whole run | 1,092 |
+
+At about 250 CPU-seconds a whole-IP run, the `iip2` bench alone holds some 680 CPU-minutes, more than 80
+minutes of eight cores, so the whole run cannot finish within CI's two hours on such a machine, with or
+without the sharing of commit 1fb9d42, which saves about 50. `patience = 2` in `signoff/hmix.toml` now
+doubles every time-out, so that the long single runs are not stopped while the `iip2` points load the
+machine.
+

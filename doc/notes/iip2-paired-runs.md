@@ -45,6 +45,18 @@ the slope depend on the grid and the corner, not on the mismatch draw, so they r
 each corner (sample 1 under sign-off, or no sample outside it), and the other samples print that they skipped
 them. The bench prints the CPU seconds of all its ngspice runs (`cpu_s`) and their number (`runs`).
 
+A row that reads no figure before trim can set the bench parameter `untrimmed = 0` in its `at` table, as
+`iip2_ss_hot` does. Its points then run no `corner_44` pair and print no `iip2_untrimmed` figures, and the
+step on the first sample is read from the held code to the far end. Points of one sign-off run also share
+runs: each run leaves its folder's path under a digest of its whole deck (the project's files read in,
+comment lines left out, the sequencer's image included) in `shared` beside the points, and a point whose deck
+has the same digest reads that run's output and prints that it did (`shared_runs`). Sign-off empties the
+folder of points before each run. The `iip2_ss_hot` points of samples 1 to 3 read their 27 C runs from the
+`iip2` row's ss_cold points this way. In the CI run of commit 310ba9d, before the sharing, the `nominal_44`
+runs of those six points were equal byte for byte. Sign-off writes the row's parameter into the header
+(`.param untrimmed=0`), and the bench drops that line from its decks, because it would give the two rows'
+decks different digests (it did in the CI run of commit 1a7ddab, which shared no run).
+
 ## Records
 
 All runs below are seed 1 at tt, code 4, pairs on a 10 ps grid unless said otherwise. They were made on
