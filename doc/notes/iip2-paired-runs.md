@@ -55,7 +55,10 @@ folder of points before each run. The `iip2_ss_hot` points of samples 1 to 3 rea
 `iip2` row's ss_cold points this way. In the CI run of commit 310ba9d, before the sharing, the `nominal_44`
 runs of those six points were equal byte for byte. Sign-off writes the row's parameter into the header
 (`.param untrimmed=0`), and the bench drops that line from its decks, because it would give the two rows'
-decks different digests (it did in the CI run of commit 1a7ddab, which shared no run).
+decks different digests (it did in the CI run of commit 1a7ddab, which shared no run). `signoff sim
+signoff/hmix.toml iip2 --corner ss_cold --samples 2` on commit db900e3 then ran ss_cold sample 2 in 4 runs and
+read the other 4 from the row's point of the same sample, and both points printed the same figures as that CI
+run (after trim on I / Q, 49.583 / 51.336 dBm at ss_cold and 47.380 / 50.466 dBm at 85 C).
 
 ## Records
 
