@@ -240,5 +240,6 @@ At about 250 CPU-seconds a whole-IP run, the `iip2` bench alone holds some 680 C
 minutes of eight cores, so the whole run cannot finish within CI's two hours on such a machine, with or
 without the sharing of commit 1fb9d42, which saves about 50. `patience = 2` in `signoff/hmix.toml` now
 doubles every time-out, so that the long single runs are not stopped while the `iip2` points load the
-machine.
+machine. Alone on that machine, `signoff sim signoff/hmix.toml top --corner tt --samples 0` on commit db900e3
+took 24.6 minutes and 1,402 CPU-seconds for the 1 us `top` run, against its 90 minutes now.
 

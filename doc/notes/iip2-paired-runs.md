@@ -56,9 +56,10 @@ folder of points before each run. The `iip2_ss_hot` points of samples 1 to 3 rea
 runs of those six points were equal byte for byte. Sign-off writes the row's parameter into the header
 (`.param untrimmed=0`), and the bench drops that line from its decks, because it would give the two rows'
 decks different digests (it did in the CI run of commit 1a7ddab, which shared no run). `signoff sim
-signoff/hmix.toml iip2 --corner ss_cold --samples 2` on commit db900e3 then ran ss_cold sample 2 in 4 runs and
-read the other 4 from the row's point of the same sample, and both points printed the same figures as that CI
-run (after trim on I / Q, 49.583 / 51.336 dBm at ss_cold and 47.380 / 50.466 dBm at 85 C).
+signoff/hmix.toml iip2 --corner ss_cold --samples 2` on commit db900e3 then ran the ss_cold points of samples 1
+and 2 in 8 and 4 runs and read 4 runs each from the row's points of the same samples, and all four points
+printed the same figures as that CI run (after trim on I / Q, 84.656 / 56.340 and 49.583 / 51.336 dBm at
+ss_cold, 56.969 / 48.524 and 47.380 / 50.466 dBm at 85 C).
 
 ## Records
 
