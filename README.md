@@ -212,10 +212,11 @@ their time-outs of 45 and 60 minutes beside the `iip2` points, so the rows read 
 IIP3, supply current, model agreement) have no value in it. Every other row was met, the five planted faults
 were caught, and `iip2_ss_hot` read at least 38.2 dBm (sample 3, Q at code 7) and 40.1 / 40.4 dBm on sample
 12. `signoff run` took 169 minutes and 1,092 CPU-minutes (user 65,214 s, sys 276 s), of which the `iip2` bench
-took 678 (329 for `iip2_ss_hot`) and `phase` 159. Runs outside it shared the eight cores for part of that
-time, up to four ngspice processes for about an hour. On such a machine a whole run cannot finish within CI's two hours. `patience = 2` in
-`signoff/hmix.toml` now doubles every time-out, and the row's points share their runs at 27 C with the `iip2`
-row's ss_cold points (commit 1fb9d42), which saves twelve runs. The CPU budget stays listed with the table of
+took 678 (329 for `iip2_ss_hot`) and `phase` 159 without its fault reruns. Runs outside it shared the eight
+cores for part of that time, up to four ngspice processes for about an hour. On such a machine a whole run
+cannot finish within CI's two hours. `patience = 2` in `signoff/hmix.toml` now doubles every time-out, and the
+row's points share their runs at 27 C with the `iip2` row's ss_cold points (commit 1fb9d42), which saves
+twelve runs. The CPU budget stays listed with the table of
 every bench (`doc/notes/bench-cpu-budget.md`).
 The sub-GHz variant's configuration `signoff/subghz.toml` is not written yet (`subghz-variant` in
 `signoff/pending`), so its budget of 100 CPU-minutes has no run to judge.
