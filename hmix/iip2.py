@@ -120,18 +120,17 @@ class Shared:
         return digest.hexdigest()[:24]
 
     @contextlib.contextmanager
-    def hold(self, text):
-        """Yields the folder of an earlier run of this deck, or None, holding the deck's lock meanwhile."""
-        key = self.key(text)
+    def hold(self, key):
+        """Yields the folder of an earlier run of the deck of this key, or None, holding its lock meanwhile."""
         with open(self.folder / f"{key}.lock", "w") as lock:
             fcntl.flock(lock, fcntl.LOCK_EX)
             origin = self.folder / f"{key}.origin"
             found = pathlib.Path(origin.read_text().strip()) if origin.exists() else None
             yield found if found is not None and (found / "shift.dat").exists() else None
 
-    def record(self, text, folder):
+    def record(self, key, folder):
         """Leave the folder of a finished run under its deck's key (called while its lock is held)."""
-        origin = self.folder / f"{self.key(text)}.origin"
+        origin = self.folder / f"{key}.origin"
         partial = origin.with_suffix(".partial")
         partial.write_text(f"{pathlib.Path(folder).resolve()}\n")
         partial.rename(origin)
@@ -176,7 +175,8 @@ class Runs:
             text = spice.with_gmin_factor(text, factor)
         if self.shared is None:
             return self.read_run(name, self.folder / name, spice.execute(text, self.folder / name, fallbacks=()))
-        with self.shared.hold(text) as origin:
+        key = self.shared.key(text)
+        with self.shared.hold(key) as origin:
             if origin is not None:
                 found = self.read_run(name, origin, (origin / "run.log").read_text())
                 self.borrowed += 1
@@ -184,7 +184,7 @@ class Runs:
                       flush=True)
                 return found
             found = self.read_run(name, self.folder / name, spice.execute(text, self.folder / name, fallbacks=()))
-            self.shared.record(text, self.folder / name)
+            self.shared.record(key, self.folder / name)
             return found
 
     @staticmethod
