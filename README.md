@@ -94,7 +94,9 @@ out of time on a loaded machine and are the row `phase_error_ff_cold` of sign-of
 2.59 degrees (sample 12), and the gain balance reaches 1.07 dB (sample 20). Without mismatch the phase error
 is 0.42 degrees at tt, 0.53 at ss_cold, 0.17 at ff_hot and 0.18 on fast dies at 2.7 V and -40 C (`signoff
 sim ... phase --samples 0` on the same circuit, ff_hot from the CI run of 310ba9d), and with mismatch at most
-0.94 degrees on samples 1 to 3 of the three corners (ss_cold sample 3, same CI run); the other crossings of ss and ff, 2.3 and 2.7 V and -40 and 85 C were last
+0.94 degrees on samples 1 to 3 of the three corners (ss_cold sample 3, same CI run). The CI run of 1a7ddab
+gave the same figures and at most 1.01 degrees on samples 1 to 4 of fast dies at -40 C (row
+`phase_error_ff_cold`, sample 4). The other crossings of ss and ff, 2.3 and 2.7 V and -40 and 85 C were last
 run before the Q slice's wiring changed, at most 0.59 degrees then (`doc/notes/iq-phase-fast-cold.md`).
 
 At tt the behavioural model gives 8.668 and 8.627 dB of gain on I and Q where the transistors give 8.652 and
