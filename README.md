@@ -233,10 +233,12 @@ It runs the `top`, `phase` and `iip2` benches at tt at once through `signoff sim
 prints each bench's figures as it ends and, every minute, how many ngspice run logs each bench has written, and
 ends with a summary of gain, IIP3, I/Q phase and gain error, the trim codes and IIP2 after and before trim on
 mismatch sample 1. The `iip2` bench runs samples 1 and 2, because `signoff sim` takes no fewer than two, and
-the summary reads sample 1 from its own log. On a fresh clone of commit d7e03d4 with an empty `HOME`, alone on
-eight cores, it drew the slice and took 10.4 minutes and 35 CPU-minutes, most of it the 1.05 us transient of
-`top`, and printed the figures of the CI run's tt point and sample 1 (gain 8.62 / 8.60 dB, codes 3 / 3, IIP2
-92.7 / 52.0 dBm after trim).
+the summary reads sample 1 from its own log. `signoff sim --corner tt` also runs the row `iip2_ss_hot` at tt and
+85 C on those samples, which adds 16 runs; its 27 C runs are shared with the tt points. On a fresh clone of
+commit 4784179 with an empty `HOME`, on the eight cores of a machine where a whole-IP `iip2` run takes about
+250 CPU-seconds, it drew the slice and took 30.6 minutes and 129 CPU-minutes, most of it the 1.05 us transient
+of `top` and the `iip2` points, and printed gain 8.62 / 8.68 dB, IIP3 -3.62 dBm, I/Q phase error 0.42 degrees,
+codes 3 / 4 and IIP2 124.6 / 72.4 dBm after trim and 45.0 / 72.7 dBm at code 4 on sample 1.
 
 Run the tests and the whole sign-off, as CI does:
 
