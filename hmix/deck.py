@@ -24,13 +24,56 @@ def code_bits(code):
     return [(code >> bit) & 1 for bit in (2, 1, 0)]
 
 
+# The kit's model sections that carry mismatch, as sign-off names them for a mismatch sample
+MISMATCH_LIBRARIES = ("cornerMOSlv.lib", "cornerMOShv.lib", "cornerRES.lib", "cornerCAP.lib", "cornerHBT.lib")
+
+
+def draw_of_row():
+    """The mismatch draw that the point's row names with the bench parameter draw, or None."""
+    value = os.environ.get("SIGNOFF_DRAW")
+    if value is None or value == "":
+        return None
+    draw = float(value)
+    if draw != int(draw) or draw < 1:
+        raise ValueError(f"the bench parameter draw must be a whole number from 1, not {value}")
+    return int(draw)
+
+
+def with_draw(text, draw):
+    """A header of a point without mismatch turned into that of mismatch sample draw, as sign-off writes one.
+
+    Sign-off's header of sample N takes each mismatch-bearing section of the kit with its _mismatch suffix and
+    sets .option seed=N; nothing else differs. A header that already holds mismatch is refused.
+    """
+    if re.search(r"(?im)^\.lib\s+\S+\s+\S+_mismatch\s*$", text):
+        raise ValueError("the header already holds mismatch sections, so a row with samples cannot also name a draw")
+    lines, swapped, seeded = [], 0, 0
+    for line in text.split("\n"):
+        words = line.split()
+        if len(words) == 3 and words[0].lower() == ".lib" and words[1].endswith(MISMATCH_LIBRARIES):
+            line = f"{words[0]} {words[1]} {words[2]}_mismatch"
+            swapped += 1
+        elif re.match(r"(?i)\s*\.option\b.*\bseed\s*=", line):
+            line = re.sub(r"(?i)\bseed\s*=\s*\S+", f"seed={draw}", line)
+            seeded += 1
+        lines.append(line)
+    if swapped != len(MISMATCH_LIBRARIES) or seeded != 1:
+        raise ValueError(f"the header holds {swapped} of the {len(MISMATCH_LIBRARIES)} mismatch-bearing model "
+                         f"sections and {seeded} seed options, so draw {draw} cannot be set")
+    return "\n".join(lines)
+
+
 def header(conditions=None, corner="tt", seed=None):
     """The header of this corner and sample, with temperature and supplies replaced if asked.
 
-    Under sign-off it is the header that sign-off wrote; outside it, the project's own for corner and seed.
+    Under sign-off it is the header that sign-off wrote, turned into that of mismatch sample N where the point's
+    row sets the bench parameter draw = N; outside it, the project's own for corner and seed.
     """
     if os.environ.get("SIGNOFF_HEADER"):
         text = pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text()
+        draw = draw_of_row()
+        if draw is not None:
+            text = with_draw(text, draw)
     else:
         text = spice.header(spice.corners()[corner], seed)
     if not conditions:

@@ -62,9 +62,9 @@ def deck_text(title, codes, level, stop, conditions, corner, seed, grid):
     """One run from t = 0 at fixed codes, toned at level dBm, or untoned where level is None."""
     rf = deck.tone_source("rf", "rfp", "rfn", [(TONE_HZ, [(0.0, level)])])
 
-    # Drop the bench's own parameter, which sign-off writes into the header, so that points of different rows
+    # Drop the bench's own parameters, which sign-off writes into the header, so that points of different rows
     # make the same deck
-    header = re.sub(r"(?im)^\.param\s+untrimmed\s*=.*\n", "", deck.header(conditions, corner, seed))
+    header = re.sub(r"(?im)^\.param\s+(untrimmed|draw)\s*=.*\n", "", deck.header(conditions, corner, seed))
     return (f"* {title}\n" + header + deck.netlist()
             + deck.pins(tuple(codes), rf_text=rf) + OPTIONS + "\n"
             + f".tran {grid:.6g} {stop:.6g} 0 {grid:.6g}\n.control\nsave v(bbip) v(bbin) v(bbqp) v(bbqn)\nrun\n"
@@ -555,6 +555,13 @@ def main():
     corner = os.environ.get("SIGNOFF_CORNER", arguments.corner)
     folder = pathlib.Path(arguments.dir or os.environ.get("SIGNOFF_DIR") or spice.ROOT / "build" / "iip2")
     try:
+        # A row that names one mismatch draw reads that sample, whose header deck.header writes (and refuses
+        # on a point that sign-off already gives mismatch)
+        draw = deck.draw_of_row()
+        if draw is not None:
+            seed = draw
+            print(f"iip2: mismatch draw {draw}, the draw of sign-off's sample {draw}, set by the row's parameter draw",
+                  flush=True)
         if arguments.nulls:
             null_record(arguments.nulls)
         elif arguments.trim:

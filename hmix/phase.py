@@ -5,12 +5,13 @@ import resource
 
 from hmix import deck, measure, spice
 
-IF_HZ = 10e6
+# A 20 MHz IF halves the window of one whole IF period against 10 MHz and moved the phase error by at most
+# 0.015 degrees and the gain mismatch by 0.0007 dB at tt and ss_cold. A step coarser than 25 ps took as many
+# iterations, and a settle under 20 ns moved the gain mismatch at ss_cold (doc/notes/phase-bench-cut.md).
+IF_HZ = 20e6
 BANDS = (2.40e9, 2.44e9, 2.48e9)
-# The fit needs one whole IF period. A step coarser than 25 ps took as many iterations, and a settle under
-# 20 ns moved the gain mismatch at ss_cold (doc/notes/phase-bench-cut.md).
 SETTLE = 20e-9
-WINDOW = 100e-9
+WINDOW = 50e-9
 STEP = 25e-12
 
 

@@ -1,6 +1,7 @@
 """IIP2 bench on shared untoned runs"""
 
 import math
+import pathlib
 
 import numpy as np
 import pytest
@@ -362,3 +363,39 @@ def test_the_bench_parameter_leaves_the_deck(monkeypatch, tmp_path):
         texts.append(iip2.deck_text("t", (4, 4), None, 9e-8, iip2.NOMINAL, "ss_cold", 2, 1e-11))
     assert ".param untrimmed" not in texts[1]
     assert iip2.Shared.key(texts[0]) == iip2.Shared.key(texts[1])
+
+
+CASES = pathlib.Path(__file__).parent / "cases" / "headers"
+
+
+def test_a_row_that_names_a_draw_makes_the_decks_of_that_sample(monkeypatch):
+    texts = []
+    for name, draw in (("ss_cold_nominal.spice", "12"), ("ss_cold_sample_12.spice", None)):
+        monkeypatch.setenv("SIGNOFF_HEADER", str(CASES / name))
+        if draw:
+            monkeypatch.setenv("SIGNOFF_DRAW", draw)
+        else:
+            monkeypatch.delenv("SIGNOFF_DRAW", raising=False)
+        texts.append(iip2.deck_text("t", (4, 4), None, 9e-8, iip2.NOMINAL, "ss_cold", 12, 1e-11))
+    assert "mos_ss_mismatch" in texts[0] and "seed=12" in texts[0] and ".param draw" not in texts[0]
+    assert iip2.Shared.key(texts[0]) == iip2.Shared.key(texts[1])
+
+
+def test_a_draw_on_a_point_with_mismatch_is_refused(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", str(CASES / "ss_cold_sample_12.spice"))
+    monkeypatch.setenv("SIGNOFF_DRAW", "12")
+    with pytest.raises(ValueError, match="already holds mismatch"):
+        iip2.deck_text("t", (4, 4), None, 9e-8, iip2.NOMINAL, "ss_cold", 12, 1e-11)
+
+
+@pytest.mark.parametrize("value", ["0", "2.5", "-3"])
+def test_a_draw_must_be_a_sample_number(monkeypatch, value):
+    monkeypatch.setenv("SIGNOFF_DRAW", value)
+    with pytest.raises(ValueError, match="whole number"):
+        iip2.deck.draw_of_row()
+
+
+def test_a_header_without_every_mismatch_section_takes_no_draw():
+    text = (CASES / "ss_cold_nominal.spice").read_text().replace("cornerHBT.lib hbt_wcs\n", "")
+    with pytest.raises(ValueError, match="4 of the 5"):
+        iip2.deck.with_draw(text, 12)

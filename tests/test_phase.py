@@ -81,7 +81,7 @@ def test_nan_in_waveform_is_refused():
 
 
 def test_short_waveform_is_refused():
-    short = TIME < 100e-9
+    short = TIME < phase.SETTLE + 0.8 * phase.WINDOW
     columns = {name: values[short] for name, values in channels().items()}
     with pytest.raises(ValueError, match="outside"):
         phase.channel_fits(TIME[short], columns)

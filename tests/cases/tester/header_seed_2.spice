@@ -6,7 +6,7 @@
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerHBT.lib hbt_typ_mismatch
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerDIO.lib dio_tt
 .include /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/sg13g2_bondpad.lib
-.option seed=2 method=trap reltol=1e-3 klu gminfactor=3
+.option seed=2 method=trap reltol=1e-3 abstol=1e-9 vntol=1e-5 klu gminfactor=3
 .temp 27
 .param vdd=2.5
 .param vddl=1.2
