@@ -35,7 +35,8 @@ def commands():
     return {
         "top": sim + ["top", "--corner", "tt", "--samples", "0", "--out", str(OUT / "top")],
         "phase": sim + ["phase", "--corner", "tt", "--samples", "0", "--out", str(OUT / "phase")],
-        "iip2": sim + ["iip2", "--corner", "tt", "--samples", "2", "--out", str(OUT / "iip2")],
+        # temp=27 holds the rows at 85 C at the typical point too, where their runs are the iip2 row's
+        "iip2": sim + ["iip2", "--corner", "tt", "--samples", "2", "--at", "temp=27", "--out", str(OUT / "iip2")],
     }
 
 
@@ -56,6 +57,15 @@ def figures_of(lines):
         for key, value in re.findall(r"\b([A-Za-z_]\w*)\s*=\s*([-+]?[0-9][-+0-9.eE]*)", line):
             found[key] = value
     return found
+
+
+def iip2_log(seed, folder=None):
+    """The command log of the iip2 row's point of one sample (the folder named by the corner, temp and sample
+    alone, not one of a row with more parameters), or None."""
+    folder = folder or OUT / "iip2" / "spec" / "iip2"
+    found = [path for path in folder.glob(f"tt*_sample_{seed}/command.log")
+             if re.fullmatch(rf"tt(_temp_[-0-9.]+)?_sample_{seed}", path.parent.name)]
+    return found[0] if len(found) == 1 else None
 
 
 def run_logs(name):
@@ -97,8 +107,8 @@ def main():
 
     # Read IIP2 from the first sample's own log, because signoff sim takes at least two samples and prints
     # only their ranges
-    first = OUT / "iip2" / "spec" / "iip2" / f"tt_sample_{SEED}" / "command.log"
-    figures["iip2"] = figures_of(first.read_text().split("\n")) if first.exists() else {}
+    first = iip2_log(SEED)
+    figures["iip2"] = figures_of(first.read_text().split("\n")) if first else {}
     print(f"\ntyp: results at tt after {(time.time() - start) / 60:.1f} min (extracted slices, schematic LO path and test buffer)")
     for bench, key, label in SUMMARY:
         value = figures[bench].get(key)

@@ -108,3 +108,13 @@ def test_typ_reads_both_kinds_of_output():
     found = typ.figures_of(lines)
     assert found == {"iq_phase_2400_deg": "90.368", "phase_error_deg": "0.368", "gain_mismatch_db": "0.0529",
                      "iip2_i_dbm": "51.5"}
+
+
+def test_typ_reads_the_iip2_row_of_sample_1_and_no_other(tmp_path):
+    for name in ("tt_temp_27.0_sample_1", "tt_temp_27.0_untrimmed_0_sample_1", "tt_draw_12_temp_27.0_untrimmed_0",
+                 "tt_temp_27.0_sample_2"):
+        (tmp_path / name).mkdir()
+        (tmp_path / name / "command.log").write_text(f"{name}\n")
+    assert typ.iip2_log(1, tmp_path).parent.name == "tt_temp_27.0_sample_1"
+    (tmp_path / "tt_temp_27.0_sample_1" / "command.log").unlink()
+    assert typ.iip2_log(1, tmp_path) is None
