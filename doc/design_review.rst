@@ -52,7 +52,7 @@ until that run exists.
    * - R5
      - The CI time budget does not hold with an eight-code search and separate runs per tone.
      - high
-     - Two-code search with interpolation and one confirmation, tone segments in one run, a 10 MHz IF for
+     - Two-code search with interpolation and one confirmation, tone segments in one run, a 20 MHz IF for
        ``phase``, short fit windows.
      - The CPU time of one whole ``signoff run``, recorded in the README with the run that made it. The CI
        run took 471 CPU-minutes, mostly the ``iip2`` bench at reltol 1e-5, so it exceeds the 180 CPU-minute

@@ -50,8 +50,11 @@ results of earlier commits.
 Commit 3c13f80 moved the Q core's raised limiter to its slice's L0/L180 lines (`doc/notes/q-null-extracted-lines.md`),
 so the Q channel's figures on each mismatch sample belong to other dies than in the table below, and its
 nominal figures moved a little (the I/Q phase without mismatch by -0.38 degrees at tt). The table is still
-that of bdd13d4. The runs made on the new wiring are given where they are quoted: the `iip2` points, the row
-`iip2_ss_hot`, `make nulls`, `make phasecold` and the nominal phase at tt, ss_cold and fast dies at -40 C.
+that of bdd13d4. The runs made on the new wiring are given where they are quoted: the `iip2` points, the rows
+at 85 C, `make nulls`, `make phasecold` and the nominal phase at tt, ss_cold and fast dies at -40 C. Since commit
+dcaefab every simulation runs with current and voltage tolerances of 1 nA and 10 uV and the `phase` bench fits a
+20 MHz IF, which moved the figures compared in `doc/notes/bench-cpu-budget.md` and `doc/notes/phase-bench-cut.md`
+by at most 0.5 uV of IIP2 shift and 0.015 degrees of phase error; the table below predates both.
 
 | Figure | Specification | Worst | Where | Best | Status |
 |---|---|---|---|---|---|
@@ -141,11 +144,14 @@ The table below holds the nine points of the `iip2` bench at the three corners i
 | ff_hot, sample 2 | 4 / 4 | +5.80 / +5.38 at 5 / 5, both moved (-3.61 / -3.57) | 44.9 / 45.5 | 44.9 / 45.5 | | |
 | ff_hot, sample 3 | 3 / 6 | -6.40 / +5.22 at 3 / 7, Q moved to 6 (-4.08), I kept (+6.57 at 4) | 42.0 / 39.6 | 47.3 / 31.5 | | |
 
-The row `iip2_ss_hot` reads slow dies (ss, wcs passives and HBTs) at 2.3 V and 85 C on samples 1 to 12, with
-the code placed at 27 C and 2.5 V on ss. In the CI run of commit 1a7ddab it read 38.2 dBm at worst (sample 3, Q
-at code 7), 40.1 / 40.4 dBm on sample 12 (codes 0 / 6) and at least 40.1 dBm on every other sample, with the
-slope of I on sample 1 read from -27 to -24 dBm. `signoff sim` of the same row on commit 3c13f80 gave the same
-worst figure and the same figures on sample 12.
+The rows `iip2_ss_hot` (samples 1 to 3) and `iip2_ss_hot_draw12` (sample 12 alone, through the bench
+parameter `draw`) read slow dies (ss, wcs passives and HBTs) at 2.3 V and 85 C, with the code placed at 27 C
+and 2.5 V on ss. Samples 1 to 12 were read together in the CI run of commit 1a7ddab, with the default
+tolerances: 38.2 dBm at worst (sample 3, Q at code 7), 40.1 / 40.4 dBm on sample 12 (codes 0 / 6) and at least
+40.1 dBm on every other sample, with the slope of I on sample 1 read from -27 to -24 dBm. `signoff sim` of the
+same row on commit 3c13f80 gave the same worst figure and the same figures on sample 12. Sign-off no longer
+reads samples 4 to 11 at 85 C, for its CPU time; `signoff sim signoff/hmix.toml iip2 --corner ss_cold --at
+temp=85 --at untrimmed=0 --samples 12` reads all twelve and was not run on the present tree.
 
 Both channels' IM2 nulls lie near the middle of the code range, 3.5 between codes 3 and 4. Without mismatch at
 tt they lie at 3.51 on I and 3.58 on Q (`doc/notes/q-null-extracted-lines.md`). The bench prints each channel's
@@ -207,19 +213,17 @@ row is met, and its table of figures equals that of bdd13d4; the project's own o
 the architecture's ceiling of 360 and over its aim of 240. The same run took 342 CPU-minutes on bdd13d4 and 385
 on 995f645, so it varies by about 13% on one machine.
 
-The row `iip2_ss_hot` adds twelve points of the `iip2` bench. `.ci/run` on a clean clone of commit 1a7ddab ran
+With the row `iip2_ss_hot` on twelve points of the `iip2` bench, `.ci/run` on a clean clone of commit 1a7ddab ran
 on a machine where one whole-IP run of that bench takes 250 CPU-seconds, against about 140 in the run of
 a679b50. It gave SIGNOFF FAIL: the 1 us `top` runs at all three corners and the model's gain record ran past
 their time-outs of 45 and 60 minutes beside the `iip2` points, so the rows read from them (function, gain,
-IIP3, supply current, model agreement) have no value in it. Every other row was met, the five planted faults
-were caught, and `iip2_ss_hot` read at least 38.2 dBm (sample 3, Q at code 7) and 40.1 / 40.4 dBm on sample
-12. `signoff run` took 169 minutes and 1,092 CPU-minutes (user 65,214 s, sys 276 s), of which the `iip2` bench
-took 678 (329 for `iip2_ss_hot`) and `phase` 159 without its fault reruns. Runs outside it shared the eight
-cores for part of that time, up to four ngspice processes for about an hour. On such a machine a whole run
-cannot finish within CI's two hours. `patience = 2` in `signoff/hmix.toml` now doubles every time-out, and the
-row's points share their runs at 27 C with the `iip2` row's ss_cold points (commit 1fb9d42), which saves
-twelve runs. The CPU budget stays listed with the table of
-every bench (`doc/notes/bench-cpu-budget.md`).
+IIP3, supply current, model agreement) have no value in it. Every other row was met and the five planted
+faults were caught. `signoff run` took 169 minutes and 1,092 CPU-minutes (user 65,214 s, sys 276 s), of which
+the `iip2` bench took 678 (329 for `iip2_ss_hot`) and `phase` 159 without its fault reruns. Since commit
+dcaefab every simulation runs with looser current and voltage tolerances (a fifth to a quarter fewer
+CPU-seconds a run), the `phase` bench fits a 20 MHz IF over 50 ns (half its time points), and the rows at 85 C
+read samples 1 to 3 and 12 instead of 1 to 12. `patience = 2` in `signoff/hmix.toml` doubles every time-out.
+The CPU budget stays listed with the table of every bench (`doc/notes/bench-cpu-budget.md`).
 The sub-GHz variant's configuration `signoff/subghz.toml` is not written yet (`subghz-variant` in
 `signoff/pending`), so its budget of 100 CPU-minutes has no run to judge.
 
@@ -233,8 +237,9 @@ It runs the `top`, `phase` and `iip2` benches at tt at once through `signoff sim
 prints each bench's figures as it ends and, every minute, how many ngspice run logs each bench has written, and
 ends with a summary of gain, IIP3, I/Q phase and gain error, the trim codes and IIP2 after and before trim on
 mismatch sample 1. The `iip2` bench runs samples 1 and 2, because `signoff sim` takes no fewer than two, and
-the summary reads sample 1 from its own log. `signoff sim --corner tt` also runs the row `iip2_ss_hot` at tt and
-85 C on those samples, which adds 16 runs; its 27 C runs are shared with the tt points. On a fresh clone of
+the summary reads sample 1 from its own log. `signoff sim` also runs the rows at 85 C of that bench; `make typ`
+holds them at 27 C with `--at temp=27`, where the rows of samples 1 and 2 share every run with the tt points and
+the point of draw 12 runs its own (since commit 5035844, not timed yet). On a fresh clone of
 commit 4784179 with an empty `HOME`, on the eight cores of a machine where a whole-IP `iip2` run takes about
 250 CPU-seconds, it drew the slice and took 30.6 minutes and 129 CPU-minutes, most of it the 1.05 us transient
 of `top` and the `iip2` points, and printed gain 8.62 / 8.68 dB, IIP3 -3.62 dBm, I/Q phase error 0.42 degrees,

@@ -72,9 +72,12 @@ signoff/hmix.toml` in the CI script `.ci/run` on a clean clone of commit bdd13d4
 `build/signoff/hmix/report.json`), whose verdict was SIGNOFF PASS. Commit 3c13f80 moved the Q core's raised
 limiter to its slice's L0/L180 lines, so the Q channel's figures on each mismatch sample now belong to other
 dies, and the table has not been made again on the new wiring. On that circuit IIP2 after trim on slow dies
-at 2.3 V and 85 C (row `iip2_ss_hot`, samples 1 to 12, code placed at 27 C and 2.5 V on ss) is at least
-38.2 dBm (sample 3), from `signoff sim signoff/hmix.toml iip2 --corner ss_cold --at temp=85 --samples 12` and
-again from the CI run of commit 1a7ddab.
+at 2.3 V and 85 C (samples 1 to 12, code placed at 27 C and 2.5 V on ss) is at least 38.2 dBm (sample 3), from
+`signoff sim signoff/hmix.toml iip2 --corner ss_cold --at temp=85 --samples 12` on commit 3c13f80 and again from
+the CI run of commit 1a7ddab; sign-off now holds samples 1 to 3 and 12 of it (rows `iip2_ss_hot` and
+`iip2_ss_hot_draw12`). The simulator tolerances and the phase bench's IF changed after the table was made
+(commit dcaefab), which moved the figures compared in the CPU note by at most 0.5 uV of IIP2 shift and 0.015
+degrees of phase error.
 
 | Figure | Specification | Worst | Where | Best | From |
 |---|---|---|---|---|---|

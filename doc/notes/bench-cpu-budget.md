@@ -214,8 +214,8 @@ Two cuts followed, both in the `iip2` bench (`iip2-paired-runs.md`):
   happen, because sign-off writes the row's parameter into the header (`.param untrimmed=0`) and so the decks
   differed; commit 1fb9d42 leaves that line out of the bench's decks.
 
-The row stands last in `signoff/hmix.toml`, so that its points, two runs at once each, fill the machine after
-the single-run points of `atest` and `phase`.
+The row then stood last in `signoff/hmix.toml`, so that its points, two runs at once each, would fill the
+machine after the single-run points of `atest` and `phase`.
 
 `.ci/run` on a clean clone of commit 1a7ddab (2026-12-24) gave SIGNOFF FAIL after 169 minutes of
 `signoff run signoff/hmix.toml` and 1,092 CPU-minutes (user 65,214 s, sys 276 s). The three `top` runs and
@@ -243,3 +243,45 @@ doubles every time-out, so that the long single runs are not stopped while the `
 machine. Alone on that machine, `signoff sim signoff/hmix.toml top --corner tt --samples 0` on commit db900e3
 took 24.6 minutes and 1,402 CPU-seconds for the 1 us `top` run, against its 90 minutes now.
 
+
+## Tolerances, a 20 MHz phase IF and one draw at 85 C
+
+Three cuts followed, because at 250 CPU-seconds a whole-IP run even the run without the twelve points at
+85 C holds more than eight cores can give within CI's two hours.
+
+A 20 ps grid for the `iip2` bench was tried first and dropped. Its runs took 113 to 135 CPU-seconds, but the
+toned runs left the grid where the untoned ones kept it (4,520 to 4,580 time points against 4,517 to 4,519,
+from 0.2 ns at ss_cold and from 8 ns at tt), also with `trtol=1e14` and `itl4=40`, with a plain sine source and
+with the tone's envelope removed, so their pairs could not be read point by point. Read after interpolating
+the toned run onto the untoned grid, they differed from the 10 ps pairs of the CI run of 1a7ddab by 1.2 to
+5.7 uV at the held code and the far end (runs in `/work/exp/halving`, outside the repository).
+
+The current and voltage tolerances of every simulation (`[spice] options`) went from ngspice's defaults
+(abstol 1 pA, vntol 1 uV) to 1 nA and 10 uV, with reltol 1e-3 kept. The same points as the CI run of 1a7ddab
+were run again with its header and netlist files, on eight busy cores:
+
+| Bench, point | Figure, defaults (CI of 1a7ddab) | Figure, 1 nA and 10 uV | CPU-seconds, defaults / new |
+|---|---|---|---|
+| `iip2`, tt sample 1, held code 3 / 4, I / Q (uV) | +0.001 / -0.277 | -0.056 / -0.270 | about 250 / 204.5 a run (6 runs) |
+| `iip2`, tt sample 1, codes 7 / 0 at -27 dBm, I / Q (uV) | +53.463 / -60.202 | +53.987 / -60.391 | |
+| `iip2`, ss_cold sample 1 at 85 C, codes 7 / 0 at -30 dBm, I / Q (uV) | +15.859 / -23.755 | +15.926 / -23.836 | about 250 / 193.9 a run |
+| `iip2`, ff_hot sample 1, codes 7 / 0 at -27 dBm, I / Q (uV) | +55.238 / -64.429 | +55.008 / -64.502 | about 250 / 209.6 a run |
+| `phase`, ss_cold, phase error (deg) / gain mismatch (dB) | 0.526 / 0.0385 | 0.526 / 0.0385 | 638.9 / 516.2 |
+| `atest`, tt, code step at ATEST and pins, I (mV) | -16.0029 / -19.6915 | -16.0031 / -19.6922 | 990.7 / 731.6 |
+| `stress`, ss_cold, highest VCE (V) | 1.3543 | 1.3544 | 1,169.9 / 841.5 |
+| `startup`, ff_hot, common-mode error (mV) | 0.007 | 0.007 | 308.8 / 254.2 |
+
+Every `iip2` pair of the 24 compared (held code at -30 and -60 dBm, far end at -30 and -27 dBm, four points)
+moved by at most 0.52 uV, 1% of a far-end shift, and the floor readings by at most 0.02 uV. The runs took
+about a fifth fewer CPU-seconds, a quarter fewer on `atest` and `stress`. The `phase`, `atest`, `stress` and
+`startup` runs were `signoff sim signoff/hmix.toml BENCH --corner CORNER --samples 0 -j 1` on commit 5d40e59
+with the new options, in `/work/exp/tol` (outside the repository); the `iip2` pairs were run by a driver of
+the bench's own `Runs` class with the CI run's files, in `/work/exp/halving`.
+
+The `phase` bench now fits a 20 MHz IF over a 50 ns window (`phase-bench-cut.md`), half its time points, and
+the row `iip2_ss_hot` reads samples 1 to 3, whose runs at 27 C are the `iip2` row's, while the new row
+`iip2_ss_hot_draw12` reads sample 12 alone through the bench parameter `draw` (`iip2-paired-runs.md`). Samples
+4 to 11 at 85 C are no longer read in sign-off; the CI run of 1a7ddab read them at 38.2 dBm or more (before
+the new tolerances), and `signoff sim signoff/hmix.toml iip2 --corner ss_cold --at temp=85 --at untrimmed=0
+--samples 12` reads all twelve. Counted from the table above, one whole run should take about 600
+CPU-minutes on that machine.

@@ -61,6 +61,16 @@ and 2 in 8 and 4 runs and read 4 runs each from the row's points of the same sam
 printed the same figures as that CI run (after trim on I / Q, 84.656 / 56.340 and 49.583 / 51.336 dBm at
 ss_cold, 56.969 / 48.524 and 47.380 / 50.466 dBm at 85 C).
 
+A row can also name one mismatch sample with the bench parameter `draw = N`, as `iip2_ss_hot_draw12` does
+with sample 12, which the Q channel once missed at 2.3 V and 85 C. Sign-off runs the samples of a row from 1
+up, so a row of twelve samples costs twelve points, and samples 4 to 11 have no other row to share their
+runs at 27 C with. The row's point has no mismatch of sign-off's own, and `deck.header` turns its header into
+that of sign-off's sample N: the kit's MOS, resistor, capacitor and HBT sections take their `_mismatch`
+suffix and `.option seed` becomes N, which is all that sign-off's header of sample 12 differs by
+(`tests/cases/headers`). A header that already holds mismatch is refused, so a row with samples cannot name
+a draw. The bench takes N as its sample, so it runs no floor or slope there, and drops `.param draw` from its
+decks as it drops `.param untrimmed`.
+
 ## Records
 
 All runs below are seed 1 at tt, code 4, pairs on a 10 ps grid unless said otherwise. They were made on

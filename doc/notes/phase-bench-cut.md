@@ -1,6 +1,6 @@
 # Phase bench cut to its CPU share
 
-The `phase` bench (`hmix/phase.py`) runs the whole IP once for each RF frequency (2.40, 2.44 and 2.48 GHz) with the LO 10 MHz below half the RF, and fits the IF, 2IF and 3IF to each channel's baseband difference by least squares. The fit needs one whole period of the 10 MHz IF, so the 100 ns window stays. Only the settling ahead of the window and the largest time step can be cut. One sign-off run pays for 14 runs of the bench (three corners, nominal and samples 1 to 3, and the two circuit faults at tt), and the architecture (section Verification) gives it 50 CPU-minutes, about 210 CPU-seconds a run.
+The `phase` bench (`hmix/phase.py`) runs the whole IP once for each RF frequency (2.40, 2.44 and 2.48 GHz) with the LO 10 MHz below half the RF, and fits the IF, 2IF and 3IF to each channel's baseband difference by least squares. The fit needs one whole period of the IF. The sections below cut the settling ahead of the window and the largest time step at a 10 MHz IF with its 100 ns window; the last one moves the IF to 20 MHz and the window to 50 ns. One sign-off run pays for 14 runs of the bench (three corners, nominal and samples 1 to 3, and the two circuit faults at tt), and the architecture (section Verification) gives it 50 CPU-minutes, about 210 CPU-seconds a run.
 
 ## Settling
 
@@ -41,6 +41,29 @@ Each run used `signoff sim signoff/hmix.toml phase --corner CORNER --samples 2 -
 | ss_cold, sample 1 | 25 ps, 20 ns | 0.717 | 0.0087 | 89.413 | 206.9 | 15,183 | `/tmp/phatest/after_phase_ss_s12` |
 
 The cut moved the phase error by at most 0.022 degrees and the gain mismatch by at most 0.0032 dB (ss_cold without mismatch). It removed 23% of the time points, and the CPU time of the six runs fell from 234 to 206 CPU-seconds on average. The CPU time of one run varies by about 10% with the load of the shared machine. At these figures the 14 runs of one sign-off take about 45 CPU-minutes, if ff_hot costs no more than tt. The bench was not run at ff_hot. No frequency, corner or sample was dropped.
+
+## A 20 MHz IF
+
+At about 250 CPU-seconds a whole-IP run on the CI machine of commit 1a7ddab, the bench took 175 CPU-minutes
+in that run. The IF went from 10 to 20 MHz, so the window of one whole IF period is 50 ns and a run 70 ns,
+with the 20 ns settle and the 25 ps step kept and the LO still at (RF - IF) / 2. Each run below is
+`signoff sim signoff/hmix.toml phase --corner CORNER --samples 0 -j 1`, without mismatch, on the tree of commit
+5d40e59 with the simulator tolerances of `bench-cpu-budget.md` (1 nA, 10 uV); the first line of each corner is
+the CI run of 1a7ddab, at the 10 MHz IF and the default tolerances. The folders are in `/work/exp/tol`, outside
+the repository.
+
+| Corner | IF, tolerances | Phase error (deg) | Gain mismatch (dB) | I minus Q at 2.44 GHz (deg) | CPU (s) | Time points |
+|---|---|---|---|---|---|---|
+| tt | 10 MHz, defaults (CI of 1a7ddab) | 0.422 | 0.0700 | 89.590 | 519.8 | 15,044 |
+| tt | 20 MHz, 1 nA and 10 uV | 0.428 | 0.0703 | 89.572 | 263.3 | 8,749 |
+| ss_cold | 10 MHz, defaults (CI of 1a7ddab) | 0.526 | 0.0385 | 89.529 | 638.9 | 15,163 |
+| ss_cold | 10 MHz, 1 nA and 10 uV | 0.526 | 0.0385 | 89.529 | 516.2 | 15,159 |
+| ss_cold | 20 MHz, 1 nA and 10 uV | 0.541 | 0.0392 | 89.484 | 329.9 | 8,899 |
+
+The 20 MHz IF moved the phase error by at most 0.015 degrees and the gain mismatch by at most 0.0007 dB, and
+the run's CPU time fell by about 36% at ss_cold against the same tolerances. The baseband poles of I and Q
+are alike, so their phase and gain at 20 MHz differ from those at 10 MHz by their mismatch only. The bench was
+not rerun this way at ff_hot or on a mismatch sample before the CI run that follows the change.
 
 ## Quadrature row and the circuit faults
 
