@@ -28,8 +28,10 @@ SLOPE_LEVEL = -27.0
 HIGH_SLOPE_LEVEL = -24.0
 NOMINAL = {"temp": 27, "vdd": 2.5, "vddl": 1.2}
 MIDDLE = (4, 4)
-# Runs at once in one bench point. Sign-off counts a command bench as one core and runs several points at once,
-# so a point keeps to two runs; make trim has the machine to itself and runs four.
+# Runs at once in one bench point, where the machine has a core free for each (see parallel). Sign-off counts a
+# command bench as one core and runs as many points at once as there are cores, so a point keeps to two runs,
+# and to one while the machine is full: with two throughout, thirteen to sixteen ngspice runs shared eight cores
+# and each took about a fifth more CPU-seconds (doc/notes/bench-cpu-budget.md). make trim runs four.
 WORKERS = 2
 TRIM_WORKERS = 4
 
@@ -82,6 +84,18 @@ def cpu_seconds():
     """CPU time of every finished child process of this one."""
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     return used.ru_utime + used.ru_stime
+
+
+def parallel(wanted, load=None, cores=None):
+    """How many of wanted runs to start at once: all where the last minute's load leaves a core for each, else one."""
+    if wanted <= 1:
+        return max(wanted, 0)
+    try:
+        load = os.getloadavg()[0] if load is None else load
+    except OSError:
+        return 1
+    cores = len(os.sched_getaffinity(0)) if cores is None else cores
+    return wanted if load + wanted <= cores else 1
 
 
 def tone_label(level):
@@ -210,7 +224,10 @@ class Runs:
               + ", ".join(self.name(*settings) for settings in fresh.values()), flush=True)
         before = cpu_seconds()
         failed = set()
-        with concurrent.futures.ThreadPoolExecutor(max_workers=min(self.workers, len(fresh))) as pool:
+        at_once = parallel(min(self.workers, len(fresh)))
+        if at_once < min(self.workers, len(fresh)):
+            print(f"iip2: the machine has no free core for a second run, so these runs go one at a time", flush=True)
+        with concurrent.futures.ThreadPoolExecutor(max_workers=at_once) as pool:
             futures = {key: pool.submit(self.simulate, *settings) for key, settings in fresh.items()}
             for key, future in futures.items():
                 try:

@@ -1,6 +1,7 @@
 """Behavioural model: block runs, fit, and the model against the transistors."""
 
 import argparse
+import concurrent.futures
 import json
 import math
 import os
@@ -440,6 +441,13 @@ def model_run(folder, name, params, osdi, body, head, make_text=gain_text):
     return log, cpu_seconds() - before
 
 
+def timed_execute(text, folder, name):
+    """One ngspice run and its CPU seconds, for a process of its own, whose children are that run alone."""
+    before = cpu_seconds()
+    spice.execute(text, folder, name=name)
+    return cpu_seconds() - before
+
+
 def print_parameters(fit):
     print("model: fitted parameters (run each came from)")
     for name in sorted(fit.params):
@@ -450,24 +458,29 @@ def bench(folder, corner="tt", seed=None):
     folder = pathlib.Path(folder)
     osdi = compile_model(folder)
     print(f"model: compiled {SOURCE.name}", flush=True)
-    fit = Fit(folder, corner, seed)
-    params = fit.fit()
-    print_parameters(fit)
-    (folder / "parameters.json").write_text(json.dumps({"params": params, "sources": fit.sources}, indent=1) + "\n")
-    (folder / "hmix_model.card").write_text(card(params))
 
-    # Switching terms of the fitted waveforms
-    for channel in ("i", "q"):
-        dc, first = switching_terms(params, channel)
-        print(f"model: {channel.upper()} switching: DC part {dc:+.4f}, 2LO fundamental {first:.4f}")
-
-    # Gain record on the transistors and on the model
+    # The transistors' gain record needs no fitted parameter, so it runs beside the block runs, in a process of
+    # its own, which is reaped only after the fit so that each block run's CPU time stays its own
     head = deck.header(None, corner, seed)
-    before = cpu_seconds()
-    spice.execute(gain_text("Gain record, transistors", head, deck.netlist() + deck.pins(CODES)), folder / "gain_ip",
-                  name="gain_ip")
-    transistor_cpu = cpu_seconds() - before
+    with concurrent.futures.ProcessPoolExecutor(max_workers=1) as pool:
+        record = pool.submit(timed_execute, gain_text("Gain record, transistors", head,
+                                                      deck.netlist() + deck.pins(CODES)), folder / "gain_ip", "gain_ip")
+        print("model: gain_ip: started beside the block runs", flush=True)
+        fit = Fit(folder, corner, seed)
+        params = fit.fit()
+        print_parameters(fit)
+        (folder / "parameters.json").write_text(json.dumps({"params": params, "sources": fit.sources}, indent=1)
+                                                + "\n")
+        (folder / "hmix_model.card").write_text(card(params))
+
+        # Switching terms of the fitted waveforms
+        for channel in ("i", "q"):
+            dc, first = switching_terms(params, channel)
+            print(f"model: {channel.upper()} switching: DC part {dc:+.4f}, 2LO fundamental {first:.4f}")
+        transistor_cpu = record.result()
     print(f"model: gain_ip: done, {transistor_cpu:.1f} CPU-s", flush=True)
+
+    # Gain record on the model
     _, model_cpu = model_run(folder, "gain_model", params, osdi, model_pins(CODES), head)
     print(f"model: gain_model: done, {model_cpu:.1f} CPU-s", flush=True)
     transistor_gain, transistor_phase = gain_of(folder / "gain_ip" / "gain.dat")

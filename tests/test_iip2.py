@@ -399,3 +399,10 @@ def test_a_header_without_every_mismatch_section_takes_no_draw():
     text = (CASES / "ss_cold_nominal.spice").read_text().replace("cornerHBT.lib hbt_wcs\n", "")
     with pytest.raises(ValueError, match="4 of the 5"):
         iip2.deck.with_draw(text, 12)
+
+
+@pytest.mark.parametrize("wanted, load, cores, expected", [
+    (2, 3.0, 8, 2), (2, 6.0, 8, 2), (2, 6.5, 8, 1), (2, 12.0, 8, 1), (4, 1.0, 8, 4), (4, 5.0, 8, 1), (1, 20.0, 8, 1),
+    (0, 0.0, 8, 0)])
+def test_a_point_runs_a_second_run_only_on_a_free_core(wanted, load, cores, expected):
+    assert iip2.parallel(wanted, load, cores) == expected
