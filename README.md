@@ -36,54 +36,49 @@ Shifter", paper SP 23.3.
 Every figure below comes from the whole IP with both mixer slices (each core with its trim DAC) drawn and
 extracted with their wiring capacitance. The LO phase network, the limiters, the test buffer and the top-level
 wiring are still schematics with estimated wire loads, which is why `signoff` labels each row "on the
-schematic". Every transient runs on the KLU solver. The figures were made by the CI script `.ci/run` on a
-clean clone of commit bdd13d4 on 2026-12-24 (report in `build/signoff/hmix/report.json`, table in
-`build/signoff/hmix/spec/table.md`); the runs of `.ci/run` on commits 995f645 and a679b50 printed the same
-table. The model rows compare the behavioural model with the transistors, and the logic rows come from the
+schematic". Every transient runs on the KLU solver, with current and voltage tolerances of 1 nA and 10 uV. The
+figures were made by the CI script `.ci/run` on a clean clone of commit dcaefab on 2026-12-25 (report in
+`build/signoff/hmix/report.json`, table in `build/signoff/hmix/spec/table.md`), whose verdict was SIGNOFF PASS.
+The model rows compare the behavioural model with the transistors, and the logic rows come from the
 sequencer's Icarus testbench and from the kit's stock OpenROAD flow. The corners are
 tt (2.5 V, 27 C), ss_cold (ss, 2.3 V, -40 C, passives and HBTs at their worst) and ff_hot (ff, 2.7 V, 85 C,
 passives and HBTs at their best), and the mismatch rows use the fixed samples 1 to 3 at each corner. The row
-`phase_error_ff_cold` runs ff_hot's process, passives and supply at -40 C on samples 1 to 4. A seed draws
-other devices on the extracted netlist than on the schematic, so these samples are new dies against the
+`phase_error_ff_cold` runs ff_hot's process, passives and supply at -40 C on samples 1 to 4, and the rows at
+85 C run ss_cold's process, passives and supply at 85 C on samples 1 to 3 and 12. A seed draws other devices
+on the extracted netlist than on the schematic, and commit 3c13f80 moved the Q core's raised limiter to its
+slice's L0/L180 lines (`doc/notes/q-null-extracted-lines.md`), so these samples are other dies than in the
 results of earlier commits.
-
-Commit 3c13f80 moved the Q core's raised limiter to its slice's L0/L180 lines (`doc/notes/q-null-extracted-lines.md`),
-so the Q channel's figures on each mismatch sample belong to other dies than in the table below, and its
-nominal figures moved a little (the I/Q phase without mismatch by -0.38 degrees at tt). The table is still
-that of bdd13d4. The runs made on the new wiring are given where they are quoted: the `iip2` points, the rows
-at 85 C, `make nulls`, `make phasecold` and the nominal phase at tt, ss_cold and fast dies at -40 C. Since commit
-dcaefab every simulation runs with current and voltage tolerances of 1 nA and 10 uV and the `phase` bench fits a
-20 MHz IF, which moved the figures compared in `doc/notes/bench-cpu-budget.md` and `doc/notes/phase-bench-cut.md`
-by at most 0.5 uV of IIP2 shift and 0.015 degrees of phase error; the table below predates both.
 
 | Figure | Specification | Worst | Where | Best | Status |
 |---|---|---|---|---|---|
-| I minus Q phase at 1 MHz, whole IP at its pins | 86 to 94 deg | 90.32 deg | ff_hot | 90.00 deg | met |
-| I minus Q phase at 2.44 GHz, tt without mismatch (row of the circuit faults) | 86 to 94 deg | 90.01 deg | tt | | met |
-| Conversion gain, 2.441 GHz to 1 MHz, I and Q | at least 6 dB | 7.15 dB | ff_hot | 9.98 dB | met |
-| IIP3, I and Q | at least -10 dBm | -3.93 dBm | ff_hot | -3.23 dBm | met |
-| IIP2 after trim, every sample | at least +35 dBm | 41.1 dBm | ss_cold sample 3 | 92.7 dBm | met |
-| IIP2 after trim (stretch) | at least +45 dBm | 41.1 dBm | ss_cold sample 3 | | printed, two points under |
-| IIP2 at code 4, before trim (stretch) | none | 37.9 dBm | ff_hot sample 2 | 54.9 dBm | printed |
-| I/Q phase error, 2.40 to 2.48 GHz, with mismatch, tt, ss_cold and ff_hot | at most 4 deg | 1.50 deg | ss_cold sample 1 | 0.02 deg | met |
-| I/Q phase error, 2.40 to 2.48 GHz, with mismatch, ff at 2.7 V and -40 C | at most 4 deg | 1.28 deg | sample 4 | 0.44 deg | met |
-| I/Q gain mismatch | at most 0.3 dB | 0.079 dB | ss_cold | 0.024 dB | met |
-| I/Q gain mismatch on each mismatch sample (stretch) | at most 0.3 dB | 0.54 dB, worst of samples 1 to 3 at the three corners; other samples and corners reach more (1.07 dB on sample 20 at ff, 2.7 V, -40 C, `make phasecold` on 3c13f80) | ff_hot sample 3 | 0.010 dB | printed, over |
+| I minus Q phase at 1 MHz, whole IP at its pins | 86 to 94 deg | 89.54 deg | ss_cold | 90.13 deg | met |
+| I minus Q phase at 2.44 GHz, tt without mismatch (row of the circuit faults) | 86 to 94 deg | 89.57 deg | tt | | met |
+| Conversion gain, 2.441 GHz to 1 MHz, I and Q | at least 6 dB | 7.15 dB | ff_hot | 10.02 dB | met |
+| IIP3, I and Q | at least -10 dBm | -3.89 dBm | ff_hot | -3.14 dBm | met |
+| IIP2 after trim, every sample | at least +35 dBm | 39.3 dBm | ff_hot sample 3 | 86.6 dBm | met |
+| IIP2 after trim, ss at 2.3 V and 85 C, samples 1 to 3 (own row) | at least +35 dBm | 38.2 dBm | sample 3 | 57.0 dBm | met |
+| IIP2 after trim, ss at 2.3 V and 85 C, sample 12 (own row) | at least +35 dBm | 40.1 dBm | sample 12 | 40.3 dBm | met |
+| IIP2 after trim (stretch) | at least +45 dBm | 39.3 dBm | ff_hot sample 3 | | printed, four of 18 under |
+| IIP2 at code 4, before trim (stretch) | none | 31.4 dBm | ff_hot sample 3 | 72.6 dBm | printed |
+| I/Q phase error, 2.40 to 2.48 GHz, with mismatch, tt, ss_cold and ff_hot | at most 4 deg | 0.94 deg | ss_cold sample 3 | 0.13 deg | met |
+| I/Q phase error, 2.40 to 2.48 GHz, with mismatch, ff at 2.7 V and -40 C | at most 4 deg | 1.01 deg | sample 4 | 0.23 deg | met |
+| I/Q gain mismatch | at most 0.3 dB | 0.0805 dB | ff_hot | 0.039 dB | met |
+| I/Q gain mismatch on each mismatch sample (stretch) | at most 0.3 dB | 0.59 dB, worst of samples 1 to 3 at the three corners; other samples and corners reach more (1.07 dB on sample 20 at ff, 2.7 V, -40 C, `make phasecold` on 3c13f80) | ff_hot sample 3 | 0.033 dB | printed, over |
 | Supply current, both rails, tt | at most 20 mA | 13.1 mA | tt | | met |
-| Highest HBT collector-emitter voltage | at most 1.5 V | 1.354 V | ss_cold | 1.163 V | met |
-| Quartet collector-base forward bias, read from the `stress` waveforms (headroom table of the architecture, no row) | 0.35 V at 85 C, 0.49 V at 27 C, 0.65 V at -40 C | 0.45 V against 0.65 V | ss_cold | 0.11 V against 0.35 V at ff_hot | met, read by hand |
+| Highest HBT collector-emitter voltage | at most 1.5 V | 1.354 V | ss_cold | 1.162 V | met |
+| Quartet collector-base forward bias, read from the `stress` waveforms of the CI run of bdd13d4 (headroom table of the architecture, no row) | 0.35 V at 85 C, 0.49 V at 27 C, 0.65 V at -40 C | 0.45 V against 0.65 V | ss_cold | 0.11 V against 0.35 V at ff_hot | met, read by hand |
 | ATEST current 55 ns after test mode ends, `stress` bench (architecture, no row) | at most 0.1 uA | 0.036 uA | ff_hot | 0.022 uA | met |
-| Start-up of the limiters' common-mode references | at most 20 mV | 0.107 mV | ss_cold | 0.007 mV | met |
+| Start-up of the limiters' common-mode references | at most 20 mV | 0.106 mV | ss_cold | 0.007 mV | met |
 | ATEST read-back through the sequencer (own row) | no failed check | 0 failed, ATEST gain 0.81 to 0.83 | every corner | | met |
 | DSB noise figure, estimate from .noise (stretch) | at most 15 dB | 6.00 dB | ss_cold | 5.64 dB | met |
-| Model against transistors, conversion gain at tt | within 0.5 dB | 0.0165 dB | tt | | met |
-| Model's I minus Q phase at tt, phases fitted from the LO block run (row of the bridge fault) | 86 to 94 deg | 89.59 deg | tt | | met |
+| Model against transistors, conversion gain at tt | within 0.5 dB | 0.0164 dB | tt | | met |
+| Model's I minus Q phase at tt, phases fitted from the LO block run (row of the bridge fault) | 86 to 94 deg | 89.35 deg | tt | | met |
 | Sequencer testbench: failed checks, unknown outputs after reset | none | 0, 0 | Icarus | | met |
 | Routed sequencer: worst setup and hold slack, slow and fast corners, 5% derate | at least 0 ns | 10.29 / 0.097 ns | stock flow | | met |
 | Routed sequencer: routing violations | none | 0 | stock flow | | met |
 
 The `stress` bench does not print the quartets' collector-base forward bias, so that row was read from its
-saved waveforms of the same CI run: the highest base line of each core less the lower of its two outputs over
+saved waveforms of the CI run of bdd13d4: the highest base line of each core less the lower of its two outputs over
 the whole transient (-3 dBm LO, two -20 dBm tones, code steps and test-mode changes). The bound at each corner
 is the forward bias at which the kit's npn13G2 card passes the base-collector current that 0.35 V passes at
 85 C, from a DC sweep of the junction at the three temperatures (the same with the typ, wcs and bcs cards).
@@ -94,17 +89,17 @@ spacing by up to 6 degrees at the passives' corners, in opposite senses in I and
 raised on P1 and the Q core's on P4, and the two shifts cancel in I minus Q. On samples 5 to 20
 of fast dies at 2.7 V and -40 C (the command of `make phasecold` on commit 3c13f80, whose samples 1 to 4 ran
 out of time on a loaded machine and are the row `phase_error_ff_cold` of sign-off) the phase error is at most
-2.59 degrees (sample 12), and the gain balance reaches 1.07 dB (sample 20). Without mismatch the phase error
-is 0.42 degrees at tt, 0.53 at ss_cold, 0.17 at ff_hot and 0.18 on fast dies at 2.7 V and -40 C (`signoff
-sim ... phase --samples 0` on the same circuit, ff_hot from the CI run of 310ba9d), and with mismatch at most
-0.94 degrees on samples 1 to 3 of the three corners (ss_cold sample 3, same CI run). The CI run of 1a7ddab
-gave the same figures and at most 1.01 degrees on samples 1 to 4 of fast dies at -40 C (row
-`phase_error_ff_cold`, sample 4). The other crossings of ss and ff, 2.3 and 2.7 V and -40 and 85 C were last
+2.59 degrees (sample 12), and the gain balance reaches 1.07 dB (sample 20), both at the 10 MHz IF that the
+bench then fitted. In the CI run of commit dcaefab, at the 20 MHz IF, the phase error without mismatch is 0.43
+degrees at tt, 0.54 at ss_cold and 0.19 at ff_hot, and with mismatch at most 0.94 degrees on samples 1 to 3 of
+the three corners (ss_cold sample 3) and 1.01 degrees on samples 1 to 4 of fast dies at -40 C (row
+`phase_error_ff_cold`, sample 4). Without mismatch it was 0.18 degrees on fast dies at -40 C (`signoff sim ...
+phase --samples 0` on commit 3c13f80, 10 MHz IF). The other crossings of ss and ff, 2.3 and 2.7 V and -40 and 85 C were last
 run before the Q slice's wiring changed, at most 0.59 degrees then (`doc/notes/iq-phase-fast-cold.md`).
 
-At tt the behavioural model gives 8.668 and 8.627 dB of gain on I and Q where the transistors give 8.652 and
-8.635 dB on the same 1.05 us record, and ran it 203 times faster (the `model` bench of the same CI run). On
-the model the trim search of mismatch sample 1 chooses the codes that the `iip2` bench chose (3 and 3), the
+At tt the behavioural model gives 8.668 and 8.728 dB of gain on I and Q where the transistors give 8.652 and
+8.720 dB on the same 1.05 us record, and ran it 201 times faster (the `model` bench of the CI run of dcaefab). On
+the model the trim search of mismatch sample 1 chooses the codes that the `iip2` bench chose (3 and 4, records on commit 3c13f80), the
 two-tone IIP2 before trim is 45.1 dBm on I against 45.0 dBm from the `iip2` bench's single tone, and 96.0% of
 1,000 drawn dies trim to +35 dBm and 86.1% to +45 dBm (`doc/notes/model-records.md`). The sequencer's
 testbench made 4,049 checks with no failure and no unknown output, and the routed sequencer has 10.29 ns of
@@ -130,24 +125,25 @@ These depend on the grid and the corner, not on the draw, and the other samples 
 stepping factor, and the bench says so.
 
 The table below holds the nine points of the `iip2` bench at the three corners in the CI run of commit
-310ba9d, read from its logs before that run had finished.
+dcaefab.
 
 | Point | Codes I / Q | 27 C shift at the placed codes, I / Q (uV) | IIP2 after trim, I / Q (dBm) | At code 4, I / Q (dBm) | Slope, I / Q (dB) | Floor, worse channel |
 |---|---|---|---|---|---|---|
-| tt, sample 1 | 3 / 4 | +0.00 / -0.28 | 124.6 / 72.4 | 45.0 / 72.7 | 6.05 / 6.08 | 0.0007 |
-| tt, sample 2 | 5 / 5 | +2.98 / +2.81 | 51.8 / 52.2 | 48.2 / 47.7 | | |
-| tt, sample 3 | 4 / 7 | -6.94 / +0.98 at 3 / 7, I moved to 4 (+3.92) | 48.7 / 60.8 | 48.9 / 34.3 | | |
-| ss_cold, sample 1 | 3 / 4 | -0.63 / -0.61 | 84.7 / 56.3 | 46.2 / 55.4 | 5.96 / 6.12 | 0.0025 |
-| ss_cold, sample 2 | 5 / 5 | +0.29 / +0.59 | 49.6 / 51.3 | 56.3 / 50.8 | | |
-| ss_cold, sample 3 | 4 / 7 | +1.32 / -2.65 | 48.9 / 44.2 | 48.9 / 38.4 | | |
-| ff_hot, sample 1 | 3 / 4 | +0.74 / +0.35 | 65.9 / 53.1 | 42.9 / 53.0 | 6.03 / 6.02 | 0.0003 |
-| ff_hot, sample 2 | 4 / 4 | +5.80 / +5.38 at 5 / 5, both moved (-3.61 / -3.57) | 44.9 / 45.5 | 44.9 / 45.5 | | |
-| ff_hot, sample 3 | 3 / 6 | -6.40 / +5.22 at 3 / 7, Q moved to 6 (-4.08), I kept (+6.57 at 4) | 42.0 / 39.6 | 47.3 / 31.5 | | |
+| tt, sample 1 | 3 / 4 | -0.06 / -0.27 | 86.6 / 72.6 | 44.9 / 72.6 | 6.02 / 6.04 | 0.0002 |
+| tt, sample 2 | 5 / 5 | +3.00 / +2.69 | 51.7 / 52.6 | 48.0 / 47.4 | | |
+| tt, sample 3 | 4 / 7 | -6.96 / +1.04 at 3 / 7, I moved to 4 (+3.90) | 48.8 / 60.9 | 48.9 / 34.2 | | |
+| ss_cold, sample 1 | 3 / 4 | -0.66 / -0.64 | 86.6 / 56.2 | 46.1 / 56.0 | 6.09 / 6.06 | 0.0050 |
+| ss_cold, sample 2 | 5 / 5 | +0.37 / +0.58 | 50.0 / 48.9 | 56.1 / 51.6 | | |
+| ss_cold, sample 3 | 4 / 7 | +1.24 / -2.81 | 48.5 / 43.4 | 48.7 / 38.1 | | |
+| ff_hot, sample 1 | 3 / 4 | +0.67 / +0.37 | 66.6 / 53.0 | 42.9 / 53.0 | 6.03 / 6.03 | 0.0005 |
+| ff_hot, sample 2 | 4 / 4 | +5.65 / +5.30 at 5 / 5, both moved (-3.70 / -3.75) | 44.7 / 45.4 | 44.7 / 45.4 | | |
+| ff_hot, sample 3 | 3 / 6 | -6.38 / +5.08 at 3 / 7, Q moved to 6 (-4.20), I kept (+6.53 at 4) | 41.8 / 39.3 | 47.6 / 31.4 | | |
 
 The rows `iip2_ss_hot` (samples 1 to 3) and `iip2_ss_hot_draw12` (sample 12 alone, through the bench
 parameter `draw`) read slow dies (ss, wcs passives and HBTs) at 2.3 V and 85 C, with the code placed at 27 C
-and 2.5 V on ss. Samples 1 to 12 were read together in the CI run of commit 1a7ddab, with the default
-tolerances: 38.2 dBm at worst (sample 3, Q at code 7), 40.1 / 40.4 dBm on sample 12 (codes 0 / 6) and at least
+and 2.5 V on ss. In the CI run of commit dcaefab they read 57.0 / 48.5, 47.3 / 50.3 and 52.0 / 38.2 dBm on
+samples 1 to 3 and 40.1 / 40.3 dBm on sample 12 (codes 0 / 6). Samples 1 to 12 were read together in the CI
+run of commit 1a7ddab, with the default tolerances: 38.2 dBm at worst (sample 3, Q at code 7), 40.1 / 40.4 dBm on sample 12 (codes 0 / 6) and at least
 40.1 dBm on every other sample, with the slope of I on sample 1 read from -27 to -24 dBm. `signoff sim` of the
 same row on commit 3c13f80 gave the same worst figure and the same figures on sample 12. Sign-off no longer
 reads samples 4 to 11 at 85 C, for its CPU time; `signoff sim signoff/hmix.toml iip2 --corner ss_cold --at
@@ -173,7 +169,7 @@ Q core's offset kept its size. The step measured on the first sample is 6.65 uV 
 tt and 6.49 and 7.56 at ss_cold (CI run of 310ba9d). The row stays in `signoff/pending` with its best figure.
 
 The `top` bench prints each block's supply current at tt against the specification's allotment of about
-10 mA (`doc/notes/block-currents.md`, same CI run):
+10 mA (`doc/notes/block-currents.md`; the figures below are those of the CI run of dcaefab):
 
 | Share | Current at tt | Allotment | Over or under |
 |---|---|---|---|
@@ -187,7 +183,7 @@ The LO path takes the overrun. The plan already gave it 4.3 mA, because four sof
 followers cannot run on 2.4 mA, and each limiter draws 1.18 to 1.24 mA instead of the planned 0.7 mA, most of
 it in the VBE multiplier that sets its load common mode. The IP stays well inside the 20 mA row.
 
-The drawn slice (`make core`, `signoff run signoff/core.toml` in the same CI run) passes DRC with no error,
+The drawn slice (`make core`, `signoff run signoff/core.toml` in the CI run of dcaefab) passes DRC with no error,
 LVS, capacitance extraction and its trim reach row, and its planted strap fault fails LVS. It measures 267.8
 by 292.2 um. The extraction that the whole-IP benches simulate keeps each of the 81 active npn13G2 instances
 as a device of its own, in the same groups as the schematic (25 of Nx 1, 32 of Nx 2, 24 of Nx 5), and holds
@@ -200,30 +196,25 @@ heavier pair, which keeps the Q channel's IM2 null at the middle of the code ran
 
 ![Drawn slice of one core and its trim DAC](doc/img/mixslice.png)
 
-The planted faults each failed their row in the same CI run. The exchanged bridge resistors and the
-exchanged Q quartet inputs rerun the `phase` bench at tt and fail the quadrature row (69.7 and -90.4
-degrees), the exchanged bridge resistors also move the model's fitted I/Q phase to 69.5 degrees and fail
-`model_quadrature_tt`, the inverted ATEST channel select fails `atest_readback_tt` (ATEST gain -0.01 and +0.01,
+The planted faults each failed their row in the CI run of dcaefab. The exchanged bridge resistors and the
+exchanged Q quartet inputs rerun the `phase` bench at tt and fail the quadrature row (68.8 and -90.0
+degrees), the exchanged bridge resistors also move the model's fitted I/Q phase to 68.9 degrees and fail
+`model_quadrature_tt`, the inverted ATEST channel select fails `atest_readback_tt` (ATEST gain -0.011 and +0.006,
 two failed checks), and the I code left unheld in STEP_Q fails `logic_bench` (105 failed checks).
 
-The last whole `signoff run signoff/hmix.toml` that passed, faults included, was the one of `.ci/run` on a clean
-clone of commit a679b50 (2026-12-24), alone on eight cores. Its verdict was SIGNOFF PASS, because every sign-off
-row is met, and its table of figures equals that of bdd13d4; the project's own open items stay in
-`signoff/pending`, which CI prints. It took 56.0 minutes and 350 CPU-minutes (user 20,886 s, sys 115 s), within
-the architecture's ceiling of 360 and over its aim of 240. The same run took 342 CPU-minutes on bdd13d4 and 385
-on 995f645, so it varies by about 13% on one machine.
-
-With the row `iip2_ss_hot` on twelve points of the `iip2` bench, `.ci/run` on a clean clone of commit 1a7ddab ran
-on a machine where one whole-IP run of that bench takes 250 CPU-seconds, against about 140 in the run of
-a679b50. It gave SIGNOFF FAIL: the 1 us `top` runs at all three corners and the model's gain record ran past
-their time-outs of 45 and 60 minutes beside the `iip2` points, so the rows read from them (function, gain,
-IIP3, supply current, model agreement) have no value in it. Every other row was met and the five planted
-faults were caught. `signoff run` took 169 minutes and 1,092 CPU-minutes (user 65,214 s, sys 276 s), of which
-the `iip2` bench took 678 (329 for `iip2_ss_hot`) and `phase` 159 without its fault reruns. Since commit
-dcaefab every simulation runs with looser current and voltage tolerances (a fifth to a quarter fewer
-CPU-seconds a run), the `phase` bench fits a 20 MHz IF over 50 ns (half its time points), and the rows at 85 C
-read samples 1 to 3 and 12 instead of 1 to 12. `patience = 2` in `signoff/hmix.toml` doubles every time-out.
-The CPU budget stays listed with the table of every bench (`doc/notes/bench-cpu-budget.md`).
+The last whole `signoff run signoff/hmix.toml`, faults included, was the one of `.ci/run` on a clean clone of
+commit dcaefab (2026-12-25), on eight cores of a machine where one whole-IP run of the `iip2` bench takes
+about 210 to 290 CPU-seconds, against about 140 in the CI run of a679b50. Its verdict was SIGNOFF PASS, because
+every sign-off row is met; the project's own open items stay in `signoff/pending`, which CI prints. It took
+127.0 minutes and 730 CPU-minutes (user 43,594 s, sys 196 s), of which the `iip2` bench took 368 and `phase`
+94, over the architecture's ceiling of 360 and its aim of 240; the whole `.ci/run` took 127.6 minutes, and the
+next CI run shared the machine for the last 31 of them. Before it, the run of 1a7ddab, with twelve points at
+85 C and the default tolerances, took 1,092 CPU-minutes and 169 minutes, and its 1 us `top` runs and the
+model's gain record ran past their time-outs. Commit dcaefab set the looser tolerances (a fifth to a quarter
+fewer CPU-seconds a run), the `phase` bench's 20 MHz IF (half its time points) and the rows at 85 C on
+samples 1 to 3 and 12; commit 7def194 runs the model's transistor gain record beside its block runs and keeps
+an `iip2` point to one run at a time on a full machine. `patience = 2` in `signoff/hmix.toml` doubles every
+time-out. The CPU budget stays listed with the table of every bench (`doc/notes/bench-cpu-budget.md`).
 The sub-GHz variant's configuration `signoff/subghz.toml` is not written yet (`subghz-variant` in
 `signoff/pending`), so its budget of 100 CPU-minutes has no run to judge.
 

@@ -67,46 +67,43 @@ trim DAC) drawn and extracted with their wiring capacitance. The LO phase networ
 buffer and the top-level wiring are schematics with estimated wire loads. The corners are tt (tt, 2.5 V, 27 C),
 ss_cold (ss, 2.3 V, -40 C, passives and HBTs at their worst) and ff_hot (ff, 2.7 V, 85 C, at their best), and
 the mismatch rows use the fixed samples 1 to 3 at each corner. The phase error is also held on samples 1 to 4
-of fast dies at 2.7 V and -40 C (ff_hot's process, passives and supply). The figures were made by `signoff run
-signoff/hmix.toml` in the CI script `.ci/run` on a clean clone of commit bdd13d4 (report
-`build/signoff/hmix/report.json`), whose verdict was SIGNOFF PASS. Commit 3c13f80 moved the Q core's raised
-limiter to its slice's L0/L180 lines, so the Q channel's figures on each mismatch sample now belong to other
-dies, and the table has not been made again on the new wiring. On that circuit IIP2 after trim on slow dies
-at 2.3 V and 85 C (samples 1 to 12, code placed at 27 C and 2.5 V on ss) is at least 38.2 dBm (sample 3), from
-`signoff sim signoff/hmix.toml iip2 --corner ss_cold --at temp=85 --samples 12` on commit 3c13f80 and again from
-the CI run of commit 1a7ddab; sign-off now holds samples 1 to 3 and 12 of it (rows `iip2_ss_hot` and
-`iip2_ss_hot_draw12`). The simulator tolerances and the phase bench's IF changed after the table was made
-(commit dcaefab), which moved the figures compared in the CPU note by at most 0.5 uV of IIP2 shift and 0.015
-degrees of phase error.
+of fast dies at 2.7 V and -40 C (ff_hot's process, passives and supply), and IIP2 after trim on samples 1 to 3
+and 12 of slow dies at 2.3 V and 85 C (ss_cold's process, passives and supply). Every simulation runs with
+current and voltage tolerances of 1 nA and 10 uV. The figures were made by `signoff run signoff/hmix.toml` in
+the CI script `.ci/run` on a clean clone of commit dcaefab (report `build/signoff/hmix/report.json`), whose
+verdict was SIGNOFF PASS. Samples 1 to 12 of the slow dies at 85 C, read together in the CI run of commit
+1a7ddab with the default tolerances, gave at least 38.2 dBm (sample 3).
 
 | Figure | Specification | Worst | Where | Best | From |
 |---|---|---|---|---|---|
-| I minus Q phase at 1 MHz | 86 to 94 deg | 90.32 deg | ff_hot | 90.00 deg | extracted slices |
-| Conversion gain, 2.441 GHz to 1 MHz, I and Q | at least 6 dB | 7.15 dB | ff_hot | 9.98 dB | extracted slices |
-| IIP3, I and Q | at least -10 dBm | -3.93 dBm | ff_hot | -3.23 dBm | extracted slices |
-| IIP2 after trim, every sample | at least +35 dBm | 41.1 dBm | ss_cold sample 3 | 92.7 dBm | extracted slices |
-| IIP2 at code 4, before trim | printed | 37.9 dBm | ff_hot sample 2 | 54.9 dBm | extracted slices |
-| I/Q phase error, 2.40 to 2.48 GHz, with mismatch, tt, ss_cold and ff_hot | at most 4 deg | 1.50 deg | ss_cold sample 1 | 0.02 deg | extracted slices |
-| I/Q phase error, 2.40 to 2.48 GHz, with mismatch, ff at 2.7 V and -40 C | at most 4 deg | 1.28 deg | sample 4 | 0.44 deg | extracted slices |
-| I/Q gain mismatch, 2.40 to 2.48 GHz | at most 0.3 dB | 0.079 dB | ss_cold | 0.024 dB | extracted slices |
-| I/Q gain mismatch on each mismatch sample | printed (0.3 dB) | 0.54 dB | ff_hot sample 3 | 0.010 dB | extracted slices |
+| I minus Q phase at 1 MHz | 86 to 94 deg | 89.54 deg | ss_cold | 90.13 deg | extracted slices |
+| Conversion gain, 2.441 GHz to 1 MHz, I and Q | at least 6 dB | 7.15 dB | ff_hot | 10.02 dB | extracted slices |
+| IIP3, I and Q | at least -10 dBm | -3.89 dBm | ff_hot | -3.14 dBm | extracted slices |
+| IIP2 after trim, every sample | at least +35 dBm | 39.3 dBm | ff_hot sample 3 | 86.6 dBm | extracted slices |
+| IIP2 after trim, ss at 2.3 V and 85 C, samples 1 to 3 and 12 | at least +35 dBm | 38.2 dBm | sample 3 | 57.0 dBm | extracted slices |
+| IIP2 at code 4, before trim | printed | 31.4 dBm | ff_hot sample 3 | 72.6 dBm | extracted slices |
+| I/Q phase error, 2.40 to 2.48 GHz, with mismatch, tt, ss_cold and ff_hot | at most 4 deg | 0.94 deg | ss_cold sample 3 | 0.13 deg | extracted slices |
+| I/Q phase error, 2.40 to 2.48 GHz, with mismatch, ff at 2.7 V and -40 C | at most 4 deg | 1.01 deg | sample 4 | 0.23 deg | extracted slices |
+| I/Q gain mismatch, 2.40 to 2.48 GHz | at most 0.3 dB | 0.0805 dB | ff_hot | 0.039 dB | extracted slices |
+| I/Q gain mismatch on each mismatch sample | printed (0.3 dB) | 0.59 dB | ff_hot sample 3 | 0.033 dB | extracted slices |
 | Supply current, both rails | at most 20 mA | 13.1 mA | tt | | extracted slices |
-| Highest HBT collector-emitter voltage | at most 1.5 V | 1.354 V | ss_cold | 1.163 V | extracted slices |
-| Start-up of the limiters' common-mode references | at most 20 mV | 0.107 mV | ss_cold | 0.007 mV | extracted slices |
-| Quartet collector-base forward bias under -3 dBm LO and two -20 dBm tones (read from the `stress` waveforms) | 0.35 V at 85 C, 0.49 V at 27 C, 0.65 V at -40 C | 0.45 V against 0.65 V | ss_cold | 0.11 V against 0.35 V | extracted slices |
+| Highest HBT collector-emitter voltage | at most 1.5 V | 1.354 V | ss_cold | 1.162 V | extracted slices |
+| Start-up of the limiters' common-mode references | at most 20 mV | 0.106 mV | ss_cold | 0.007 mV | extracted slices |
+| Quartet collector-base forward bias under -3 dBm LO and two -20 dBm tones (read from the `stress` waveforms of the CI run of bdd13d4) | 0.35 V at 85 C, 0.49 V at 27 C, 0.65 V at -40 C | 0.45 V against 0.65 V | ss_cold | 0.11 V against 0.35 V | extracted slices |
 | ATEST current 55 ns after test mode ends | at most 0.1 uA | 0.036 uA | ff_hot | 0.022 uA | extracted slices |
 | ATEST read-back through the sequencer | no failed check | 0 failed, ATEST gain 0.81 to 0.83 | every corner | | extracted slices |
 | DSB noise figure, estimate from .noise | at most 15 dB | 6.00 dB | ss_cold | 5.64 dB | extracted slices |
-| Model against transistors, conversion gain | within 0.5 dB | 0.0165 dB | tt | | model and extracted slices |
+| Model against transistors, conversion gain | within 0.5 dB | 0.0164 dB | tt | | model and extracted slices |
 | Sequencer testbench, failed checks and unknown outputs | none | 0 and 0 | | | Icarus |
 | Sequencer, worst setup and hold slack, slow and fast | at least 0 ns | 10.29 and 0.097 ns | | | stock OpenROAD flow |
 | Sequencer, routing violations | none | 0 | | | stock OpenROAD flow |
 
 The phase error with mismatch covers tt, ss_cold and ff_hot on samples 1 to 3 and fast dies at 2.7 V and
 -40 C on samples 1 to 4 in sign-off. On samples 5 to 20 of those fast dies the command of `make phasecold` gave
-at most 2.59 degrees (sample 12, commit 3c13f80, where its samples 1 to 4 ran out of time on a loaded machine).
-Without mismatch it is 0.42 degrees at tt, 0.53 at ss_cold and 0.18 on fast dies at 2.7 V and -40 C on that
-circuit. The other crossings of ss and ff, 2.3 and 2.7 V and -40 and 85 C were last run before the Q slice's
+at most 2.59 degrees (sample 12, commit 3c13f80 at the 10 MHz IF that the bench then fitted, where its samples
+1 to 4 ran out of time on a loaded machine). Without mismatch it is 0.43 degrees at tt, 0.54 at ss_cold and
+0.19 at ff_hot (CI run of dcaefab, 20 MHz IF), and it was 0.18 on fast dies at 2.7 V and -40 C on commit
+3c13f80. The other crossings of ss and ff, 2.3 and 2.7 V and -40 and 85 C were last run before the Q slice's
 wiring changed, at most 0.59 degrees then (`doc/notes/iq-phase-fast-cold.md`).
 
 The IIP2 figures come from the baseband DC shift under one -30 dBm tone at 2.46 GHz against a run without
@@ -116,9 +113,9 @@ with the LO frozen in one switching state, scaled by the switching factor.
 
 ![I/Q phase and gain balance across the band](img/iq_band.png)
 
-The plots in this datasheet are made by `python3 -m hmix.plots` from the phase bench's logs of that CI run and
-from the `records.json` of the model records with that run's fitted parameters (`doc/notes/model-records.md`).
-The transistor points of the IM2 plot are the `iip2` bench's readings of sample 1 at tt in the same run (codes
+The plots in this datasheet are made by `python3 -m hmix.plots` from the phase bench's logs of the CI run of
+commit bdd13d4 (10 MHz IF, default tolerances) and from the `records.json` of the model records with that run's fitted parameters (`doc/notes/model-records.md`).
+The transistor points of the IM2 plot are the `iip2` bench's readings of sample 1 at tt in that run; the plots were not made again from the CI run of dcaefab (codes
 3, 4 and 7 on I, 2, 3, 4 and 7 on Q). The picture of the
 drawn slice is made by `layout/mixslice_png.py`.
 
@@ -206,9 +203,10 @@ term with its offset and step per code, the DC output offset per code, and the o
 capacitance. Its parameters come from block runs on the extracted slices at the same corner (`make model`,
 `doc/notes/model.md`). It covers normal operation; test mode is not modelled.
 
-At tt it agrees with the transistors on the conversion gain within 0.0165 dB (8.668 and 8.627 dB against
-8.652 and 8.635 dB on I and Q), and runs the 1.05 us gain record 203 times faster (the `model` bench of the
-same CI run). It places the trim codes of mismatch sample 1 where the `iip2` bench placed them (3 and 3). Its
+At tt it agrees with the transistors on the conversion gain within 0.0164 dB (8.668 and 8.728 dB against
+8.652 and 8.720 dB on I and Q), and runs the 1.05 us gain record 201 times faster (the `model` bench of the
+CI run of dcaefab). It places the trim codes of mismatch sample 1 where the `iip2` bench placed them (3 and 4,
+records on commit 3c13f80). Its
 two-tone IIP2 of sample 1 before trim is 45.1 dBm on I, against 45.0 dBm from the `iip2` bench's single tone
 (the two-tone record on the transistors, 46.3 dBm, was made before the Q core's offset was reversed). Over
 1,000 drawn dies, 96.0% trim to +35 dBm and 86.1% to +45 dBm, a figure that no row bounds

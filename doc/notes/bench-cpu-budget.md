@@ -285,3 +285,31 @@ the row `iip2_ss_hot` reads samples 1 to 3, whose runs at 27 C are the `iip2` ro
 the new tolerances), and `signoff sim signoff/hmix.toml iip2 --corner ss_cold --at temp=85 --at untrimmed=0
 --samples 12` reads all twelve. Counted from the table above, one whole run should take about 600
 CPU-minutes on that machine.
+
+`.ci/run` on a clean clone of commit dcaefab (2026-12-25), with these three cuts, exited 0 after 127.6
+minutes: SIGNOFF PASS for `signoff/hmix.toml`, every row met and the five planted faults caught (bridge
+68.83 degrees on `quadrature_tt` and 68.93 on `model_quadrature_tt`, quartet -90.01 degrees, ATEST 2 checks,
+sequencer 105). Its `signoff run` took 127.0 minutes and 730 CPU-minutes (user 43,594 s, sys 196 s): the
+`spec` check 103.5 minutes and the faults 23.5, while the next CI run (below) had started beside them. The
+bench figures are the sums of `cpu_s`; `top` and the rest are by difference.
+
+| Bench | CPU-minutes, dcaefab |
+|---|---|
+| `iip2`, row `iip2` (9 points, 74 runs) | 305.5 |
+| `iip2`, rows at 85 C (4 points, 17 runs, 12 more read from the `iip2` row) | 62.8 |
+| `phase`, 16 points | 93.7 |
+| `atest` | 48.1 |
+| `stress` | 43.8 |
+| `startup` | 16.9 |
+| `model` (its transistor gain record 24.5) | 36.9 |
+| `modelphase` | 3.0 |
+| faults: `atest` 16.1, two `phase` runs 9.7, `modelphase` 3.2 | 29.0 |
+| `top`, `noise`, `seq`, `flow` and overhead, by difference | about 90 |
+| Whole run | 730 |
+
+The `iip2` runs took 233 to 291 CPU-seconds each while thirteen to sixteen ngspice runs shared the eight
+cores, and 210 to 229 late in the run beside fewer; the 1 us `top` runs took 44 to 54 minutes. The `model`
+point ended last: it started at 62 minutes, ran its block runs for 15 and then its gain record on the
+transistors for more than 25, so the `spec` check waited for it. Commit 7def194 runs that gain record beside
+the block runs, in a process of its own, and lets an `iip2` point start a second run only where the last
+minute's load leaves a core for it.
