@@ -226,7 +226,7 @@ class Runs:
         failed = set()
         at_once = parallel(min(self.workers, len(fresh)))
         if at_once < min(self.workers, len(fresh)):
-            print(f"iip2: the machine has no free core for a second run, so these runs go one at a time", flush=True)
+            print("iip2: the machine has no free core for a second run, so these runs go one at a time", flush=True)
         with concurrent.futures.ThreadPoolExecutor(max_workers=at_once) as pool:
             futures = {key: pool.submit(self.simulate, *settings) for key, settings in fresh.items()}
             for key, future in futures.items():
