@@ -203,12 +203,13 @@ degrees), the exchanged bridge resistors also move the model's fitted I/Q phase 
 two failed checks), and the I code left unheld in STEP_Q fails `logic_bench` (105 failed checks).
 
 The last whole `signoff run signoff/hmix.toml`, faults included, was the one of `.ci/run` on a clean clone of
-commit dcaefab (2026-12-25), on eight cores of a machine where one whole-IP run of the `iip2` bench takes
+commit 7def194 (2026-12-25), on eight cores of a machine where one whole-IP run of the `iip2` bench takes
 about 210 to 290 CPU-seconds, against about 140 in the CI run of a679b50. Its verdict was SIGNOFF PASS, because
-every sign-off row is met; the project's own open items stay in `signoff/pending`, which CI prints. It took
-127.0 minutes and 730 CPU-minutes (user 43,594 s, sys 196 s), of which the `iip2` bench took 368 and `phase`
-94, over the architecture's ceiling of 360 and its aim of 240; the whole `.ci/run` took 127.6 minutes, and the
-next CI run shared the machine for the last 31 of them. Before it, the run of 1a7ddab, with twelve points at
+every sign-off row is met, with the same table of figures as dcaefab; the project's own open items stay in
+`signoff/pending`, which CI prints. It took 101.6 minutes and 677 CPU-minutes (user 40,459 s, sys 176 s), of
+which the `iip2` bench took 352 and `phase` 79, over the architecture's ceiling of 360 and its aim of 240; the
+whole `.ci/run` took 102.4 minutes, and the CI run of dcaefab shared the machine for its first 31. That run
+took 127.0 minutes and 730 CPU-minutes of `signoff run`. Before it, the run of 1a7ddab, with twelve points at
 85 C and the default tolerances, took 1,092 CPU-minutes and 169 minutes, and its 1 us `top` runs and the
 model's gain record ran past their time-outs. Commit dcaefab set the looser tolerances (a fifth to a quarter
 fewer CPU-seconds a run), the `phase` bench's 20 MHz IF (half its time points) and the rows at 85 C on

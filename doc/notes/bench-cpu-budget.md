@@ -313,3 +313,25 @@ point ended last: it started at 62 minutes, ran its block runs for 15 and then i
 transistors for more than 25, so the `spec` check waited for it. Commit 7def194 runs that gain record beside
 the block runs, in a process of its own, and lets an `iip2` point start a second run only where the last
 minute's load leaves a core for it.
+
+`.ci/run` on a clean clone of commit 7def194 exited 0 after 102.4 minutes, with the same table of figures as
+dcaefab and SIGNOFF PASS. Its `signoff run` took 101.6 minutes and 677 CPU-minutes (user 40,459 s, sys 176 s),
+the `spec` check 88.0 minutes and the faults 13.6. The run of dcaefab shared the eight cores with its first 31
+minutes. The `top` runs ended at 34 to 41 minutes, the `model` point's transistor gain record ran beside its
+block runs (1,282 CPU-seconds), and 33 of the `iip2` points' batches went one run at a time.
+
+| Bench | CPU-minutes, dcaefab | CPU-minutes, 7def194 |
+|---|---|---|
+| `iip2`, row `iip2` (9 points, 74 runs) | 305.5 | 298.2 |
+| `iip2`, rows at 85 C (4 points, 17 runs, 12 more read from the `iip2` row) | 62.8 | 53.8 |
+| `phase`, 16 points | 93.7 | 79.3 |
+| `atest` | 48.1 | 39.2 |
+| `stress` | 43.8 | 38.8 |
+| `startup` | 16.9 | 14.5 |
+| `model` | 36.9 | 32.2 |
+| `modelphase` | 3.0 | 2.5 |
+| faults: `atest`, two `phase` runs, `modelphase` | 29.0 | 25.3 |
+| `top`, `noise`, `seq`, `flow` and overhead, by difference | about 90 | about 93 |
+| Whole run | 730 | 677 |
+
+The run stays nearly twice over the 360 ceiling and holds 22 minutes of CI's two hours on this machine.
