@@ -211,8 +211,8 @@ which the `iip2` bench took 352 and `phase` 79, over the architecture's ceiling 
 whole `.ci/run` took 102.4 minutes, and the CI run of dcaefab shared the machine for its first 31. That run
 took 127.0 minutes and 730 CPU-minutes of `signoff run`. Before it, the run of 1a7ddab, with twelve points at
 85 C and the default tolerances, took 1,092 CPU-minutes and 169 minutes, and its 1 us `top` runs and the
-model's gain record ran past their time-outs. Commit dcaefab set the looser tolerances (a fifth to a quarter
-fewer CPU-seconds a run), the `phase` bench's 20 MHz IF (half its time points) and the rows at 85 C on
+model's gain record ran past their time-outs. Commit dcaefab set the looser tolerances (about 8% fewer
+CPU-seconds an `iip2` run at equal load), the `phase` bench's 20 MHz IF (half its time points) and the rows at 85 C on
 samples 1 to 3 and 12; commit 7def194 runs the model's transistor gain record beside its block runs and keeps
 an `iip2` point to one run at a time on a full machine. `patience = 2` in `signoff/hmix.toml` doubles every
 time-out. The CPU budget stays listed with the table of every bench (`doc/notes/bench-cpu-budget.md`).

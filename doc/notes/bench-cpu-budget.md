@@ -272,8 +272,10 @@ were run again with its header and netlist files, on eight busy cores:
 | `startup`, ff_hot, common-mode error (mV) | 0.007 | 0.007 | 308.8 / 254.2 |
 
 Every `iip2` pair of the 24 compared (held code at -30 and -60 dBm, far end at -30 and -27 dBm, four points)
-moved by at most 0.52 uV, 1% of a far-end shift, and the floor readings by at most 0.02 uV. The runs took
-about a fifth fewer CPU-seconds, a quarter fewer on `atest` and `stress`. The `phase`, `atest`, `stress` and
+moved by at most 0.52 uV, 1% of a far-end shift, and the floor readings by at most 0.02 uV. The CPU-seconds
+of this table mix two causes: the CI run had thirteen to sixteen ngspice runs on the eight cores, these runs
+eight to ten. On equally loaded machines the tolerances alone saved less: the `iip2` runs of the same decks
+took about 245 CPU-seconds in the CI run of dcaefab against about 266 in that of 1a7ddab, 8% fewer. The `phase`, `atest`, `stress` and
 `startup` runs were `signoff sim signoff/hmix.toml BENCH --corner CORNER --samples 0 -j 1` on commit 5d40e59
 with the new options, in `/work/exp/tol` (outside the repository); the `iip2` pairs were run by a driver of
 the bench's own `Runs` class with the CI run's files, in `/work/exp/halving`.
