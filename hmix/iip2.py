@@ -31,7 +31,7 @@ MIDDLE = (4, 4)
 # Runs at once in one bench point, where the machine has a core free for each (see parallel). Sign-off counts a
 # command bench as one core and runs as many points at once as there are cores, so a point keeps to two runs,
 # and to one while the machine is full: with two throughout, thirteen to sixteen ngspice runs shared eight cores
-# and each took about a fifth more CPU-seconds (doc/notes/bench-cpu-budget.md). make trim runs four.
+# and each took up to a fifth more CPU-seconds (doc/notes/bench-cpu-budget.md). make trim runs four.
 WORKERS = 2
 TRIM_WORKERS = 4
 
