@@ -88,7 +88,7 @@ def main():
     start = time.time()
     print(f"typ: top, phase and iip2 at tt, with IIP2 on mismatch samples 1 and 2 (sample {SEED} summarised); "
           f"runs in {OUT}", flush=True)
-    print("typ: the three benches run at once on the extracted slices and take about 12 minutes on four free cores", flush=True)
+    print("typ: the three benches run at once on the extracted slices and took 22 minutes on eight free cores (README)", flush=True)
     running, outputs, readers = {}, {}, []
     for name, command in commands().items():
         outputs[name] = []

@@ -231,11 +231,11 @@ ends with a summary of gain, IIP3, I/Q phase and gain error, the trim codes and 
 mismatch sample 1. The `iip2` bench runs samples 1 and 2, because `signoff sim` takes no fewer than two, and
 the summary reads sample 1 from its own log. `signoff sim` also runs the rows at 85 C of that bench; `make typ`
 holds them at 27 C with `--at temp=27`, where the rows of samples 1 and 2 share every run with the tt points and
-the point of draw 12 runs its own (since commit 5035844, not timed yet). On a fresh clone of
-commit 4784179 with an empty `HOME`, on the eight cores of a machine where a whole-IP `iip2` run takes about
-250 CPU-seconds, it drew the slice and took 30.6 minutes and 129 CPU-minutes, most of it the 1.05 us transient
-of `top` and the `iip2` points, and printed gain 8.62 / 8.68 dB, IIP3 -3.62 dBm, I/Q phase error 0.42 degrees,
-codes 3 / 4 and IIP2 124.6 / 72.4 dBm after trim and 45.0 / 72.7 dBm at code 4 on sample 1.
+the point of draw 12 runs its own. On a fresh clone of commit 1838057 with an empty `HOME`, on the eight cores
+of a machine where a whole-IP `iip2` run takes about 210 CPU-seconds alone, it drew the slice and took 22.4
+minutes and 90 CPU-minutes, most of it the 1.05 us transient of `top` and the `iip2` points, and printed gain
+8.62 / 8.68 dB, IIP3 -3.61 / -3.62 dBm, I/Q phase error 0.43 degrees, codes 3 / 4 and IIP2 86.6 / 72.6 dBm
+after trim and 44.9 / 72.6 dBm at code 4 on sample 1, the figures of the CI run of dcaefab.
 
 Run the tests and the whole sign-off, as CI does:
 
