@@ -232,7 +232,7 @@ mismatch sample 1. The `iip2` bench runs samples 1 and 2, because `signoff sim` 
 the summary reads sample 1 from its own log. `signoff sim` also runs the rows at 85 C of that bench; `make typ`
 holds them at 27 C with `--at temp=27`, where the rows of samples 1 and 2 share every run with the tt points and
 the point of draw 12 runs its own. On a fresh clone of commit 1838057 with an empty `HOME`, on the eight cores
-of a machine where a whole-IP `iip2` run takes about 210 CPU-seconds alone, it drew the slice and took 22.4
+of the machine of the CI runs above, it drew the slice and took 22.4
 minutes and 90 CPU-minutes, most of it the 1.05 us transient of `top` and the `iip2` points, and printed gain
 8.62 / 8.68 dB, IIP3 -3.61 / -3.62 dBm, I/Q phase error 0.43 degrees, codes 3 / 4 and IIP2 86.6 / 72.6 dBm
 after trim and 44.9 / 72.6 dBm at code 4 on sample 1, the figures of the CI run of dcaefab.
